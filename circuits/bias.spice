@@ -1,0 +1,29 @@
+* Radial-trip bias: low-voltage cascode mirror from the bench's 10 uA
+.subckt bias ibias nbias nsw pbias psw pcas vdda vssa
+
+* nmos reference, ibias is also the nmos cascode gate
+* 45 kohm sets ncas about 0.45 V above nbias, so the sources keep 0.15 V over saturation
+* the tap nsw, two thirds up, steers pre1's nmos current switch
+XRN1 ibias nsw vssa rppd w=0.5u l=29u
+XRN2 nsw nbias vssa rppd w=0.5u l=57u
+XMNC0 nbias ibias nn vssa sg13_hv_nmos w=4u l=0.6u ng=1
+XMN0 nn nbias vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
+
+* pmos reference, fed by one nmos unit
+XMN1 n1 nbias vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
+XMNC1 pcas ibias n1 vssa sg13_hv_nmos w=4u l=0.6u ng=1
+XRP1 pbias psw vssa rppd w=0.5u l=57u
+XRP2 psw pcas vssa rppd w=0.5u l=29u
+XMPC0 pbias pcas pp vdda sg13_hv_pmos w=8u l=0.6u ng=1
+XMP0 pp pbias vdda vdda sg13_hv_pmos w=4u l=1.2u ng=1
+
+* decoupling, about 0.4 pF each
+* the lines are shared by every stage, so the stage that regenerates must not kick the others
+XCN0 vssa nbias vssa vssa sg13_hv_nmos w=10u l=10u ng=1
+XCN1 vssa ibias vssa vssa sg13_hv_nmos w=10u l=10u ng=1
+XCN2 vssa nsw vssa vssa sg13_hv_nmos w=10u l=10u ng=1
+XCP0 vdda pbias vdda vdda sg13_hv_pmos w=10u l=10u ng=1
+XCP1 vdda pcas vdda vdda sg13_hv_pmos w=10u l=10u ng=1
+XCP2 vdda psw vdda vdda sg13_hv_pmos w=10u l=10u ng=1
+
+.ends bias

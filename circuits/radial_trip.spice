@@ -1,0 +1,30 @@
+* Radial-trip comparator core
+.subckt radial_trip vdda vssa vddl ibias inp inn hyst1 hyst0 swap out
+
+* bias, ibias doubles as the nmos cascode gate
+xbias ibias nbias nsw pbias psw pcas vdda vssa bias
+
+* control bits into the vdda domain
+xls0 hyst0 c0 c0b vddl vdda vssa lshift
+xls1 hyst1 c1 c1b vddl vdda vssa lshift
+xlss swap s sb vddl vdda vssa lshift
+
+* signal path
+xswap inp inn s sb vp vn vdda vssa swap
+xpre12 vp vn o2p o2n c0b c1b nbias nsw ibias pbias psw pcas vdda vssa pre12
+xpre3 o2p o2n o3p o3n cm3 cm3 nbias ibias vdda vssa pre3
+xout o3p o3n out nbias vdda vssa outstage
+
+* estimated wire loads between blocks
+cwvp vp vssa 15f
+cwvn vn vssa 15f
+cwo2p o2p vssa 8f
+cwo2n o2n vssa 8f
+cwo3p o3p vssa 8f
+cwo3n o3n vssa 8f
+cws s vssa 20f
+cwsb sb vssa 20f
+cwc0b c0b vssa 10f
+cwc1b c1b vssa 10f
+
+.ends radial_trip

@@ -1,0 +1,1 @@
+"""Radial-trip comparator: measurement extractors and the tester's offset procedure."""
