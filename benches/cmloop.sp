@@ -35,14 +35,14 @@ let loop_deg = 180/pi*cph(loop)
 meas ac dc_gain_db find loop_db at=10k
 meas ac unity_hz when loop_db=0 fall=1
 meas ac phase_deg find loop_deg at=unity_hz
-let pm = 180 + phase_deg
-print pm
+let pm_deg = 180 + phase_deg
+print pm_deg
 
 tran 0.1n 600n
 meas tran start find v(cmr) at=99n
 meas tran settled find v(cmr) at=590n
 meas tran extreme min v(cmr) from=100n to=590n
-let overshoot = 100*(extreme-settled)/(settled-start)
-print overshoot
+let overshoot_pct = 100*(extreme-settled)/(settled-start)
+print overshoot_pct
 .endc
 .end

@@ -10,14 +10,13 @@
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 
-* the bench's 10 uA, from a cascoded pmos mirror on vdda
-* An ideal source here can drive ibias far past vdda while the operating point is
-* searched, and then no operating point converges.
-iref bref 0 10u
-xbm1 bm bm vdda vdda sg13_hv_pmos w=4u l=4u ng=1
-xbm2 bref bref bm vdda sg13_hv_pmos w=4u l=4u ng=1
-xbm3 bo bm vdda vdda sg13_hv_pmos w=4u l=4u ng=1
-xbm4 ibias bref bo vdda sg13_hv_pmos w=4u l=4u ng=1
+* the bench's 10 uA into ibias
+* The kit's MOS models have no voltage limiting, so an unclamped source can drive ibias
+* far past vdda while the operating point is searched, and then none converges. The
+* bench's clamp diode bounds it and carries no current once the bias is up.
+iref vdda ibias 10u
+dclamp ibias vdda dclamp
+.model dclamp d is=1e-15
 
 * control bits through kit buffers on vddl
 vh0 h0in 0 {code0*vddl}
