@@ -2,21 +2,20 @@
 .param cm={vdd/2} code0=0 code1=0 swp=0
 
 * The latches and the regenerating stages leave gmin stepping without a
-* foothold; 10 Gohm on every node gives it one and moves no node by a
+* foothold. 1 Gohm on every node gives it one and moves no node by a
 * measurable amount.
-.options rshunt=1e10
+.options rshunt=1e9
 
 * supplies
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 
-* the bench's 10 uA into ibias
-* The kit's MOS models have no voltage limiting, so an unclamped source can drive ibias
-* far past vdda while the operating point is searched, and then none converges. The
-* bench's clamp diode bounds it and carries no current once the bias is up.
-iref vdda ibias 10u
-dclamp ibias vdda dclamp
-.model dclamp d is=1e-15
+* the bench's 10 uA into ibias, with 0.3 V of compliance below vdda
+* The kit's MOS models have no voltage limiting, so an ideal source can drive ibias
+* far past vdda while the operating point is searched, and then none converges. A
+* clamp diode there stalled the transient instead, so the source itself gives way.
+bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
+cpin ibias 0 1p
 
 * control bits through kit buffers on vddl
 vh0 h0in 0 {code0*vddl}

@@ -1,7 +1,7 @@
 Radial-trip whole circuit with the controller, trip points and decisions at three common modes
 .include ../circuits/radial_trip.spice
 .include ctrl_digital.spice
-.options rshunt=1e10
+.options rshunt=1e9
 
 * Each place is 12.5 us: the common mode moves for 0.5 us, the trip points are
 * found on ramps of 2 mV/us, and the four steps follow from 11 us on.
@@ -10,9 +10,8 @@ Radial-trip whole circuit with the controller, trip points and decisions at thre
 * supplies and the bench's 10 uA, as in the fixture
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
-iref vdda ibias 10u
-dclamp ibias vdda dclamp
-.model dclamp d is=1e-15
+bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
+cpin ibias 0 1p
 
 * controller in normal mode with hyst_in at 00, 50 MHz clock
 vclk clk 0 pulse(0 {vddl} 10n 0.5n 0.5n 9.5n 20n)

@@ -1,15 +1,14 @@
 Radial-trip start-up, vdda ramp with the bias source on and vddl 20 us late
 .include ../circuits/radial_trip.spice
-.options rshunt=1e10
+.options rshunt=1e9
 
 * supplies, vdda over 10 us, vddl from 30 us
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 30u 0 31u {vddl})
 
 * bias source and control buffers as in the fixture, bits at 0
-iref vdda ibias 10u
-dclamp ibias vdda dclamp
-.model dclamp d is=1e-15
+bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
+cpin ibias 0 1p
 xbh0 hyst0 0 vddl 0 sg13g2_buf_1
 xbh1 hyst1 0 vddl 0 sg13g2_buf_1
 xbsw swap 0 vddl 0 sg13g2_buf_1

@@ -1,5 +1,5 @@
 * Radial-trip bias: low-voltage cascode mirror from the bench's 10 uA
-.subckt bias ibias nbias nsw pbias psw pcas vdda vssa
+.subckt bias ibias nbias nsw ncas pbias psw pcas vdda vssa
 
 * nmos reference, ibias is also the nmos cascode gate
 * 45 kohm sets ncas about 0.45 V above nbias, so the sources keep 0.15 V over saturation
@@ -8,6 +8,16 @@ XRN1 ibias nsw vssa rppd w=0.5u l=29u
 XRN2 nsw nbias vssa rppd w=0.5u l=57u
 XMNC0 nbias ibias nn vssa sg13_hv_nmos w=4u l=0.6u ng=1
 XMN0 nn nbias vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
+
+* replica of the nmos reference for the cascode gates
+* The cascode gates of every stage hang on ncas and are kicked whenever a stage
+* regenerates. A replica fed from the pmos side keeps those kicks off the ibias pin.
+XMP2 pp2 pbias vdda vdda sg13_hv_pmos w=4u l=1.2u ng=1
+XMPC2 ncas pcas pp2 vdda sg13_hv_pmos w=8u l=0.6u ng=1
+XRN3 ncas nsw2 vssa rppd w=0.5u l=29u
+XRN4 nsw2 nbias2 vssa rppd w=0.5u l=57u
+XMNC2 nbias2 ncas nn2 vssa sg13_hv_nmos w=4u l=0.6u ng=1
+XMN2 nn2 nbias2 vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
 
 * pmos reference, fed by one nmos unit
 XMN1 n1 nbias vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
@@ -21,6 +31,7 @@ XMP0 pp pbias vdda vdda sg13_hv_pmos w=4u l=1.2u ng=1
 * the lines are shared by every stage, so the stage that regenerates must not kick the others
 XCN0 vssa nbias vssa vssa sg13_hv_nmos w=10u l=10u ng=1
 XCN1 vssa ibias vssa vssa sg13_hv_nmos w=10u l=10u ng=1
+XCN3 vssa ncas vssa vssa sg13_hv_nmos w=10u l=10u ng=1
 XCN2 vssa nsw vssa vssa sg13_hv_nmos w=10u l=10u ng=1
 XCP0 vdda pbias vdda vdda sg13_hv_pmos w=10u l=10u ng=1
 XCP1 vdda pcas vdda vdda sg13_hv_pmos w=10u l=10u ng=1

@@ -1,8 +1,8 @@
 * Radial-trip comparator core
 .subckt radial_trip vdda vssa vddl ibias inp inn hyst1 hyst0 swap out
 
-* bias, ibias doubles as the nmos cascode gate
-xbias ibias nbias nsw pbias psw pcas vdda vssa bias
+* bias
+xbias ibias nbias nsw ncas pbias psw pcas vdda vssa bias
 
 * control bits into the vdda domain
 xls0 hyst0 c0 c0b vddl vdda vssa lshift
@@ -11,8 +11,8 @@ xlss swap s sb vddl vdda vssa lshift
 
 * signal path
 xswap inp inn s sb vp vn vdda vssa swap
-xpre12 vp vn o2p o2n c0b c1b nbias nsw ibias pbias psw pcas vdda vssa pre12
-xpre3 o2p o2n o3p o3n cm3 cm3 nbias ibias vdda vssa pre3
+xpre12 vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas vdda vssa pre12
+xpre3 o2p o2n o3p o3n cm3 cm3 nbias ncas vdda vssa pre3
 xout o3p o3n out nbias vdda vssa outstage
 
 * estimated wire loads between blocks

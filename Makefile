@@ -1,0 +1,48 @@
+# Radial-trip build and checks
+
+PYTHON := /usr/bin/python3
+SIGNOFF := signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all function test crossings stress plots clean
+
+all: build/ctrl_cosim.vvp function
+
+# controller for the d_cosim benches
+build/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# whole circuit at typical
+function: build/ctrl_cosim.vvp
+	$(SIGNOFF) sim signoff/radial_trip.toml function --corner tt
+
+test: build/ctrl_cosim.vvp
+	$(PYTHON) -m pytest -q
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# Sweeps outside CI. Each run's output is kept under runs/, a failed one too, so
+# the recipes go on past a missed row and record its exit status.
+crossings: build/ctrl_cosim.vvp
+	mkdir -p runs/crossings
+	for corner in ss_hot_lowres ff_cold_highres; do \
+	  $(SIGNOFF) sim crossings/radial_trip_crossings.toml hyst_mid --corner $$corner \
+	    > runs/crossings/hyst_mid_$$corner.txt 2>&1; \
+	  echo "exit status $$?" >> runs/crossings/hyst_mid_$$corner.txt; \
+	done
+
+stress: build/ctrl_cosim.vvp
+	mkdir -p runs/stress
+	for corner in ff_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/radial_trip.toml stress --corner $$corner > runs/stress/$$corner.txt 2>&1; \
+	  echo "exit status $$?" >> runs/stress/$$corner.txt; \
+	  grep '^#' build/signoff/radial_trip.sim.stress/spec/stress/$$corner/post.log \
+	    >> runs/stress/$$corner.txt; \
+	done
+
+clean:
+	rm -rf build
+
+# datasheet plots from the last make test
+plots:
+	$(PYTHON) doc/plots.py

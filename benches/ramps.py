@@ -1,0 +1,302 @@
+"""Schedule and deck writer of the trip-point benches, which run as one transient each.
+
+We run every case of a bench in one transient so that the only operating point is the
+first one, at code 00. Operating points taken again after a change of code or common
+mode failed to converge at some corners (see doc/notes/single-transient-benches.rst).
+
+Each case moves the common mode and the code while d sits at -span, runs a coarse loop
+over +-span, and then a fine ramp across each trip point. The coarse trip points are held
+on capacitors in the deck (out has not crossed yet while the hold tracks d), and the
+fine ramps and any steps or square wave that follow are built on the held values.
+
+python3 benches/ramps.py writes the decks named in DECKS next to this file.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+SETTLE = 0.3e-6     # common mode and code move, d at -span
+COARSE = 5e-6       # up over the first half, down over the second
+MOVE = 0.1e-6       # d moves between pieces
+FINE = 3e-6         # each fine ramp
+BELOW = 5e-3        # a fine ramp starts this far before the held coarse trip point
+PAST = 0.5e-3       # and ends this far past it
+PRESTATE = 0.3e-6   # delay steps: time at 50 mV before the trip point
+AFTER = 0.2e-6      # delay steps: time after each step
+EDGE = 0.1e-9       # step and square-wave edges
+PERIOD = 100e-9     # square wave, 10 MHz
+PERIODS = 10
+
+COMMON_MODES = {"low": "0.1", "mid": "{vdd/2}", "high": "{vdd-0.1}"}
+SPANS = {0: 20e-3, 1: 80e-3, 2: 150e-3, 3: 250e-3}
+
+
+@dataclass
+class Case:
+    place: str          # low, mid or high common mode
+    code: int
+    extra: str = ""     # "", "steps" or "square"
+
+    @property
+    def tag(self):
+        return f"{self.place}_{self.code:02b}"
+
+    @property
+    def span(self):
+        return SPANS[self.code]
+
+
+@dataclass
+class Timing:
+    start: float
+    coarse: float
+    turn: float
+    fine_up: float
+    fine_down: float
+    fine_end: float
+    steps: tuple = ()
+    square: float = 0.0
+    end: float = 0.0
+
+
+DECKS = {
+    "hyst_mid": ("hysteresis at vdda/2, codes 00 and 11",
+                 [Case("mid", 0), Case("mid", 3)]),
+    "hyst_codes": ("hysteresis of the four codes at three common modes",
+                   [Case(place, code) for place in COMMON_MODES for code in range(4)]),
+    "offset": ("untrimmed offset, code 00 loop centre at vdda/2", [Case("mid", 0)]),
+    "delay": ("propagation delay, code 00 at vdda/2", [Case("mid", 0, "steps")]),
+    "decide": ("decisions on a 10 MHz square wave of +-10 mV about the trip centre, code 00",
+               [Case(place, 0, "square") for place in COMMON_MODES]),
+}
+
+
+def schedule(cases):
+    """Times of every piece of every case."""
+    timings = []
+    t = 0.0
+    for case in cases:
+        start = t
+        coarse = start + SETTLE
+        turn = coarse + COARSE / 2
+        fine_up = coarse + COARSE + MOVE
+        fine_down = fine_up + FINE + MOVE
+        fine_end = fine_down + FINE
+        timing = Timing(start, coarse, turn, fine_up, fine_down, fine_end)
+        t = fine_end
+        if case.extra == "steps":
+            rise = t + MOVE + PRESTATE
+            fall = rise + AFTER + MOVE + PRESTATE
+            timing.steps = (rise, fall)
+            t = fall + AFTER
+        elif case.extra == "square":
+            timing.square = t + MOVE + PERIOD
+            t = timing.square + PERIODS * PERIOD
+        timing.end = t
+        t += MOVE
+        timings.append(timing)
+    return timings
+
+
+def _time(t):
+    return f"{t * 1e9:.4f}n"
+
+
+def _pwl(name, nodes, points):
+    for (first, _), (second, _) in zip(points, points[1:]):
+        if not second > first:
+            raise SystemExit(f"ramps: {name} times do not increase at {_time(first)}")
+    text = [f"{name} {nodes} pwl("]
+    line = ""
+    for t, value in points:
+        item = f"{_time(t)} {value} "
+        if len(line) + len(item) > 90:
+            text.append("+ " + line.rstrip())
+            line = ""
+        line += item
+    text.append("+ " + line.rstrip() + ")")
+    return "\n".join(text)
+
+
+def _volts(value):
+    return f"{value * 1e3:.4f}m"
+
+
+def write_deck(bench):
+    title, cases = DECKS[bench]
+    timings = schedule(cases)
+    stop = timings[-1].end + MOVE
+
+    common, bit0, bit1 = [], [], []
+    plain, up_select, down_select, fine_up_select, fine_down_select, centre_select = ([] for _ in range(6))
+    coarse_up, coarse_down, fine_up, fine_down = [], [], [], []
+
+    def level(series, t, value):
+        # a point that repeats the last one is dropped
+        if series and abs(series[-1][0] - t) < 1e-15 and series[-1][1] == value:
+            return
+        series.append((t, value))
+
+    for index, (case, timing) in enumerate(zip(cases, timings)):
+        span = case.span
+        settle = timing.start + SETTLE / 2
+
+        # common mode and code move while d sits at -span
+        level(common, timing.start, COMMON_MODES[cases[index - 1].place] if index else COMMON_MODES[case.place])
+        level(common, settle, COMMON_MODES[case.place])
+        for series, bit in ((bit0, 1), (bit1, 2)):
+            before = cases[index - 1].code if index else case.code
+            level(series, timing.start, "{vddl}" if before & bit else "0")
+            level(series, timing.start + 1e-9, "{vddl}" if case.code & bit else "0")
+
+        # coarse loop
+        level(plain, timing.start + (MOVE if index else 0.0), _volts(-span))
+        level(plain, timing.coarse, _volts(-span))
+        level(plain, timing.turn, _volts(span))
+        level(plain, timing.fine_up - MOVE, _volts(-span))
+        for series in (coarse_up, coarse_down, fine_up, fine_down):
+            level(series, timing.start, 0)
+        level(coarse_up, timing.coarse, 1)
+        level(coarse_up, timing.turn, 1)
+        level(coarse_up, timing.turn + 1e-9, 0)
+        level(coarse_down, timing.turn, 0)
+        level(coarse_down, timing.turn + 1e-9, 1)
+        level(coarse_down, timing.fine_up - MOVE, 1)
+        level(coarse_down, timing.fine_up - MOVE + 1e-9, 0)
+
+        # fine ramps about the held coarse trip points
+        for series in (up_select, down_select, fine_up_select, fine_down_select, centre_select):
+            level(series, timing.start, 0)
+            level(series, timing.fine_up - MOVE, 0)
+        level(plain, timing.fine_up, _volts(-BELOW))
+        level(up_select, timing.fine_up, 1)
+        level(plain, timing.fine_down - MOVE, _volts(PAST))
+        level(up_select, timing.fine_down - MOVE, 1)
+        level(fine_up, timing.fine_up - 1e-9, 0)
+        level(fine_up, timing.fine_up, 1)
+        level(fine_up, timing.fine_down - MOVE, 1)
+        level(fine_up, timing.fine_down - MOVE + 1e-9, 0)
+        level(plain, timing.fine_down, _volts(BELOW))
+        level(up_select, timing.fine_down, 0)
+        level(down_select, timing.fine_down, 1)
+        level(plain, timing.fine_end, _volts(-PAST))
+        level(down_select, timing.fine_end, 1)
+        level(fine_down, timing.fine_down - 1e-9, 0)
+        level(fine_down, timing.fine_down, 1)
+        level(fine_down, timing.fine_end, 1)
+        level(fine_down, timing.fine_end + 1e-9, 0)
+
+        for series in (fine_up_select, fine_down_select, centre_select):
+            level(series, timing.fine_end, 0)
+
+        if case.extra == "steps":
+            rise, fall = timing.steps
+            level(down_select, timing.fine_end + MOVE, 0)
+            level(fine_up_select, timing.fine_end + MOVE, 1)
+            level(plain, timing.fine_end + MOVE, _volts(-50e-3))
+            level(plain, rise, _volts(-50e-3))
+            level(plain, rise + EDGE, _volts(10e-3))
+            level(plain, rise + AFTER, _volts(10e-3))
+            level(fine_up_select, rise + AFTER, 1)
+            level(fine_up_select, rise + AFTER + MOVE, 0)
+            level(fine_down_select, rise + AFTER, 0)
+            level(fine_down_select, rise + AFTER + MOVE, 1)
+            level(plain, rise + AFTER + MOVE, _volts(50e-3))
+            level(plain, fall, _volts(50e-3))
+            level(plain, fall + EDGE, _volts(-10e-3))
+            level(plain, timing.end, _volts(-10e-3))
+            level(fine_down_select, timing.end, 1)
+            level(fine_down_select, timing.end + MOVE, 0)
+        elif case.extra == "square":
+            level(down_select, timing.fine_end + MOVE, 0)
+            level(centre_select, timing.fine_end + MOVE, 1)
+            high = True
+            level(plain, timing.fine_end + MOVE, _volts(10e-3))
+            for edge in range(2 * PERIODS):
+                moment = timing.square + edge * PERIOD / 2
+                level(plain, moment, _volts(10e-3 if high else -10e-3))
+                high = not high
+                level(plain, moment + EDGE, _volts(10e-3 if high else -10e-3))
+            level(plain, timing.end, _volts(10e-3 if high else -10e-3))
+            level(centre_select, timing.end, 1)
+            level(centre_select, timing.end + MOVE, 0)
+        else:
+            level(down_select, timing.end + MOVE, 0)
+
+    # the last case's common mode and code stay to the end
+    level(common, stop, COMMON_MODES[cases[-1].place])
+
+    lines = [
+        f"Radial-trip {title}",
+        f"* Generated by benches/ramps.py from its schedule; edit that script, not this deck.",
+        ".include ../circuits/radial_trip.spice",
+        ".options rshunt=1e9",
+        "",
+        "* supplies and the bench's 10 uA, as in benches/fixture.spice",
+        "vdda vdda 0 {vdd}",
+        "vddl vddl 0 {vddl}",
+        "bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)",
+        "cpin ibias 0 1p",
+        "",
+        "* code through kit buffers on vddl, swap off",
+        _pwl("vh0", "h0in 0", bit0),
+        _pwl("vh1", "h1in 0", bit1),
+        "xbh0 hyst0 h0in vddl 0 sg13g2_buf_1",
+        "xbh1 hyst1 h1in vddl 0 sg13g2_buf_1",
+        "xbsw swap 0 vddl 0 sg13g2_buf_1",
+        "",
+        "* common mode",
+        _pwl("vcm", "cmn 0", common),
+        "",
+        "* ramps and selectors of the held trip points",
+        _pwl("vplain", "plain 0", plain),
+        _pwl("vsu", "su 0", up_select),
+        _pwl("vsd", "sd 0", down_select),
+        _pwl("vsfu", "sfu 0", fine_up_select),
+        _pwl("vsfd", "sfd 0", fine_down_select),
+        _pwl("vsc", "sc 0", centre_select),
+        "",
+        "* tracking windows of the holds",
+        _pwl("vwu", "wu 0", coarse_up),
+        _pwl("vwd", "wd 0", coarse_down),
+        _pwl("vwfu", "wfu 0", fine_up),
+        _pwl("vwfd", "wfd 0", fine_down),
+        "",
+        "* each hold follows d on 10 pF until out has crossed in its window",
+        "bhu 0 hu i = (v(wu) > 0.5 && v(out) < {vdd/2}) ? 10m*(v(d)-v(hu)) : 0",
+        "bhd 0 hd i = (v(wd) > 0.5 && v(out) > {vdd/2}) ? 10m*(v(d)-v(hd)) : 0",
+        "bhfu 0 hfu i = (v(wfu) > 0.5 && v(out) < {vdd/2}) ? 10m*(v(d)-v(hfu)) : 0",
+        "bhfd 0 hfd i = (v(wfd) > 0.5 && v(out) > {vdd/2}) ? 10m*(v(d)-v(hfd)) : 0",
+        "chu hu 0 10p",
+        "chd hd 0 10p",
+        "chfu hfu 0 10p",
+        "chfd hfd 0 10p",
+        "",
+        "* differential input d about the common mode, each side through 1 kohm",
+        "bd d 0 v = v(plain) + v(su)*v(hu) + v(sd)*v(hd) + v(sfu)*v(hfu) + v(sfd)*v(hfd)"
+        " + v(sc)*(v(hfu)+v(hfd))/2",
+        "ep srcp cmn d 0 0.5",
+        "en srcn cmn d 0 -0.5",
+        "rsp srcp inp 1k",
+        "rsn srcn inn 1k",
+        "",
+        "xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip",
+        "cload out 0 200f",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(d) v(out)",
+        f"tran 1n {_time(stop)} 0 {'1n' if any(case.extra for case in cases) else '2n'}",
+        "wrdata ramps.txt v(d) v(out)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    path = Path(__file__).with_name(f"{bench}.sp")
+    path.write_text("\n".join(lines), encoding="utf-8")
+
+
+if __name__ == "__main__":
+    for name in DECKS:
+        write_deck(name)

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later by reading the plan
+against the specification. Each finding below came with a failing case that could be shown.
+The table gives the case, its severity, the fix that went into the plan or the design, and the
+test or run that covers it now. Nothing in the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first stage's output level moves with the input common mode (30 to 70 uA into
+       the loads) and with rsil, so at ff_cold near vdda it falls below the second stage's
+       floor and at ss_hot near 0.1 V it rises above the cascode ceiling.
+     - serious
+     - Current switches in pre1 hand each pair's tail to the fold nodes when the pair turns
+       off, so each load carries 50 uA at every common mode and x1 a fixed 100 uA.
+     - function and decide_cm_low/high rows at every corner. The operating-point margins at
+       both input common modes in the crossings are not run yet (listed).
+   * - R2
+     - With 30 uA sinks under a 40 uA PMOS tail, pre1 clips at 0.1 V common mode below the
+       swing that releases code 11, so code 11 sticks.
+     - serious
+     - 50 uA sinks and 100 uA sources.
+     - hys_rise at every corner (hyst_codes bench, code 11 at 0.1 V included). The crossing
+       run of hyst_codes is not run yet (listed).
+   * - R3
+     - After a command, an idle sdi held low frames 00 every 160 ns and clears swap in the
+       middle of a ramp, and held high frames FF and leaves test mode.
+     - serious
+     - A frame is a command only when bits [6:3] are 0101.
+     - logic_bench (sdi held low, then high, for 10 us after a command) and the testmode row.
+   * - R4
+     - With a base ratio of 0.5 in pre2, the 50 mV pre-state of the delay test turns the weak
+       side off, and its recovery takes over 4 ns.
+     - serious
+     - Base ratio 0.15, gain moved to pre3, delay budget taken from the full 60 mV step.
+     - delay row at every corner (schematic until pre12 is drawn).
+   * - R5
+     - An output stage with only cross-coupled PMOS loads flips at full steering, about 5.7 mV
+       at the comparator input, which fails hys00.
+     - serious
+     - Diode loads with cross-coupled unit fingers beside them at a ratio of 1.2.
+     - hys00 at every corner. The output stage's own loop is printed by the block benches that
+       feed the model, which are not built yet (listed under model).
+   * - R6
+     - Breaking pre3's common-mode loop at the load gates removes their capacitance and reads
+       about 66 degrees where the loop has about 35.
+     - serious
+     - Two-injection probe on the wire from the resistor midpoint to the gates, and a
+       transient common-mode step.
+     - cm_loop row (cmloop bench, which also prints the step's overshoot).
+   * - R7
+     - With vdda up and vddl still at 0, each level shifter latch settles by mismatch, so a
+       part can start swapped or at code 11.
+     - serious
+     - Each latch is skewed to wake at 0, and a small NMOS holds x low while xb is high.
+     - startup bench (shifters_high and out_wrong_early while vddl is held at 0 for 20 us).
+       The sf, -40 C, 3.6 V, vddl 1.08 V shifter crossing is not run yet (listed).
+   * - R8
+     - The planted fault with half-width diode loads gives M = 1 at code 00, which makes no
+       hysteresis, so hys00 would not catch it.
+     - serious
+     - Plant the switch of cross pair x1 driven by c0 instead of c0b (M = 1.3 at code 00).
+     - Not covered yet, the fault is listed as not built.
+   * - R9
+     - At the ff corners hv devices see more than the 3.3 V that the process rates them for.
+     - moderate
+     - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on every device that sees the full
+       supply, and the largest V_GS and V_DS printed at the ff corners.
+     - stress bench, recorded by make stress under runs/stress. The datasheet lists the
+       devices over 3.3 V.
+   * - R10
+     - The model is refitted from a faulted circuit, so model_delay cannot show the rsil fault.
+     - moderate
+     - The fault is named on hys11_tt, and a row holds the model's own code-11 hysteresis.
+     - Not covered yet, the model and the fault are listed as not built.
+   * - R11
+     - The noise budget left out the swap gates and folding sources.
+     - moderate
+     - Budget restated, about 116 uV at typical.
+     - noise and noise_stretch rows at every corner (.noise estimate, source resistors made
+       quiet, rsil checked to make thermal noise).
+   * - S1
+     - In test mode the exit frame 8'hA9 followed by idle-high sdi leaves 10100111 in the
+       shift register two clocks later, which is the key, so the controller re-enters test
+       mode and forces code 00 until reset.
+     - serious
+     - The key shift register is cleared when test mode is left, so a new key needs eight
+       new bits.
+     - logic_bench (exit 8'hA9 followed by 48 clocks of idle-high sdi).
+   * - S2
+     - The highest hysteresis sits at ss, 105 C, 3.0 V with low rsil, a crossing that no
+       signoff corner reaches (ss_hot uses high rsil). Hysteresis goes as 1/R_L, so a part
+       can pass hys11 at ss_hot and still miss 130 mV there.
+     - serious
+     - make crossings runs hyst_mid at ss, 105 C, 3.0 V, low rsil and at ff, -40 C, 3.6 V,
+       high rsil, each held to 25 to 130 mV (code 11) and 3 mV (code 00).
+     - hys11_crossing and hys00_crossing rows of the crossings configuration, recorded under
+       runs/crossings.

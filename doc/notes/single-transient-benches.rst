@@ -1,0 +1,21 @@
+Trip-point benches as one transient
+===================================
+
+The first trip-point benches ran one transient for each ramp and moved the code and the
+common mode with alterparam and reset in between. Each transient then began with an
+operating point of the whole circuit at code 01 to 11, where pre2 is bistable, and those
+operating points failed to converge at some corners ("Transient op failed", the trouble
+reported at ibias, at the bias nodes or at o2n). Which ones failed moved with every change
+of abstol, vntol, rshunt or gmin, so no option setting was a fix.
+
+The hysteresis, offset, delay and decide benches now run one transient each, written by
+benches/ramps.py. The only operating point is the first one, at code 00, and the codes and
+common modes move inside the transient. The coarse trip points are held on capacitors in
+the bench while out has not yet crossed, and the fine ramps, the delay steps and the
+square wave are built on the held values. The post checks every step and the square wave
+against the trip points that it measures from the fine ramps.
+
+A few transients still stopped with "timestep too small" in the middle of a code-11 flip.
+The solver had taken 5 ns steps up to the flip and could not recover. A largest step of
+2 ns on the ramps (1 ns with steps or a square wave) removed those failures at the signoff
+corners.
