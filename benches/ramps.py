@@ -178,6 +178,7 @@ def write_deck(bench):
         level(fine_up, timing.fine_down - MOVE + 1e-9, 0)
         level(plain, timing.fine_down, _volts(BELOW))
         level(up_select, timing.fine_down, 0)
+        level(down_select, timing.fine_down - MOVE, 0)
         level(down_select, timing.fine_down, 1)
         level(plain, timing.fine_end, _volts(-PAST))
         level(down_select, timing.fine_end, 1)
