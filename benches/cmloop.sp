@@ -3,7 +3,10 @@ Radial-trip pre3 common-mode loop, two-injection probe and a step
 * so both nodes keep their own capacitance.
 
 vdda vdda 0 {vdd}
-ibias vdda ibias 10u
+* the bench's 10 uA, as in benches/fixture.spice
+bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
+cpin ibias 0 1p
+.options rshunt=1e9
 vcm cm 0 {vdd/2}
 
 xbias ibias nbias nsw ncas pbias psw pcas vdda 0 bias

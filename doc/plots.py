@@ -9,6 +9,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import ramps  # noqa: E402
 from radial_trip import measure  # noqa: E402
 
 RUN = ROOT / "build/signoff/radial_trip/spec"
@@ -21,7 +23,7 @@ def hysteresis_codes(target):
     for place, label in PLACES:
         widths = [figures[f"hys_{place}_{code:02b}_mv"] for code in range(4)]
         axes.plot(range(4), widths, marker="o", label=f"common mode {label}")
-    axes.axhspan(40, 80, color="0.9", label="code 11 limit at typical")
+    axes.axhspan(40, 80, color="0.9", label="code 11 limit, typical, vdda/2")
     axes.set_xticks(range(4), ["00", "01", "10", "11"])
     axes.set_xlabel("hysteresis code")
     axes.set_ylabel("hysteresis (mV)")
@@ -33,10 +35,12 @@ def hysteresis_codes(target):
 
 def delay_steps(target):
     figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
-    for edge in ("rise", "fall"):
-        table = measure.read_table(RUN / f"delay/tt/step_{edge}.txt", ["time", "v(d)", "v(out)"])
-        time = (table["time"] - 20e-9) * 1e9
-        axes.plot(time, table["v(out)"], label=f"out, {edge}")
+    table = measure.read_table(RUN / "delay/tt/ramps.txt", ["time", "v(d)", "v(out)"])
+    timing = ramps.schedule(ramps.DECKS["delay"][1])[0]
+    for edge, moment in zip(("rise", "fall"), timing.steps):
+        keep = (table["time"] > moment - 5e-9) & (table["time"] < moment + 20e-9)
+        time = (table["time"][keep] - moment) * 1e9
+        axes.plot(time, table["v(out)"][keep], label=f"out, {edge}")
     axes.set_xlim(-2, 15)
     axes.set_xlabel("time from the input step (ns)")
     axes.set_ylabel("out (V)")
