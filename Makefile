@@ -30,6 +30,9 @@ crossings: build/ctrl_cosim.vvp
 	    > runs/crossings/hyst_mid_$$corner.txt 2>&1; \
 	  echo "exit status $$?" >> runs/crossings/hyst_mid_$$corner.txt; \
 	done
+	$(SIGNOFF) sim crossings/radial_trip_crossings.toml lshift --corner sf_cold_lowlogic \
+	  > runs/crossings/lshift_sf_cold_lowlogic.txt 2>&1; \
+	  echo "exit status $$?" >> runs/crossings/lshift_sf_cold_lowlogic.txt
 
 stress: build/ctrl_cosim.vvp
 	mkdir -p runs/stress

@@ -1,8 +1,8 @@
 * Radial-trip bias: low-voltage cascode mirror from the bench's 10 uA
 .subckt bias ibias nbias nsw ncas pbias psw pcas vdda vssa
 
-* nmos reference, ibias is also the nmos cascode gate
-* 45 kohm sets ncas about 0.45 V above nbias, so the sources keep 0.15 V over saturation
+* nmos reference
+* 45 kohm sets ibias, and so ncas, about 0.45 V above nbias, so the sources keep 0.15 V over saturation
 * the tap nsw, two thirds up, steers pre1's nmos current switch
 XRN1 ibias nsw vssa rppd w=0.5u l=29u
 XRN2 nsw nbias vssa rppd w=0.5u l=57u

@@ -105,7 +105,7 @@ Schematic, signoff run. Where a row names one corner, the specification bounds i
      - 68.9
      - 72.4
      - 70.2
-     - 73.6
+     - 73.7
    * - Settling after the supply ramp (us)
      - 10
      - 0
@@ -121,9 +121,7 @@ Schematic, signoff run. Where a row names one corner, the specification bounds i
      -
      -
 
-The phase margin at ss_hot comes from ``signoff sim signoff/radial_trip.toml cmloop --corner
-ss_hot`` after the bench got the same bias source as the others; the signoff run gave no
-value there. The common-mode step overshoots by 1.7% at most (ss_cold). The bias and every
+The common-mode step overshoots by 1.7% at most (ss_cold). The bias and every
 tail current settle within 5% before the supply ramp ends, between 6.9 and 8.6 us into the
 10 us ramp, so the settling figure is 0 at every corner. With vddl held at 0 for 20 us after
 vdda, every level shifter woke at 0 and out was right for a 50 mV input at every corner.
@@ -199,7 +197,8 @@ roughly doubles.
 The crossings that the signoff corners leave out were run by ``make crossings``
 (runs/crossings). At ss, 105 C, 3.0 V with low rsil the code-11 hysteresis is 95.7 mV, and
 at ff, -40 C, 3.6 V with high rsil it is 55.1 mV, both inside 25 to 130 mV. Code 00 reads
-0.55 and 0.24 mV there.
+0.55 and 0.24 mV there. A level shifter alone at sf, -40 C, 3.6 V with vddl at 1.08 V follows
+its input with full levels, in 0.98 ns rising and 1.58 ns falling.
 
 Propagation delay
 -----------------

@@ -62,8 +62,9 @@ test or run that covers it now. Nothing in the specification was eased for any o
        part can start swapped or at code 11.
      - serious
      - Each latch is skewed to wake at 0, and a small NMOS holds x low while xb is high.
-     - startup bench (shifters_high and out_wrong_early while vddl is held at 0 for 20 us).
-       The sf, -40 C, 3.6 V, vddl 1.08 V shifter crossing is not run yet (listed).
+     - startup bench (shifters_high and out_wrong_early while vddl is held at 0 for 20 us),
+       and the lshift_crossing row of the crossings configuration at sf, -40 C, 3.6 V,
+       vddl 1.08 V, recorded under runs/crossings.
    * - R8
      - The planted fault with half-width diode loads gives M = 1 at code 00, which makes no
        hysteresis, so hys00 would not catch it.

@@ -54,9 +54,7 @@ fixed-seed mismatch samples. The noise figure is a small-signal `.noise` estimat
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
 | model_delay, flow_setup, flow_hold, flow_drc | | not built yet | | |
 
-The cm_loop figure at ss_hot (72.4 degrees) comes from `signoff sim signoff/radial_trip.toml
-cmloop --corner ss_hot`, because that bench still used an ideal bias source in the run above and
-its operating point failed there. The datasheet (`doc/datasheet.rst`) gives every corner.
+The datasheet (`doc/datasheet.rst`) gives every corner.
 
 ## Ports of the core (`radial_trip`)
 
@@ -83,7 +81,7 @@ make test     # pytest cases of the measurement code, then signoff run on each c
 `.ci/run` installs what the checks need (NumPy and pytest from Debian), runs `make test` and
 prints `signoff/pending`. Longer sweeps are make targets whose output goes under `runs/`:
 `make crossings` (hysteresis at the process, temperature and rsil crossings that the signoff
-corners leave out) and `make stress` (largest V_GS and V_DS of every hv device at the ff
+corners leave out, and a level shifter at sf with the lowest logic supply) and `make stress` (largest V_GS and V_DS of every hv device at the ff
 corners). `make plots` redraws the datasheet plots from the last `make test`.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off command), ngspice
