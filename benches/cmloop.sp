@@ -2,11 +2,7 @@ Radial-trip pre3 common-mode loop, two-injection probe and a step
 * The loop is probed on the wire from the resistor midpoint (cmr) to the load gates (cmg),
 * so both nodes keep their own capacitance.
 
-vdda vdda 0 {vdd}
-* the bench's 10 uA, as in benches/fixture.spice
-bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
-cpin ibias 0 1p
-.options rshunt=1e9
+.include supply.spice
 vcm cm 0 {vdd/2}
 
 xbias ibias nbias nsw ncas pbias psw pcas vdda 0 bias

@@ -1,21 +1,7 @@
 * Radial-trip bench fixture: supplies, bias, control buffers, 1 kohm sources, 200 fF load
 .param cm={vdd/2} code0=0 code1=0 swp=0
 
-* The latches and the regenerating stages leave gmin stepping without a
-* foothold. 1 Gohm on every node gives it one and moves no node by a
-* measurable amount.
-.options rshunt=1e9
-
-* supplies
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-
-* the bench's 10 uA into ibias, with 0.3 V of compliance below vdda
-* The kit's MOS models have no voltage limiting, so an ideal source can drive ibias
-* far past vdda while the operating point is searched, and then none converges. A
-* clamp diode there stalled the transient instead, so the source itself gives way.
-bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
-cpin ibias 0 1p
+.include supply.spice
 
 * control bits through kit buffers on vddl
 vh0 h0in 0 {code0*vddl}

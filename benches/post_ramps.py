@@ -13,16 +13,12 @@ from radial_trip import measure  # noqa: E402
 # the held trip points may leave the steps and the square wave this far off
 PLACEMENT = 0.1e-3
 LOOK_BACK = 5e-9
-
-
-def window(table, start, stop):
-    keep = (table["time"] >= start) & (table["time"] <= stop)
-    return {name: values[keep] for name, values in table.items()}
+LATEST = 12e-9
 
 
 def fine_trips(table, timing, threshold):
-    up = window(table, timing.fine_up, timing.fine_down - ramps.MOVE)
-    down = window(table, timing.fine_down, timing.fine_end)
+    up = measure.window(table, timing.fine_up, timing.fine_down - ramps.MOVE)
+    down = measure.window(table, timing.fine_down, timing.fine_end)
     upper = measure.trip_point(up["v(d)"], up["v(out)"], threshold, "rise")
     lower = measure.trip_point(down["v(d)"], down["v(out)"], threshold, "fall")
     return upper, lower
@@ -36,26 +32,34 @@ def placed(level, wanted, what):
 
 
 def steps(table, timing, trips, threshold):
-    delays = {}
+    """Delay of each step, None where out does not cross, and whether out ended right."""
+    results = {}
     for edge, moment, trip, before, after in (
         ("rise", timing.steps[0], trips[0], -50e-3, 10e-3),
         ("fall", timing.steps[1], trips[1], 50e-3, -10e-3),
     ):
-        record = window(table, moment - ramps.PRESTATE, moment + ramps.AFTER)
-        time, drive = record["time"], record["v(d)"]
+        record = measure.window(table, moment - ramps.PRESTATE, moment + ramps.AFTER)
+        time, drive, out = record["time"], record["v(d)"], record["v(out)"]
         start = float(np.median(drive[time < moment]))
         end = float(np.median(drive[time > moment + 1e-9]))
         placed(start, trip + before, f"{edge} step start")
         placed(end, trip + after, f"{edge} step end")
-        delays[edge] = measure.propagation_delay(
-            time, drive, record["v(out)"], (start + end) / 2, threshold,
-            start=moment - 1e-9, edge=edge,
-        )
-    return delays
+        try:
+            delay = measure.propagation_delay(
+                time, drive, out, (start + end) / 2, threshold, start=moment - 1e-9, edge=edge,
+            )
+        except measure.MeasureError:
+            results[edge] = (None, False)
+            continue
+        high = edge == "rise"
+        was_right = (out[time < moment][-1] > threshold) != high
+        stays = np.all((out[time > moment + delay + 1e-9] > threshold) == high)
+        results[edge] = (delay, bool(was_right and stays))
+    return results
 
 
 def square(table, timing, centre, threshold):
-    record = window(table, timing.square - ramps.PERIOD / 2, timing.end)
+    record = measure.window(table, timing.square - ramps.PERIOD / 2, timing.end)
     time, drive, out = record["time"], record["v(d)"], record["v(out)"]
     placed(float(np.max(drive)), centre + 10e-3, "square-wave top")
     placed(float(np.min(drive)), centre - 10e-3, "square-wave bottom")
@@ -68,18 +72,52 @@ def square(table, timing, centre, threshold):
     return int(np.count_nonzero(wanted != decided))
 
 
+def decisions(table, case, timing, threshold):
+    """Wrong or late decisions of one common mode of the function bench."""
+    try:
+        upper, lower = fine_trips(table, timing, threshold)
+    except measure.MeasureError as error:
+        # a stuck or chattering output is a wrong decision, not a bench fault
+        print(f"# {case.place}: {error}")
+        return 2
+    print(f"trip_{case.place}_up_mv = {upper * 1e3:.4f}")
+    print(f"trip_{case.place}_down_mv = {lower * 1e3:.4f}")
+    wrong = 0
+    for edge, (delay, right) in steps(table, timing, (upper, lower), threshold).items():
+        if delay is not None:
+            print(f"tpd_{case.place}_{edge}_ns = {delay * 1e9:.4f}")
+        wrong += int(delay is None or delay > LATEST or not right)
+    return wrong
+
+
+def control_errors(table):
+    """Control lines that left code 00, no swap and normal mode after reset."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    awake = table["time"] > 0.2e-6
+    levels = dict(zip(ramps.CONTROL_NODES, (vdd, vdd, vdd, vddl)))
+    return sum(int(np.any(table[node][awake] > level / 2)) for node, level in levels.items())
+
+
 def main(bench):
     if bench not in ramps.DECKS:
         raise SystemExit(f"post_ramps: unknown bench {bench!r}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     cases = ramps.DECKS[bench][1]
-    table = measure.read_table(folder / "ramps.txt", ["time", "v(d)", "v(out)"])
+    columns = ["time", "v(d)", "v(out)"]
+    if bench in ramps.CONTROLLED:
+        columns += list(ramps.CONTROL_NODES)
+    table = measure.read_table(folder / "ramps.txt", columns)
     if table["time"][-1] < ramps.schedule(cases)[-1].end:
         raise measure.MeasureError("ramps.txt ends before the last case (truncated run)")
 
     widths = {}
+    errors = 0
     for case, timing in zip(cases, ramps.schedule(cases)):
+        if bench == "function":
+            errors += decisions(table, case, timing, threshold)
+            continue
         upper, lower = fine_trips(table, timing, threshold)
         width, centre = measure.loop(upper, lower)
         widths[case.tag] = width * 1e3
@@ -90,16 +128,23 @@ def main(bench):
             print(f"hys_{case.place}_{case.code:02b}_mv = {width * 1e3:.4f}")
         if bench == "offset":
             print(f"offset_mv = {centre * 1e3:.4f}")
-        if case.extra == "steps":
+        if case.extra == "steps" and bench == "delay":
             print(f"trip_up_mv = {upper * 1e3:.4f}")
             print(f"trip_down_mv = {lower * 1e3:.4f}")
-            delays = steps(table, timing, (upper, lower), threshold)
-            for edge, delay in delays.items():
+            results = steps(table, timing, (upper, lower), threshold)
+            for edge, (delay, _) in results.items():
+                if delay is None:
+                    raise measure.MeasureError(f"out does not {edge} after the {edge} step")
                 print(f"tpd_{edge}_ns = {delay * 1e9:.4f}")
-            print(f"tpd_ns = {max(delays.values()) * 1e9:.4f}")
+            print(f"tpd_ns = {max(delay for delay, _ in results.values()) * 1e9:.4f}")
         if case.extra == "square":
             print(f"centre_{case.place}_mv = {centre * 1e3:.4f}")
             print(f"wrong_cm_{case.place} = {square(table, timing, centre, threshold)}")
+
+    if bench == "function":
+        control = control_errors(table)
+        print(f"control_errors = {control}")
+        print(f"errors = {errors + control}")
 
     if bench == "hyst_codes":
         rises = [widths[f"{place}_{code + 1:02b}"] - widths[f"{place}_{code:02b}"]

@@ -15,11 +15,6 @@ UP = (7.5e-6, 10.5e-6)
 DOWN = (10.5e-6, 13.5e-6)
 
 
-def window(table, span):
-    keep = (table["time"] >= span[0]) & (table["time"] <= span[1])
-    return {name: values[keep] for name, values in table.items()}
-
-
 def expect(record, node, level, high, what):
     state = record[node] > level / 2
     if not np.all(state == high):
@@ -37,7 +32,7 @@ def main():
     )
 
     # the controller must hold each forced state for the whole ramp
-    records = {name: window(table, span) for name, span in
+    records = {name: measure.window(table, *span) for name, span in
                (("swap0", SWAP0), ("swap1", SWAP1), ("up", UP), ("down", DOWN))}
     for name, mode, swap in (("swap0", True, False), ("swap1", True, True),
                              ("up", False, False), ("down", False, False)):

@@ -1,12 +1,6 @@
 Radial-trip largest gate and drain voltages of the hv devices over a common-mode sweep
 .include ../circuits/radial_trip.spice
-.options rshunt=1e9
-
-* supplies and the bench's 10 uA, as in the fixture
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
-cpin ibias 0 1p
+.include supply.spice
 
 * every control bit toggles through the kit buffers
 vh0 h0in 0 pulse(0 {vddl} 0.25u 1n 1n 0.25u 0.5u)

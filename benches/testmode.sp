@@ -1,13 +1,7 @@
 Radial-trip test-mode offset against a direct trip-point sweep
 .include ../circuits/radial_trip.spice
 .include ctrl_digital.spice
-.options rshunt=1e9
-
-* supplies and the bench's 10 uA, as in the fixture
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
-cpin ibias 0 1p
+.include supply.spice
 
 * controller, 50 MHz clock, sdi changes on falling edges
 * Key 8'hA7 from 200 ns. Test-mode frames then start at 360 ns + k x 160 ns, so

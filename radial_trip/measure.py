@@ -102,6 +102,21 @@ def read_table(path, columns=None):
     return selected
 
 
+def window(table, start, stop):
+    """Rows of a read_table result whose scale lies from start to stop, both included."""
+    if "time" not in table:
+        raise MeasureError("the table has no time column")
+    if not stop > start:
+        raise MeasureError(f"window from {start:.6g} to {stop:.6g} is empty")
+    keep = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(
+            f"the record holds {np.count_nonzero(keep)} points from {start:.6g} to {stop:.6g} "
+            "(truncated run or wrong schedule)"
+        )
+    return {name: values[keep] for name, values in table.items()}
+
+
 def read_figures(path):
     """Collect the `name = number` lines of a simulator log; the last value of a name wins."""
     if not os.path.isfile(path):

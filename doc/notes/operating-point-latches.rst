@@ -9,3 +9,8 @@ fine code-00 ramp in hyst_mid and several in hyst_codes still failed. 1 Gohm con
 every signoff corner. It draws at most 3.6 nA from a node, which moves no node of the
 circuit by a measurable amount. Each deck also starts its ramps 20 mV or more away from the
 trip point, so the latches have one state to settle in.
+
+The signoff configuration also sets gmin to 0.1 nS and gives the operating point 1000
+iterations (itl1, itl6), and the bench puts 1 pF on the ibias pin for its wiring. These were in
+place when every corner first converged. They have not been shown to be needed one by one,
+and their effect on the figures was not measured on its own.

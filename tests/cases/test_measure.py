@@ -12,6 +12,7 @@ from radial_trip.measure import (
     read_table,
     trip_point,
     trip_points,
+    window,
 )
 
 PS = 1e-12
@@ -396,3 +397,18 @@ def test_read_figures(tmp_path):
 def test_read_figures_missing(tmp_path):
     with pytest.raises(MeasureError, match="not found"):
         read_figures(tmp_path / "absent.log")
+
+
+def test_window_keeps_both_ends():
+    table = {"time": np.array([0.0, 1.0, 2.0, 3.0, 4.0]), "v(d)": np.array([5.0, 6.0, 7.0, 8.0, 9.0])}
+    part = window(table, 1.0, 3.0)
+    assert list(part["time"]) == [1.0, 2.0, 3.0]
+    assert list(part["v(d)"]) == [6.0, 7.0, 8.0]
+
+
+def test_window_past_the_record_raises():
+    table = {"time": np.array([0.0, 1.0, 2.0]), "v(d)": np.array([0.0, 1.0, 2.0])}
+    with pytest.raises(MeasureError, match="truncated"):
+        window(table, 1.5, 5.0)
+    with pytest.raises(MeasureError, match="empty"):
+        window(table, 2.0, 1.0)

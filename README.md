@@ -54,7 +54,7 @@ fixed-seed mismatch samples. The noise figure is a small-signal `.noise` estimat
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
 | model_delay, flow_setup, flow_hold, flow_drc | | not built yet | | |
 
-The datasheet (`doc/datasheet.rst`) gives every corner.
+The datasheet gives every corner.
 
 ## Ports of the core (`radial_trip`)
 
