@@ -127,7 +127,7 @@ tail current settle within 5% before the supply ramp ends, between 6.9 and 8.6 u
 vdda, every level shifter woke at 0 and out was right for a 50 mV input at every corner.
 
 The delay of the 50 mV to 10 mV steps in the whole-circuit bench, at the three common modes
-and with the controller running, is at most 8.78 ns (ss_hot).
+and with the controller running, is at most 8.76 ns (ss_hot).
 
 Offset and test mode
 --------------------
