@@ -23,16 +23,24 @@ test: build/ctrl_cosim.vvp
 
 # Sweeps outside CI. Each run's output is kept under runs/, a failed one too, so
 # the recipes go on past a missed row and record its exit status.
+CROSSINGS := crossings/radial_trip_crossings.toml
+ANALOG_CROSSINGS := ss_hot_lowres,ff_cold_highres,ss_cold_lowres,ff_hot_lowsupply
+CROSSING_BENCHES := swap margins startup hyst_mid cmloop delay
+
 crossings: build/ctrl_cosim.vvp
 	mkdir -p runs/crossings
-	for corner in ss_hot_lowres ff_cold_highres; do \
-	  $(SIGNOFF) sim crossings/radial_trip_crossings.toml hyst_mid --corner $$corner \
-	    > runs/crossings/hyst_mid_$$corner.txt 2>&1; \
-	  echo "exit status $$?" >> runs/crossings/hyst_mid_$$corner.txt; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(ANALOG_CROSSINGS) --out build/signoff/crossings.$$bench \
+	    > runs/crossings/$$bench.txt 2>&1; \
+	  echo "exit status $$?" >> runs/crossings/$$bench.txt; \
 	done
-	$(SIGNOFF) sim crossings/radial_trip_crossings.toml lshift --corner sf_cold_lowlogic \
-	  > runs/crossings/lshift_sf_cold_lowlogic.txt 2>&1; \
-	  echo "exit status $$?" >> runs/crossings/lshift_sf_cold_lowlogic.txt
+	for corner in $$(echo $(ANALOG_CROSSINGS) | tr , ' '); do \
+	  echo "# $$corner" >> runs/crossings/margins.txt; \
+	  grep -a '^# ' build/signoff/crossings.margins/spec/margins/$$corner/run.log >> runs/crossings/margins.txt; \
+	done
+	$(SIGNOFF) sim $(CROSSINGS) lshift --corner sf_cold_lowlogic --out build/signoff/crossings.lshift \
+	  > runs/crossings/lshift.txt 2>&1; \
+	  echo "exit status $$?" >> runs/crossings/lshift.txt
 
 stress: build/ctrl_cosim.vvp
 	mkdir -p runs/stress

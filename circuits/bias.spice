@@ -20,10 +20,12 @@ XMNC2 nbias2 ncas nn2 vssa sg13_hv_nmos w=4u l=0.6u ng=1
 XMN2 nn2 nbias2 vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
 
 * pmos reference, fed by one nmos unit
+* pcas sits well under pbias so the 100 uA folding sources keep 0.1 V over
+* saturation at ff_hot, and psw halfway down lets pre1's pmos tail work at input vdda
 XMN1 n1 nbias vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
 XMNC1 pcas ibias n1 vssa sg13_hv_nmos w=4u l=0.6u ng=1
-XRP1 pbias psw vssa rppd w=0.5u l=57u
-XRP2 psw pcas vssa rppd w=0.5u l=29u
+XRP1 pbias psw vssa rppd w=0.5u l=66u
+XRP2 psw pcas vssa rppd w=0.5u l=72u
 XMPC0 pbias pcas pp vdda sg13_hv_pmos w=8u l=0.6u ng=1
 XMP0 pp pbias vdda vdda sg13_hv_pmos w=4u l=1.2u ng=1
 

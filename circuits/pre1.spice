@@ -37,7 +37,8 @@ XMNCB o1n ncas gb vssa sg13_hv_nmos w=12u l=0.6u ng=3
 XRLA o1p x1 vssa rsil w=0.5u l={rload_l}
 XRLB o1n x1 vssa rsil w=0.5u l={rload_l}
 
-* x1 carries a fixed 100 uA at about 0.5 V overdrive, to lift o1 above pre2's floor at ff_cold
-XMX1 x1 x1 vssa vssa sg13_hv_nmos w=8u l=1u ng=2
+* x1 carries a fixed 100 uA and lifts o1 above pre2's floor at ff_cold
+* 6u rather than 8u, for 0.1 V over saturation of pre2's tail at ss_cold with low rsil
+XMX1 x1 x1 vssa vssa sg13_hv_nmos w=6u l=1u ng=2
 
 .ends pre1
