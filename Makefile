@@ -1,10 +1,12 @@
 # Radial-trip build and checks
 
 PYTHON := /usr/bin/python3
+# KLayout's Python, for the layout script and its plot
+LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with the klayout module))
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test crossings stress plots clean
+.PHONY: all function test gds layout-plot crossings stress plots clean
 
 all: build/ctrl_cosim.vvp function
 
@@ -17,9 +19,14 @@ build/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
 function: build/ctrl_cosim.vvp
 	$(SIGNOFF) sim signoff/radial_trip.toml function --corner tt
 
-test: build/ctrl_cosim.vvp
+test: build/ctrl_cosim.vvp gds
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# pre12 layout; the script writes the GDS before it judges its own rule figures
+gds:
+	rm -f build/gds/pre12.gds
+	$(LAYOUT_PYTHON) layout/pre12.py build/gds/pre12.gds
 
 # Sweeps outside CI. Each run's output is kept under runs/, a failed one too, so
 # the recipes go on past a missed row and record its exit status.
@@ -49,3 +56,6 @@ clean:
 # datasheet plots from the last make test
 plots:
 	$(PYTHON) doc/plots.py
+
+layout-plot: gds
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/pre12.gds doc/pre12_layout.png

@@ -1,0 +1,449 @@
+"""Radial-trip pre12 layout: pre1 and pre2 drawn as one cell with the kit's PCells.
+
+Usage: pre12.py OUTPUT.gds. The GDS is written before the two rule measurements are judged,
+so a broken rule still leaves the drawing to look at (and for the kit's DRC to refuse).
+"""
+import math
+import os
+import sys
+
+import klayout.db as db
+
+KLAYOUT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [KLAYOUT + "/python", KLAYOUT + "/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# Device table, mirroring circuits/pre1.spice and circuits/pre2.spice. Widths are totals in um,
+# as in the schematics. Each device is drawn as `parts` PCells of ng/parts fingers.
+PORTS = "vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas vdda vssa".split()
+SWITCH_GATE = {"x1": "c0b", "x2": "c1b"}
+RLOAD_L = 570.0
+RLOAD_W = 0.5
+RLOAD_SEGMENTS = 10
+
+DEVICES = {
+    # pre1 input pairs and current switches
+    "XMN1A": dict(type="n", w=32, l=1, ng=4, parts=2, d="fb", g="vp", s="tn"),
+    "XMN1B": dict(type="n", w=32, l=1, ng=4, parts=2, d="fa", g="vn", s="tn"),
+    "XMNT": dict(type="n", w=8, l=1.2, ng=4, parts=1, d="tn", g="nbias", s="vssa"),
+    "XMNSA": dict(type="n", w=32, l=1, ng=4, parts=2, d="fa", g="nsw", s="tn"),
+    "XMNSB": dict(type="n", w=32, l=1, ng=4, parts=2, d="fb", g="nsw", s="tn"),
+    "XMP1A": dict(type="p", w=64, l=1, ng=8, parts=2, d="gb", g="vp", s="tp"),
+    "XMP1B": dict(type="p", w=64, l=1, ng=8, parts=2, d="ga", g="vn", s="tp"),
+    "XMPT": dict(type="p", w=16, l=1.2, ng=4, parts=1, d="tp", g="pbias", s="vdda"),
+    "XMPSA": dict(type="p", w=64, l=1, ng=8, parts=2, d="ga", g="psw", s="tp"),
+    "XMPSB": dict(type="p", w=64, l=1, ng=8, parts=2, d="gb", g="psw", s="tp"),
+    # pre1 folding sources, cascodes and sinks
+    "XMPFA": dict(type="p", w=40, l=1.2, ng=10, parts=5, d="fa", g="pbias", s="vdda"),
+    "XMPFB": dict(type="p", w=40, l=1.2, ng=10, parts=5, d="fb", g="pbias", s="vdda"),
+    "XMPCA": dict(type="p", w=16, l=0.5, ng=4, parts=1, d="o1p", g="pcas", s="fa"),
+    "XMPCB": dict(type="p", w=16, l=0.5, ng=4, parts=1, d="o1n", g="pcas", s="fb"),
+    "XMNFA": dict(type="n", w=10, l=1.2, ng=5, parts=5, d="ga", g="nbias", s="vssa"),
+    "XMNFB": dict(type="n", w=10, l=1.2, ng=5, parts=5, d="gb", g="nbias", s="vssa"),
+    "XMNCA": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1p", g="ncas", s="ga"),
+    "XMNCB": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1n", g="ncas", s="gb"),
+    "XMX1": dict(type="n", w=8, l=1, ng=2, parts=1, d="x1", g="x1", s="vssa"),
+    # pre2 pair and tail
+    "XMNA": dict(type="n", w=5, l=1, ng=2, parts=2, d="o2n", g="o1p", s="t2"),
+    "XMNB": dict(type="n", w=5, l=1, ng=2, parts=2, d="o2p", g="o1n", s="t2"),
+    "XMNT2": dict(type="n", w=8, l=1.2, ng=4, parts=1, d="t2", g="nbias", s="vssa"),
+    # pre2 loads, unit fingers of 0.4u/0.5u
+    "XMDA": dict(type="p", w=5.2, l=0.5, ng=13, parts=1, d="o2p", g="o2p", s="vdda"),
+    "XMDB": dict(type="p", w=5.2, l=0.5, ng=13, parts=1, d="o2n", g="o2n", s="vdda"),
+    "XMBA": dict(type="p", w=0.8, l=0.5, ng=2, parts=1, d="o2p", g="o2n", s="vdda"),
+    "XMBB": dict(type="p", w=0.8, l=0.5, ng=2, parts=1, d="o2n", g="o2p", s="vdda"),
+    "XMX1A": dict(type="p", w=6, l=0.5, ng=15, parts=1, d="o2p", g="o2n", s="s1a"),
+    "XMX1B": dict(type="p", w=6, l=0.5, ng=15, parts=1, d="o2n", g="o2p", s="s1b"),
+    "XMX2A": dict(type="p", w=8.4, l=0.5, ng=21, parts=1, d="o2p", g="o2n", s="s2a"),
+    "XMX2B": dict(type="p", w=8.4, l=0.5, ng=21, parts=1, d="o2n", g="o2p", s="s2b"),
+    # pre2 switches
+    "XMS1A": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s1a", g=SWITCH_GATE["x1"], s="vdda"),
+    "XMS1B": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s1b", g=SWITCH_GATE["x1"], s="vdda"),
+    "XMS2A": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s2a", g=SWITCH_GATE["x2"], s="vdda"),
+    "XMS2B": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s2b", g=SWITCH_GATE["x2"], s="vdda"),
+}
+
+# Rows from bottom to top. A name stands for the next part of that device, "dummy:NAME" for a
+# one-finger dummy of its size on the rail. Pairs are common-centroid (ABBA), the folding
+# sources and sinks alternate, and the rsil loads interleave ABBA with a dummy at each end.
+ROWS = [
+    ["dummy:XMN1A", "XMNSA", "XMN1A", "XMN1B", "XMNSB", "XMNSB", "XMN1B", "XMN1A", "XMNSA", "dummy:XMN1A"],
+    ["XMNT", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB",
+     "XMNCA", "XMNCB", "XMX1", "XMNT2",
+     "dummy:XMNA", "XMNA", "XMNB", "XMNB", "XMNA", "dummy:XMNA"],
+    ["XMPT", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB",
+     "XMPCA", "XMPCB", "XMS1A", "XMS1B", "XMS2A", "XMS2B"],
+    ["dummy:XMP1A", "XMPSA", "XMP1A", "XMP1B", "XMPSB", "XMPSB", "XMP1B", "XMP1A", "XMPSA", "dummy:XMP1A"],
+    ["dummy:XMDA", "XMDA", "XMDB", "XMBA", "XMBB", "XMX1A", "XMX1B", "XMX2A", "XMX2B", "dummy:XMDA"],
+]
+RSIL_ORDER = "ABBA" * (RLOAD_SEGMENTS // 2)
+RSIL_ENDS = {"A": ("o1p", "x1"), "B": ("o1n", "x1")}
+
+# Kit rules measured here on our own shapes
+LU_B_MAX = 20.0
+WIDE_RULES = [  # layer, width above, parallel run above, least space
+    ("Metal1", 0.3, 1.0, 0.22),
+    ("Metal2", 0.39, 1.0, 0.24), ("Metal2", 10.0, 10.0, 0.6),
+    ("Metal3", 0.39, 1.0, 0.24), ("Metal3", 10.0, 10.0, 0.6),
+    ("Metal4", 0.39, 1.0, 0.24), ("Metal4", 10.0, 10.0, 0.6),
+    ("Metal5", 0.39, 1.0, 0.24), ("Metal5", 10.0, 10.0, 0.6),
+    ("TopMetal2", 5.0, 50.0, 5.0),
+]
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+    "Metal5": (67, 0), "TopMetal2": (134, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+
+# Drawing pitches, um
+DEVICE_GAP = 0.8
+TAP_GAP = 1.2
+TAP_EVERY = 24.0
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.6
+CHANNEL_MARGIN = 0.8
+SPINE_PITCH = 0.8
+RSIL_PITCH = 1.5
+WELL_GAP = 3.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pre12")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+PIN = {name: layout.layer(LAYERS[name][0], 2) for name in ("Metal2", "Metal3")}
+TEXT = {name: layout.layer(LAYERS[name][0], 25) for name in ("Metal2", "Metal3")}
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+def box(name, left, bottom, right, top_edge):
+    top.shapes(layer[name]).insert(db.DBox(left, bottom, right, top_edge))
+
+
+def pcell(name, params, x, y):
+    """Place one PCell variant at (x, y) and return its boxes on Metal1 and GatPoly."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"PCell {name} {params} was not made")
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    found = {}
+    for key in ("Metal1", "GatPoly"):
+        found[key] = [part.shape().dbbox().transformed(part.dtrans()).moved(x, y)
+                      for part in cell.begin_shapes_rec(layer[key]).each()]
+    return found
+
+
+class Element:
+    """A PCell of a row. Terminals are (side, net, x from the left edge, y from the baseline)."""
+
+    def __init__(self, kind, width, height, terminals, draw):
+        self.kind, self.width, self.height = kind, width, height
+        self.terminals, self.draw = terminals, draw
+
+
+def mos(kind, finger_w, l, ng, d, g, s):
+    pitch = l + 0.38
+    width = ng * pitch + 0.3
+    gate_left, gate_right = 0.34, 0.34 + (ng - 1) * pitch + l
+    terminals = [("down", g, (gate_left + gate_right) / 2, -0.52)]
+    terminals += [("up", s if index % 2 == 0 else d, 0.15 + index * pitch, 0.0) for index in range(ng + 1)]
+
+    def draw(x, y):
+        name = "nmosHV" if kind == "n" else "pmosHV"
+        shapes = pcell(name, {"w": um(finger_w * ng), "l": um(l), "ng": ng}, x, y)
+        strips = sorted({round((b.left + b.right) / 2 - x, 3) for b in shapes["Metal1"]})
+        gates = sorted({(round(b.left - x, 3), round(b.right - x, 3)) for b in shapes["GatPoly"]})
+        expected = [round(0.15 + index * pitch, 3) for index in range(ng + 1)]
+        if strips != expected or len(gates) != ng or gates[0][0] != gate_left:
+            raise SystemExit(f"{name} w={finger_w * ng} l={l} ng={ng} is not drawn where expected")
+
+        # gate strap under the fingers
+        for left, right in gates:
+            box("GatPoly", x + left, y - 0.70, x + right, y)
+            box("Cont", x + (left + right) / 2 - 0.08, y - 0.60, x + (left + right) / 2 + 0.08, y - 0.44)
+        box("GatPoly", x + gate_left, y - 0.70, x + gate_right, y - 0.34)
+        box("Metal1", x + gate_left, y - 0.65, x + gate_right, y - 0.39)
+        if kind == "p":
+            box("pSD", x - 0.18, y - 0.9, x + width + 0.18, y + finger_w + 0.4)
+
+    return Element(kind, width, finger_w, terminals, draw)
+
+
+def tap(kind, height):
+    # ntap1 is 1 um wide, the least that its buried layer allows
+    width = 0.78 if kind == "n" else 1.0
+    height = max(height, 1.0)
+    name, net = ("ptap1", "vssa") if kind == "n" else ("ntap1", "vdda")
+
+    def draw(x, y):
+        pcell(name, {"w": um(width), "l": um(height)}, x, y)
+
+    return Element("tap", width, height, [("up", net, width / 2, height / 2)], draw)
+
+
+def rsil(bottom, top_net, length):
+    def draw(x, y):
+        pcell("rsil", {"w": um(RLOAD_W), "l": um(length)}, x, y)
+
+    terminals = [("down", bottom, RLOAD_W / 2, -0.2), ("up", top_net, RLOAD_W / 2, length + 0.2)]
+    return Element("r", RLOAD_W, length, terminals, draw)
+
+
+def device_row(row):
+    elements, used = [], {}
+    for entry in row:
+        name = entry.split(":")[-1]
+        spec = DEVICES[name]
+        finger_w = spec["w"] / spec["ng"]
+        if entry.startswith("dummy:"):
+            rail = "vssa" if spec["type"] == "n" else "vdda"
+            elements.append(mos(spec["type"], finger_w, spec["l"], 1, rail, rail, rail))
+            continue
+        if spec["ng"] % spec["parts"]:
+            raise SystemExit(f"{name}: ng={spec['ng']} does not split into {spec['parts']} parts")
+        used[name] = used.get(name, 0) + 1
+        elements.append(mos(spec["type"], finger_w, spec["l"], spec["ng"] // spec["parts"],
+                            spec["d"], spec["g"], spec["s"]))
+    return elements, used
+
+
+def with_taps(elements, kind):
+    """A tap at each end of the row and at most TAP_EVERY of devices apart."""
+    height = max(element.height for element in elements)
+    placed, run = [tap(kind, height)], 0.0
+    for element in elements:
+        if run + element.width > TAP_EVERY:
+            placed.append(tap(kind, height))
+            run = 0.0
+        placed.append(element)
+        run += element.width + DEVICE_GAP
+    placed.append(tap(kind, height))
+    return placed
+
+
+def load_row():
+    """Both rsil loads as ABBA segments in series, a dummy segment at each end."""
+    length = RLOAD_L / RLOAD_SEGMENTS
+    elements, count = [rsil("vssa", "vssa", length)], {"A": 0, "B": 0}
+    for side in RSIL_ORDER:
+        k = count[side]
+        count[side] += 1
+        start = RSIL_ENDS[side][0] if k == 0 else f"r{side.lower()}{k}"
+        end = RSIL_ENDS[side][1] if k == RLOAD_SEGMENTS - 1 else f"r{side.lower()}{k + 1}"
+        # even segments run up from their start, odd ones back down
+        elements.append(rsil(start, end, length) if k % 2 == 0 else rsil(end, start, length))
+    elements.append(rsil("vssa", "vssa", length))
+    return elements
+
+
+# Rows and their x positions
+rows, row_kinds = [load_row()], ["r"]
+placed_parts = {}
+for row in ROWS:
+    elements, used = device_row(row)
+    for name, count in used.items():
+        placed_parts[name] = placed_parts.get(name, 0) + count
+    rows.append(with_taps(elements, elements[0].kind))
+    row_kinds.append(elements[0].kind)
+for name, spec in DEVICES.items():
+    if placed_parts.get(name, 0) != spec["parts"]:
+        raise SystemExit(f"{name}: {placed_parts.get(name, 0)} parts placed, {spec['parts']} in the table")
+
+positions = []
+for elements in rows:
+    x, xs = 0.0, []
+    for index, element in enumerate(elements):
+        if index:
+            before = elements[index - 1]
+            if element.kind == "r":
+                x += RSIL_PITCH - RLOAD_W
+            elif "tap" in (element.kind, before.kind):
+                x += TAP_GAP
+            else:
+                x += DEVICE_GAP
+        xs.append(x)
+        x += element.width
+    positions.append(xs)
+
+# Channels: one below and one above each row, a track per net or per group of nets that
+# do not overlap. Nets in more than one channel, and ports, also get a Metal3 spine line.
+channel_points = []
+for elements, xs in zip(rows, positions):
+    for side in ("down", "up"):
+        points = {}
+        for element, x in zip(elements, xs):
+            for where, net, dx, dy in element.terminals:
+                if where == side:
+                    points.setdefault(net, []).append((x + dx, dy))
+        channel_points.append(points)
+
+seen = {}
+for points in channel_points:
+    for net in points:
+        seen[net] = seen.get(net, 0) + 1
+spine_nets = [net for net in PORTS if net in seen] + sorted(net for net, n in seen.items() if n > 1 and net not in PORTS)
+missing = [net for net in PORTS if net not in seen]
+if missing:
+    raise SystemExit(f"ports not drawn: {' '.join(missing)}")
+spine_x = {net: -2.0 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+
+channel_tracks = []
+for points in channel_points:
+    spans = []
+    for net, where in points.items():
+        xs = [x for x, _ in where] + ([spine_x[net]] if net in spine_x else [])
+        spans.append((min(xs) - 0.25, max(xs) + 0.25, net))
+    tracks = []
+    for left, right, net in sorted(spans):
+        for track in tracks:
+            if track[-1][1] + TRACK_PITCH - TRACK_WIDTH <= left:
+                track.append((left, right, net))
+                break
+        else:
+            tracks.append([(left, right, net)])
+    channel_tracks.append(tracks)
+
+# Rows and channels from the bottom up
+baselines, track_y = [], []
+y = 0.0
+for index, elements in enumerate(rows):
+    below, above = channel_tracks[2 * index], channel_tracks[2 * index + 1]
+    if index and row_kinds[index] != row_kinds[index - 1]:
+        y += WELL_GAP
+    down_y = [y + CHANNEL_MARGIN + k * TRACK_PITCH for k in range(len(below))][::-1]
+    y += 2 * CHANNEL_MARGIN + max(len(below) - 1, 0) * TRACK_PITCH + 0.7
+    baselines.append(y)
+    y += max(element.height for element in elements) + 0.4
+    up_y = [y + CHANNEL_MARGIN + k * TRACK_PITCH for k in range(len(above))]
+    y += 2 * CHANNEL_MARGIN + max(len(above) - 1, 0) * TRACK_PITCH
+    track_y += [down_y, up_y]
+
+# Devices
+for elements, xs, y0 in zip(rows, positions, baselines):
+    for element, x in zip(elements, xs):
+        element.draw(x, y0)
+
+
+def via1(x, y):
+    box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# Stubs, tracks and spine
+spine_y = {}
+for channel, (tracks, ys) in enumerate(zip(channel_tracks, track_y)):
+    row = channel // 2
+    points = channel_points[channel]
+    for track, yt in zip(tracks, ys):
+        for left, right, net in track:
+            box("Metal2", left, yt - TRACK_WIDTH / 2, right, yt + TRACK_WIDTH / 2)
+            for x, dy in points[net]:
+                start = baselines[row] + dy
+                box("Metal1", x - 0.08, min(start, yt), x + 0.08, max(start, yt))
+                via1(x, yt)
+            if net in spine_x:
+                xs = spine_x[net]
+                box("Via2", xs - 0.095, yt - 0.095, xs + 0.095, yt + 0.095)
+                spine_y.setdefault(net, []).append(yt)
+
+for net, ys in spine_y.items():
+    xs = spine_x[net]
+    low, high = min(ys) - 0.25, max(ys) + 0.25
+    if high - low < 2.0:
+        high = low + 2.0
+    box("Metal3", xs - 0.15, low, xs + 0.15, high)
+    if net in PORTS:
+        top.shapes(PIN["Metal3"]).insert(db.DBox(xs - 0.15, low, xs + 0.15, high))
+        top.shapes(TEXT["Metal3"]).insert(db.DText(net, db.DTrans(xs, (low + high) / 2)))
+
+# Wells and thick oxide
+for elements, xs, y0, kind in zip(rows, positions, baselines, row_kinds):
+    if kind == "r":
+        continue
+    left, right = xs[0], xs[-1] + elements[-1].width
+    height = max(element.height for element in elements)
+    box("ThickGateOx", left - 0.7, y0 - 1.2, right + 0.7, y0 + height + 0.7)
+pmos_rows = [index for index, kind in enumerate(row_kinds) if kind == "p"]
+if pmos_rows:
+    first, last = pmos_rows[0], pmos_rows[-1]
+    right = max(positions[index][-1] + rows[index][-1].width for index in pmos_rows)
+    height = max(element.height for element in rows[last])
+    box("NWell", -1.0, baselines[first] - 1.9, right + 1.0, baselines[last] + height + 1.0)
+
+output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pre12.gds"
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
+bbox = top.dbbox()
+print(f"pre12: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2, written to {output}")
+
+
+# Rule measurements on the drawn shapes
+def region(name):
+    return db.Region(top.begin_shapes_rec(layer[name])).merged()
+
+
+def lu_b():
+    """Largest distance from any N+ diffusion outside an NWell to a substrate tie, or None."""
+    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+    nplus, ties = (activ - psd) - nwell, (activ & psd) - nwell
+    if nplus.is_empty():
+        return 0.0
+    if ties.is_empty():
+        return None
+    low, high = 0.0, 1000.0
+    while high - low > 0.01:
+        middle = (low + high) / 2
+        radius = round(middle / layout.dbu)
+        disc = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius), 64)
+        # the 64-gon lies inside the circle, so the figure errs high by under 0.2%
+        if (nplus - ties.minkowski_sum(disc)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def least_wide_space(name, width, run, probe):
+    """Least space between a line wider than width and another shape over a run above run."""
+    shapes = region(name)
+    half = round((width / 2 + 0.001) / layout.dbu)
+    wide = shapes.sized(-half).sized(half) & shapes
+    if wide.is_empty():
+        return None, 0
+    least, lines = None, 0
+    for polygon in shapes.interacting(wide).each():
+        lines += 1
+        own = db.Region(polygon)
+        pairs = (wide & own).separation_check(shapes - own, round(probe / layout.dbu), False, db.Region.Euclidian,
+                                              None, round(run / layout.dbu) + 1, None)
+        for pair in pairs.each():
+            distance = pair.distance() * layout.dbu
+            least = distance if least is None else min(least, distance)
+    return least if least is not None else probe, lines
+
+
+broken = []
+distance = lu_b()
+if distance is None:
+    print(f"LU.b: no substrate tie drawn (rule: at most {LU_B_MAX:g} um from every N+ diffusion)")
+    broken.append("LU.b")
+else:
+    print(f"LU.b: N+ diffusion lies at most {distance:.2f} um from a substrate tie (rule: at most {LU_B_MAX:g} um)")
+    if distance > LU_B_MAX:
+        broken.append("LU.b")
+for name, width, run, space in WIDE_RULES:
+    least, lines = least_wide_space(name, width, run, max(3.0, 4 * space))
+    label = f"{name} beside lines wider than {width:g} um over a run above {run:g} um"
+    if least is None:
+        print(f"{label}: no such line drawn (rule: space at least {space:g} um)")
+        continue
+    exceeds = "at least " if least >= max(3.0, 4 * space) else ""
+    print(f"{label}: least space {exceeds}{least:.3f} um on {lines} lines (rule: at least {space:g} um)")
+    if least < space:
+        broken.append(f"{name} wide space")
+if broken:
+    raise SystemExit(f"pre12: kit rules broken on the drawn shapes: {', '.join(broken)}")
