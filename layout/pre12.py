@@ -1,9 +1,4 @@
-"""Radial-trip pre12 layout: pre1 and pre2 drawn as one cell with the kit's PCells.
-
-Usage: pre12.py OUTPUT.gds. The GDS is written before the two rule measurements are judged,
-so a broken rule still leaves the drawing to look at (and for the kit's DRC to refuse).
-"""
-import math
+"""Radial-trip pre12 layout: pre1 and pre2 drawn as one cell with the kit's PCells."""
 import os
 import sys
 
@@ -14,12 +9,13 @@ sys.path[:0] = [KLAYOUT + "/python", KLAYOUT + "/python/pycell4klayout-api/sourc
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # Device table, mirroring circuits/pre1.spice and circuits/pre2.spice. Widths are totals in um,
-# as in the schematics. Each device is drawn as `parts` PCells of ng/parts fingers.
+# as in the schematics. Each device is drawn as `parts` PCells of ng/parts fingers (a one-finger
+# device splits by width). RLOAD_L is pre1's rload_l.
 PORTS = "vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas vdda vssa".split()
 SWITCH_GATE = {"x1": "c0b", "x2": "c1b"}
 RLOAD_L = 570.0
 RLOAD_W = 0.5
-RLOAD_SEGMENTS = 10
+RLOAD_SEGMENTS = 16
 
 DEVICES = {
     # pre1 input pairs and current switches
@@ -44,8 +40,8 @@ DEVICES = {
     "XMNCB": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1n", g="ncas", s="gb"),
     "XMX1": dict(type="n", w=8, l=1, ng=2, parts=1, d="x1", g="x1", s="vssa"),
     # pre2 pair and tail
-    "XMNA": dict(type="n", w=5, l=1, ng=2, parts=2, d="o2n", g="o1p", s="t2"),
-    "XMNB": dict(type="n", w=5, l=1, ng=2, parts=2, d="o2p", g="o1n", s="t2"),
+    "XMNA": dict(type="n", w=5, l=1, ng=1, parts=2, d="o2n", g="o1p", s="t2"),
+    "XMNB": dict(type="n", w=5, l=1, ng=1, parts=2, d="o2p", g="o1n", s="t2"),
     "XMNT2": dict(type="n", w=8, l=1.2, ng=4, parts=1, d="t2", g="nbias", s="vssa"),
     # pre2 loads, unit fingers of 0.4u/0.5u
     "XMDA": dict(type="p", w=5.2, l=0.5, ng=13, parts=1, d="o2p", g="o2p", s="vdda"),
@@ -63,9 +59,10 @@ DEVICES = {
     "XMS2B": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s2b", g=SWITCH_GATE["x2"], s="vdda"),
 }
 
-# Rows from bottom to top. A name stands for the next part of that device, "dummy:NAME" for a
-# one-finger dummy of its size on the rail. Pairs are common-centroid (ABBA), the folding
-# sources and sinks alternate, and the rsil loads interleave ABBA with a dummy at each end.
+# Device rows, NMOS from the bottom up beside the rsil loads, then PMOS above them. A name stands
+# for the next part of that device, "dummy:NAME" for a one-finger dummy of its part's size on the
+# rail. Pairs are common-centroid (ABBA), the folding sources and sinks alternate, and the rsil
+# loads interleave ABBA with a dummy at each end.
 ROWS = [
     ["dummy:XMN1A", "XMNSA", "XMN1A", "XMN1B", "XMNSB", "XMNSB", "XMN1B", "XMN1A", "XMNSA", "dummy:XMN1A"],
     ["XMNT", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB",
@@ -81,7 +78,8 @@ RSIL_ENDS = {"A": ("o1p", "x1"), "B": ("o1n", "x1")}
 
 # Kit rules measured here on our own shapes
 LU_B_MAX = 20.0
-WIDE_RULES = [  # layer, width above, parallel run above, least space
+# layer, width above, parallel run above, least space beside
+WIDE_RULES = [
     ("Metal1", 0.3, 1.0, 0.22),
     ("Metal2", 0.39, 1.0, 0.24), ("Metal2", 10.0, 10.0, 0.6),
     ("Metal3", 0.39, 1.0, 0.24), ("Metal3", 10.0, 10.0, 0.6),
@@ -106,14 +104,14 @@ CHANNEL_MARGIN = 0.8
 SPINE_PITCH = 0.8
 RSIL_PITCH = 1.5
 WELL_GAP = 3.0
+COLUMN_GAP = 3.0
 
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("pre12")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-PIN = {name: layout.layer(LAYERS[name][0], 2) for name in ("Metal2", "Metal3")}
-TEXT = {name: layout.layer(LAYERS[name][0], 25) for name in ("Metal2", "Metal3")}
+port_pin, port_text = layout.layer(30, 2), layout.layer(30, 25)
 
 
 def um(value):
@@ -193,21 +191,28 @@ def rsil(bottom, top_net, length):
     return Element("r", RLOAD_W, length, terminals, draw)
 
 
+def split(name):
+    """Finger width and fingers of each part of a device. A one-finger device splits by width."""
+    spec = DEVICES[name]
+    if spec["ng"] == 1:
+        return spec["w"] / spec["parts"], 1
+    if spec["ng"] % spec["parts"]:
+        raise SystemExit(f"{name}: ng={spec['ng']} does not split into {spec['parts']} parts")
+    return spec["w"] / spec["ng"], spec["ng"] // spec["parts"]
+
+
 def device_row(row):
     elements, used = [], {}
     for entry in row:
         name = entry.split(":")[-1]
         spec = DEVICES[name]
-        finger_w = spec["w"] / spec["ng"]
+        finger_w, fingers = split(name)
         if entry.startswith("dummy:"):
             rail = "vssa" if spec["type"] == "n" else "vdda"
             elements.append(mos(spec["type"], finger_w, spec["l"], 1, rail, rail, rail))
             continue
-        if spec["ng"] % spec["parts"]:
-            raise SystemExit(f"{name}: ng={spec['ng']} does not split into {spec['parts']} parts")
         used[name] = used.get(name, 0) + 1
-        elements.append(mos(spec["type"], finger_w, spec["l"], spec["ng"] // spec["parts"],
-                            spec["d"], spec["g"], spec["s"]))
+        elements.append(mos(spec["type"], finger_w, spec["l"], fingers, spec["d"], spec["g"], spec["s"]))
     return elements, used
 
 
@@ -253,9 +258,12 @@ for name, spec in DEVICES.items():
     if placed_parts.get(name, 0) != spec["parts"]:
         raise SystemExit(f"{name}: {placed_parts.get(name, 0)} parts placed, {spec['parts']} in the table")
 
+# The NMOS rows stand to the right of the loads, the PMOS rows above both
 positions = []
-for elements in rows:
+for elements, kind in zip(rows, row_kinds):
     x, xs = 0.0, []
+    if kind == "n":
+        x = len(rows[0]) * RSIL_PITCH + COLUMN_GAP
     for index, element in enumerate(elements):
         if index:
             before = elements[index - 1]
@@ -285,10 +293,10 @@ seen = {}
 for points in channel_points:
     for net in points:
         seen[net] = seen.get(net, 0) + 1
-spine_nets = [net for net in PORTS if net in seen] + sorted(net for net, n in seen.items() if n > 1 and net not in PORTS)
-missing = [net for net in PORTS if net not in seen]
-if missing:
-    raise SystemExit(f"ports not drawn: {' '.join(missing)}")
+spine_nets = PORTS + sorted(net for net, n in seen.items() if n > 1 and net not in PORTS)
+for net in PORTS:
+    if net not in seen:
+        print(f"note: port {net} reaches no device, so it is only a labelled Metal3 line")
 spine_x = {net: -2.0 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
 
 channel_tracks = []
@@ -308,19 +316,35 @@ for points in channel_points:
     channel_tracks.append(tracks)
 
 # Rows and channels from the bottom up
-baselines, track_y = [], []
-y = 0.0
-for index, elements in enumerate(rows):
+def channel_span(count):
+    return 2 * CHANNEL_MARGIN + max(count - 1, 0) * TRACK_PITCH
+
+
+def place(index, y, up_from=None):
+    """Place row index with its lower channel from y; return where its upper channel ends."""
     below, above = channel_tracks[2 * index], channel_tracks[2 * index + 1]
-    if index and row_kinds[index] != row_kinds[index - 1]:
-        y += WELL_GAP
     down_y = [y + CHANNEL_MARGIN + k * TRACK_PITCH for k in range(len(below))][::-1]
-    y += 2 * CHANNEL_MARGIN + max(len(below) - 1, 0) * TRACK_PITCH + 0.7
-    baselines.append(y)
-    y += max(element.height for element in elements) + 0.4
-    up_y = [y + CHANNEL_MARGIN + k * TRACK_PITCH for k in range(len(above))]
-    y += 2 * CHANNEL_MARGIN + max(len(above) - 1, 0) * TRACK_PITCH
-    track_y += [down_y, up_y]
+    y += channel_span(len(below)) + 0.7
+    baselines[index] = y
+    y += max(element.height for element in rows[index]) + 0.4
+    y = max(y, up_from or y)
+    track_y[2 * index], track_y[2 * index + 1] = down_y, [y + CHANNEL_MARGIN + k * TRACK_PITCH for k in range(len(above))]
+    return y + channel_span(len(above))
+
+
+baselines, track_y = [0.0] * len(rows), [None] * (2 * len(rows))
+nmos = [index for index, kind in enumerate(row_kinds) if kind == "n"]
+pmos = [index for index, kind in enumerate(row_kinds) if kind == "p"]
+
+# The NMOS rows' tracks cross the loads to reach the spine, so they must stay clear of the
+# loads' own channels. They start above the lower one, and the upper one waits above them.
+place(0, 0.0)
+y = baselines[0] - 0.7
+for index in nmos:
+    y = place(index, y)
+y = place(0, 0.0, up_from=y) + WELL_GAP
+for index in pmos:
+    y = place(index, y)
 
 # Devices
 for elements, xs, y0 in zip(rows, positions, baselines):
@@ -350,15 +374,15 @@ for channel, (tracks, ys) in enumerate(zip(channel_tracks, track_y)):
                 box("Via2", xs - 0.095, yt - 0.095, xs + 0.095, yt + 0.095)
                 spine_y.setdefault(net, []).append(yt)
 
-for net, ys in spine_y.items():
-    xs = spine_x[net]
+for net in spine_nets:
+    xs, ys = spine_x[net], spine_y.get(net, [0.0])
     low, high = min(ys) - 0.25, max(ys) + 0.25
     if high - low < 2.0:
         high = low + 2.0
     box("Metal3", xs - 0.15, low, xs + 0.15, high)
     if net in PORTS:
-        top.shapes(PIN["Metal3"]).insert(db.DBox(xs - 0.15, low, xs + 0.15, high))
-        top.shapes(TEXT["Metal3"]).insert(db.DText(net, db.DTrans(xs, (low + high) / 2)))
+        top.shapes(port_pin).insert(db.DBox(xs - 0.15, low, xs + 0.15, high))
+        top.shapes(port_text).insert(db.DText(net, db.DTrans(xs, (low + high) / 2)))
 
 # Wells and thick oxide
 for elements, xs, y0, kind in zip(rows, positions, baselines, row_kinds):
@@ -367,13 +391,13 @@ for elements, xs, y0, kind in zip(rows, positions, baselines, row_kinds):
     left, right = xs[0], xs[-1] + elements[-1].width
     height = max(element.height for element in elements)
     box("ThickGateOx", left - 0.7, y0 - 1.2, right + 0.7, y0 + height + 0.7)
-pmos_rows = [index for index, kind in enumerate(row_kinds) if kind == "p"]
-if pmos_rows:
-    first, last = pmos_rows[0], pmos_rows[-1]
-    right = max(positions[index][-1] + rows[index][-1].width for index in pmos_rows)
+if pmos:
+    first, last = pmos[0], pmos[-1]
+    right = max(positions[index][-1] + rows[index][-1].width for index in pmos)
     height = max(element.height for element in rows[last])
     box("NWell", -1.0, baselines[first] - 1.9, right + 1.0, baselines[last] + height + 1.0)
 
+# Write the GDS before judging the rules, so a broken rule still leaves it for the kit's DRC
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pre12.gds"
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 layout.write(output)
