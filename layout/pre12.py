@@ -38,7 +38,7 @@ DEVICES = {
     "XMNFB": dict(type="n", w=10, l=1.2, ng=5, parts=5, d="gb", g="nbias", s="vssa"),
     "XMNCA": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1p", g="ncas", s="ga"),
     "XMNCB": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1n", g="ncas", s="gb"),
-    "XMX1": dict(type="n", w=8, l=1, ng=2, parts=1, d="x1", g="x1", s="vssa"),
+    "XMX1": dict(type="n", w=6, l=1, ng=2, parts=1, d="x1", g="x1", s="vssa"),
     # pre2 pair and tail
     "XMNA": dict(type="n", w=5, l=1, ng=1, parts=2, d="o2n", g="o1p", s="t2"),
     "XMNB": dict(type="n", w=5, l=1, ng=1, parts=2, d="o2p", g="o1n", s="t2"),
