@@ -306,3 +306,29 @@ def propagation_delay(t, vin, vout, in_level, out_level, start=0.0, edge="either
             f"vout does not {way} through {out_level:.6g} after the input edge at {t_in:.6g}"
         )
     return float(outputs[0] - t_in)
+
+
+def settling_time(t, value, reference, band, start):
+    """Time from start to the last entry of value into reference +- band (relative).
+
+    The figure is negative when value was last outside the band before start, and a value
+    that ends the record outside the band raises.
+    """
+    t, value = _pair(t, value, "time", "value")
+    reference = float(reference)
+    if not math.isfinite(reference) or reference == 0:
+        raise MeasureError(f"settling reference must be finite and nonzero, not {reference}")
+    deviation = np.abs(value / reference - 1.0) - band
+    if deviation[-1] > 0:
+        raise MeasureError(
+            f"value ends {abs(value[-1] / reference - 1):.3g} away from its reference, "
+            f"outside the {band:g} band"
+        )
+    outside = np.flatnonzero(deviation > 0)
+    if outside.size == 0:
+        return float(t[0] - start)
+    last = outside[-1]
+    # linear entry between the last sample outside and the first inside
+    fraction = deviation[last] / (deviation[last] - deviation[last + 1])
+    entry = t[last] + fraction * (t[last + 1] - t[last])
+    return float(entry - start)

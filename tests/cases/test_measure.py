@@ -10,6 +10,7 @@ from radial_trip.measure import (
     propagation_delay,
     read_figures,
     read_table,
+    settling_time,
     trip_point,
     trip_points,
     window,
@@ -412,3 +413,30 @@ def test_window_past_the_record_raises():
         window(table, 1.5, 5.0)
     with pytest.raises(MeasureError, match="empty"):
         window(table, 2.0, 1.0)
+
+
+def test_settling_time_last_entry():
+    t = np.linspace(0, 10e-6, 1001)
+    current = 40e-6 * (1 - np.exp(-t / 1e-6))
+    # 5% band entered at t = -ln(0.05) us
+    settled = settling_time(t, current, 40e-6, 0.05, 1e-6)
+    assert settled == pytest.approx(-np.log(0.05) * 1e-6 - 1e-6, rel=1e-3)
+
+
+def test_settling_time_counts_a_late_excursion():
+    t = np.linspace(0, 10e-6, 1001)
+    current = np.full_like(t, 40e-6)
+    current[(t > 4e-6) & (t < 5e-6)] = 30e-6
+    assert settling_time(t, current, 40e-6, 0.05, 1e-6) == pytest.approx(4e-6, abs=2e-8)
+
+
+def test_settling_time_before_start_is_negative():
+    t = np.linspace(0, 10e-6, 1001)
+    current = np.where(t < 0.5e-6, 0.0, 40e-6)
+    assert settling_time(t, current, 40e-6, 0.05, 1e-6) == pytest.approx(-0.5e-6, abs=2e-8)
+
+
+def test_settling_time_unsettled_raises():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        settling_time(t, 40e-6 * t / t[-1] * 0.5, 40e-6, 0.05, 1e-6)
