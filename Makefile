@@ -32,7 +32,7 @@ gds:
 # the recipes go on past a missed row and record its exit status.
 CROSSINGS := crossings/radial_trip_crossings.toml
 ANALOG_CROSSINGS := ss_hot_lowres,ff_cold_highres,ss_cold_lowres,ff_hot_lowsupply
-CROSSING_BENCHES := swap margins startup hyst_mid cmloop delay
+CROSSING_BENCHES := swap margins startup hyst_mid hyst_codes cmloop delay
 
 crossings: build/ctrl_cosim.vvp
 	mkdir -p runs/crossings
