@@ -1,13 +1,12 @@
-"""Largest |V_GS| and |V_DS| of every hv device in the stress record, with each one over the rating."""
+"""Voltages across the hv devices and node excursions past the rails in the stress record."""
 import os
-import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 RATING = 3.3
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+DUT = "xdut"
 
 
 def logical_lines(path):
@@ -44,17 +43,27 @@ def read_netlist(paths):
 
 
 def flatten(subcircuits, instances, prefix, mapping, found):
+    """Leaf instances (path, cell, nets) under instances, with nets named as ngspice names them."""
     for name, nodes, cell in instances:
         path = f"{prefix}{name}"
         nets = [mapping.get(node, node if node == "0" or not prefix else f"{prefix}{node}")
                 for node in nodes]
-        if cell in DEVICES:
-            found.append((path, cell, nets))
-        elif cell in subcircuits:
+        if cell in subcircuits:
             ports, body = subcircuits[cell]
             if len(ports) != len(nets):
                 raise SystemExit(f"post_stress: {path} has {len(nets)} nodes, {cell} has {len(ports)}")
             flatten(subcircuits, body, f"{path}.", dict(zip(ports, nets)), found)
+        else:
+            found.append((path, cell, nets))
+
+
+def rails(subcircuits, instance):
+    """The nets that feed the DUT's vdda and vssa ports."""
+    _name, nodes, cell = instance
+    ports = subcircuits[cell][0]
+    if "vdda" not in ports or "vssa" not in ports:
+        raise SystemExit(f"post_stress: {cell} has no vdda and vssa ports")
+    return nodes[ports.index("vdda")], nodes[ports.index("vssa")]
 
 
 def read_record(path):
@@ -73,35 +82,85 @@ def read_record(path):
     return keep
 
 
+def stress(subcircuits, top, record):
+    """Figures and the lines naming each device over its rating."""
+    duts = [instance for instance in top if instance[0] == DUT]
+    if not duts:
+        raise SystemExit(f"post_stress: no instance {DUT} in the deck")
+    leaves = []
+    flatten(subcircuits, duts, "", {}, leaves)
+    devices = [leaf for leaf in leaves if leaf[1] in DEVICES]
+    if not devices:
+        raise SystemExit(f"post_stress: no hv device found under {DUT}")
+
+    record = dict(record)
+    record["0"] = np.zeros_like(record["time"])
+    high, low = rails(subcircuits, duts[0])
+    for net in (high, low):
+        if net not in record:
+            raise SystemExit(f"post_stress: rail {net} is not in the record")
+    supply = record[high] - record[low]
+
+    # every net that a leaf under the DUT touches, except the rails themselves
+    nets = sorted({net for _path, _cell, leaf_nets in leaves for net in leaf_nets} - {high, low})
+    past_rail, past_node = -np.inf, None
+    for net in nets:
+        if net not in record:
+            continue
+        excursion = float(np.max(np.maximum(record[net] - record[high], record[low] - record[net])))
+        if excursion > past_rail:
+            past_rail, past_node = excursion, net
+    if past_node is None:
+        raise SystemExit(f"post_stress: no net under {DUT} is in the record")
+
+    lines = []
+    worst_gs = worst_ds = 0.0
+    over_supply, over_device = -np.inf, None
+    over = 0
+    for path, cell, terminals in devices:
+        if len(terminals) != 4:
+            raise SystemExit(f"post_stress: {path} has {len(terminals)} terminals, not 4")
+        missing = [net for net in terminals if net not in record]
+        if missing:
+            raise SystemExit(f"post_stress: {path} net {missing[0]} is not in the record")
+        drain, gate, source, _bulk = (record[net] for net in terminals)
+        vgs = float(np.max(np.abs(gate - source)))
+        vds = float(np.max(np.abs(drain - source)))
+        spread = np.ptp(np.array([record[net] for net in terminals]), axis=0)
+        excess = float(np.max(spread - supply))
+        worst_gs = max(worst_gs, vgs)
+        worst_ds = max(worst_ds, vds)
+        if excess > over_supply:
+            over_supply, over_device = excess, path
+        if max(vgs, vds) > RATING:
+            over += 1
+            lines.append(f"# {path} ({cell}): V_GS {vgs:.3f} V, V_DS {vds:.3f} V")
+
+    lines.append(f"# furthest past a rail: {past_node}, {past_rail:.3f} V")
+    lines.append(f"# most across an hv device beyond the supply: {over_device}, {over_supply:.3f} V")
+    figures = {
+        "devices": len(devices),
+        "max_vgs_v": worst_gs,
+        "max_vds_v": worst_ds,
+        "devices_over_rating": over,
+        "past_rail_v": past_rail,
+        "over_supply_v": over_supply,
+    }
+    return figures, lines
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     subcircuits, top = read_netlist([folder / "cells.spice", folder / "run.sp"])
-    top = [instance for instance in top if instance[0] == "xdut"]
-    devices = []
-    flatten(subcircuits, top, "", {}, devices)
-    if not devices:
-        raise SystemExit("post_stress: no hv device found under xdut")
-
-    record = read_record(folder / "stress.txt")
-    record["0"] = np.zeros_like(record["time"])
-
-    worst_gs = worst_ds = 0.0
-    over = 0
-    for path, cell, (drain, gate, source, _bulk) in devices:
-        missing = [net for net in (drain, gate, source) if net not in record]
-        if missing:
-            raise SystemExit(f"post_stress: {path} net {missing[0]} is not in the record")
-        vgs = float(np.max(np.abs(record[gate] - record[source])))
-        vds = float(np.max(np.abs(record[drain] - record[source])))
-        worst_gs = max(worst_gs, vgs)
-        worst_ds = max(worst_ds, vds)
-        if max(vgs, vds) > RATING:
-            over += 1
-            print(f"# {path} ({cell}): V_GS {vgs:.3f} V, V_DS {vds:.3f} V")
-    print(f"devices = {len(devices)}")
-    print(f"max_vgs_v = {worst_gs:.4f}")
-    print(f"max_vds_v = {worst_ds:.4f}")
-    print(f"devices_over_rating = {over}")
+    figures, lines = stress(subcircuits, top, read_record(folder / "stress.txt"))
+    for line in lines:
+        print(line)
+    print(f"devices = {figures['devices']}")
+    for name in ("max_vgs_v", "max_vds_v"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"devices_over_rating = {figures['devices_over_rating']}")
+    for name in ("past_rail_v", "over_supply_v"):
+        print(f"{name} = {figures[name]:.4f}")
 
 
 if __name__ == "__main__":
