@@ -57,12 +57,18 @@ DEVICES = {
     "XMS1B": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s1b", g=SWITCH_GATE["x1"], s="vdda"),
     "XMS2A": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s2a", g=SWITCH_GATE["x2"], s="vdda"),
     "XMS2B": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s2b", g=SWITCH_GATE["x2"], s="vdda"),
+    # pre2 switch node pull-downs
+    "XMR1A": dict(type="n", w=1, l=0.6, ng=1, parts=1, d="s1a", g=SWITCH_GATE["x1"], s="vssa"),
+    "XMR1B": dict(type="n", w=1, l=0.6, ng=1, parts=1, d="s1b", g=SWITCH_GATE["x1"], s="vssa"),
+    "XMR2A": dict(type="n", w=1, l=0.6, ng=1, parts=1, d="s2a", g=SWITCH_GATE["x2"], s="vssa"),
+    "XMR2B": dict(type="n", w=1, l=0.6, ng=1, parts=1, d="s2b", g=SWITCH_GATE["x2"], s="vssa"),
 }
 
 # Device rows, NMOS from the bottom up beside the rsil loads, then PMOS above them. A name stands
 # for the next part of that device, "dummy:NAME" for a one-finger dummy of its part's size on the
 # rail. Pairs are common-centroid (ABBA), the folding sources and sinks alternate, and the rsil
-# loads interleave ABBA with a dummy at each end.
+# loads interleave ABBA with a dummy at each end. The switch node pull-downs, listed last, stand
+# on top of the other NMOS rows.
 ROWS = [
     ["dummy:XMN1A", "XMNSA", "XMN1A", "XMN1B", "XMNSB", "XMNSB", "XMN1B", "XMN1A", "XMNSA", "dummy:XMN1A"],
     ["XMNT", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB",
@@ -72,6 +78,7 @@ ROWS = [
      "XMPCA", "XMPCB", "XMS1A", "XMS1B", "XMS2A", "XMS2B"],
     ["dummy:XMP1A", "XMPSA", "XMP1A", "XMP1B", "XMPSB", "XMPSB", "XMP1B", "XMP1A", "XMPSA", "dummy:XMP1A"],
     ["dummy:XMDA", "XMDA", "XMDB", "XMBA", "XMBB", "XMX1A", "XMX1B", "XMX2A", "XMX2B", "dummy:XMDA"],
+    ["XMR1A", "XMR1B", "XMR2A", "XMR2B"],
 ]
 RSIL_ORDER = "ABBA" * (RLOAD_SEGMENTS // 2)
 RSIL_ENDS = {"A": ("o1p", "x1"), "B": ("o1n", "x1")}
