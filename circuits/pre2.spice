@@ -20,16 +20,16 @@ XMBB o2n o2p vdda vdda sg13_hv_pmos w=0.8u l=0.5u ng=2
 * by the edge of c0b.
 XMS1A s1a c0b vdda vdda sg13_hv_pmos w=10u l=0.5u ng=2
 XMS1B s1b c0b vdda vdda sg13_hv_pmos w=10u l=0.5u ng=2
-XMR1A s1a c0b vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
-XMR1B s1b c0b vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
+XMR1A s1a c0b vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1
+XMR1B s1b c0b vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1
 XMX1A o2p o2n s1a vdda sg13_hv_pmos w=6u l=0.5u ng=15
 XMX1B o2n o2p s1b vdda sg13_hv_pmos w=6u l=0.5u ng=15
 
 * cross pair x2, 21 fingers, M += 1.6 when c1b is low
 XMS2A s2a c1b vdda vdda sg13_hv_pmos w=10u l=0.5u ng=2
 XMS2B s2b c1b vdda vdda sg13_hv_pmos w=10u l=0.5u ng=2
-XMR2A s2a c1b vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
-XMR2B s2b c1b vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
+XMR2A s2a c1b vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1
+XMR2B s2b c1b vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1
 XMX2A o2p o2n s2a vdda sg13_hv_pmos w=8.4u l=0.5u ng=21
 XMX2B o2n o2p s2b vdda sg13_hv_pmos w=8.4u l=0.5u ng=21
 

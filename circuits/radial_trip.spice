@@ -7,7 +7,10 @@ xbias ibias nbias nsw ncas pbias psw pcas vdda vssa bias
 * control bits into the vdda domain
 xls0 hyst0 c0 c0b vddl vdda vssa lshift
 xls1 hyst1 c1 c1b vddl vdda vssa lshift
-xlss swap s sb vddl vdda vssa lshift
+* Weak buffers give s and sb edges of a few ns. Faster ones coupled through the
+* channels of the swap gates into inp and inn, which 1 kohm at the source let
+* rise 0.18 V past vdda.
+xlss swap s sb vddl vdda vssa lshift wn_out=0.5u ln_out=1.5u wp_out=1u lp_out=1.5u
 
 * signal path
 xswap inp inn s sb vp vn vdda vssa swap

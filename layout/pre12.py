@@ -58,10 +58,10 @@ DEVICES = {
     "XMS2A": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s2a", g=SWITCH_GATE["x2"], s="vdda"),
     "XMS2B": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s2b", g=SWITCH_GATE["x2"], s="vdda"),
     # pre2 switch node pull-downs
-    "XMR1A": dict(type="n", w=1, l=0.6, ng=1, parts=1, d="s1a", g=SWITCH_GATE["x1"], s="vssa"),
-    "XMR1B": dict(type="n", w=1, l=0.6, ng=1, parts=1, d="s1b", g=SWITCH_GATE["x1"], s="vssa"),
-    "XMR2A": dict(type="n", w=1, l=0.6, ng=1, parts=1, d="s2a", g=SWITCH_GATE["x2"], s="vssa"),
-    "XMR2B": dict(type="n", w=1, l=0.6, ng=1, parts=1, d="s2b", g=SWITCH_GATE["x2"], s="vssa"),
+    "XMR1A": dict(type="n", w=4, l=0.6, ng=1, parts=1, d="s1a", g=SWITCH_GATE["x1"], s="vssa"),
+    "XMR1B": dict(type="n", w=4, l=0.6, ng=1, parts=1, d="s1b", g=SWITCH_GATE["x1"], s="vssa"),
+    "XMR2A": dict(type="n", w=4, l=0.6, ng=1, parts=1, d="s2a", g=SWITCH_GATE["x2"], s="vssa"),
+    "XMR2B": dict(type="n", w=4, l=0.6, ng=1, parts=1, d="s2b", g=SWITCH_GATE["x2"], s="vssa"),
 }
 
 # Device rows, NMOS from the bottom up beside the rsil loads, then PMOS above them. A name stands
