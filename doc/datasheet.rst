@@ -244,7 +244,8 @@ worst by block at ff_cold:
 Devices that switch rail to rail see the full 3.6 V as expected, by 0.3 to 0.38 V over the
 rating. The level shifters' latch nodes and pre2's switch nodes also move about 0.45 V beyond
 the rails for under a nanosecond after each control edge, which takes those devices to 4.07 V.
-This is open, as the design note "Level shifter nodes beyond the rails" says. Each device and
+The design note "Nodes beyond the rails after control edges" gives the causes and fixes,
+and what is still open with pre12 extracted. Each device and
 its figures:
 
 .. literalinclude:: ../runs/stress/ff_cold.txt
