@@ -245,8 +245,7 @@ Devices that switch rail to rail see the full 3.6 V as expected, by 0.3 to 0.38 
 rating. The level shifters' latch nodes and pre2's switch nodes also move about 0.45 V beyond
 the rails for under a nanosecond after each control edge, which takes those devices to 4.07 V.
 The design note "Nodes beyond the rails after control edges" gives the causes and fixes,
-and what is still open with pre12 extracted. Each device and
-its figures:
+and what is still open with pre12 extracted. Each device and its figures:
 
 .. literalinclude:: ../runs/stress/ff_cold.txt
 
