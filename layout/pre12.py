@@ -113,6 +113,14 @@ RSIL_PITCH = 1.5
 WELL_GAP = 3.0
 COLUMN_GAP = 3.0
 
+# Nets that swing rail to rail on a code change. Their spines stand NOISY_GAP from their
+# neighbours, and in a channel each gets a track of its own between two vssa shield tracks.
+# Packed side by side they coupled about 40 fF into each other, which kicked a switch node
+# 0.27 V below vssa when x1 and x2 switched in opposite directions.
+NOISY = {"c0b", "c1b", "s1a", "s1b", "s2a", "s2b"}
+NOISY_GAP = 2.0
+SHIELD = "vssa"
+
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -304,7 +312,11 @@ spine_nets = PORTS + sorted(net for net, n in seen.items() if n > 1 and net not 
 for net in PORTS:
     if net not in seen:
         print(f"note: port {net} reaches no device, so it is only a labelled Metal3 line")
-spine_x = {net: -2.0 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+spine_x, x = {}, -2.0
+for index, net in enumerate(spine_nets):
+    if index:
+        x -= SPINE_PITCH + (NOISY_GAP if {net, spine_nets[index - 1]} & NOISY else 0.0)
+    spine_x[net] = x
 
 channel_tracks = []
 for points in channel_points:
@@ -313,13 +325,21 @@ for points in channel_points:
         xs = [x for x, _ in where] + ([spine_x[net]] if net in spine_x else [])
         spans.append((min(xs) - 0.25, max(xs) + 0.25, net))
     tracks = []
-    for left, right, net in sorted(spans):
+    for left, right, net in sorted(span for span in spans if span[2] not in NOISY):
         for track in tracks:
             if track[-1][1] + TRACK_PITCH - TRACK_WIDTH <= left:
                 track.append((left, right, net))
                 break
         else:
             tracks.append([(left, right, net)])
+
+    # shielded tracks
+    noisy = sorted(span for span in spans if span[2] in NOISY)
+    if noisy:
+        shield = (spine_x[SHIELD] - 0.25, max(right for _, right, _ in noisy) + 0.25, f"shield:{SHIELD}")
+        for span in noisy:
+            tracks += [[shield], [span]]
+        tracks.append([shield])
     channel_tracks.append(tracks)
 
 # Rows and channels from the bottom up
@@ -372,7 +392,9 @@ for channel, (tracks, ys) in enumerate(zip(channel_tracks, track_y)):
     for track, yt in zip(tracks, ys):
         for left, right, net in track:
             box("Metal2", left, yt - TRACK_WIDTH / 2, right, yt + TRACK_WIDTH / 2)
-            for x, dy in points[net]:
+            shield = net.startswith("shield:")
+            net = net.split(":")[-1]
+            for x, dy in [] if shield else points[net]:
                 start = baselines[row] + dy
                 box("Metal1", x - 0.08, min(start, yt), x + 0.08, max(start, yt))
                 via1(x, yt)

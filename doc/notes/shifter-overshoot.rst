@@ -64,7 +64,19 @@ Results
      - 0.060
      - shifter gate node ing, outstage XMNT2
 
-``make stress`` (runs/stress), with pre12 from its extracted layout, still fails both rows:
+The first drawing of the new pre12 still failed both rows with pre12 from its extracted
+layout (0.264 V past a rail and 0.355 V over the supply at ff_cold, 0.266 V and 0.329 V at
+ff_hot). The router had packed the switch nodes into neighbouring spines and tracks, and the
+extraction coupled s1b to s2a by 43 fF, s2a to s2b by 48 fF and c0b to c1b by 23 fF. With the
+sources swinging rail to rail, s2a was kicked 0.27 V below vssa when x1 and x2 switched in
+opposite directions, and c0b kicked c1b 0.15 V above vdda.
+
+The layout script now keeps those six nets apart. Their spines stand 2 um further from their
+neighbours, and in each channel every one of them has its own track between two vssa shield
+tracks. The extracted coupling between any two of them is now 3.1 fF at most, and each sees
+48 to 104 fF to vssa instead. The cell grew from 13459 to 18119 um2.
+
+``make stress`` (runs/stress), with pre12 from its extracted layout:
 
 .. list-table::
    :header-rows: 1
@@ -72,16 +84,12 @@ Results
    * - Corner
      - past_rail_v (V)
      - over_supply_v (V)
+     - Worst node or device
    * - ff_cold
-     - 0.264
-     - 0.355
+     - 0.077
+     - 0.085
+     - shifter gate node ing, outstage XMNT2
    * - ff_hot
-     - 0.266
-     - 0.329
-
-The extraction couples the switch nodes to each other through their adjacent spine lines and
-tracks (s1b to s2a 43 fF, s2a to s2b 48 fF), and c0b to c1b by 23 fF. With the sources now
-swinging rail to rail, s2a is kicked 0.27 V below vssa when x1 and x2 switch in opposite
-directions, and c1b is kicked 0.15 V above vdda by c0b. This is open. Keeping s1b and s2a
-apart, and c0b and c1b, in the pre12 routing should remove it, because the schematic has no
-such coupling.
+     - 0.064
+     - 0.058
+     - shifter gate node ing, outstage XMNT2
