@@ -22,15 +22,17 @@ test or run that covers it now. Nothing in the specification was eased for any o
      - serious
      - Current switches in pre1 hand each pair's tail to the fold nodes when the pair turns
        off, so each load carries 50 uA at every common mode and x1 a fixed 100 uA.
-     - function and decide_cm_low/high rows at every corner. The operating-point margins at
-       both input common modes in the crossings are not run yet (listed).
+     - function and decide_cm_low/high rows at every corner, and the margins_crossing row of
+       the crossings configuration (least V_DS - V_DSAT of every source, sink, cascode and tail
+       at input common modes of 0 V and vdda, at least 100 mV), recorded device by device
+       under runs/crossings.
    * - R2
      - With 30 uA sinks under a 40 uA PMOS tail, pre1 clips at 0.1 V common mode below the
        swing that releases code 11, so code 11 sticks.
      - serious
      - 50 uA sinks and 100 uA sources.
-     - hys_rise at every corner (hyst_codes bench, code 11 at 0.1 V included). The crossing
-       run of hyst_codes is not run yet (listed).
+     - hys_rise at every corner (hyst_codes bench, code 11 at 0.1 V included), and the
+       hys_rise_crossing row at the four analog crossings, recorded under runs/crossings.
    * - R3
      - After a command, an idle sdi held low frames 00 every 160 ns and clears swap in the
        middle of a ramp, and held high frames FF and leaves test mode.
@@ -70,14 +72,18 @@ test or run that covers it now. Nothing in the specification was eased for any o
        hysteresis, so hys00 would not catch it.
      - serious
      - Plant the switch of cross pair x1 driven by c0 instead of c0b (M = 1.3 at code 00).
-     - Not covered yet, the fault is listed as not built.
+     - The pre2_x1_switch_on_c0 fault on spec:hys00. Its patch changes pre2's schematic and
+       the layout script together, and its build redraws pre12, so LVS stays clean and only
+       the row can catch it.
    * - R9
      - At the ff corners hv devices see more than the 3.3 V that the process rates them for.
      - moderate
      - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on every device that sees the full
        supply, and the largest V_GS and V_DS printed at the ff corners.
-     - stress bench, recorded by make stress under runs/stress. The datasheet lists the
-       devices over 3.3 V.
+     - stress_past_rail and stress_over_supply rows of the project configuration at ff_cold
+       and ff_hot (no node more than 0.1 V past a rail, no hv device more than 0.1 V over
+       vdda), and make stress, which records every device over 3.3 V under runs/stress. The
+       datasheet lists them.
    * - R10
      - The model is refitted from a faulted circuit, so model_delay cannot show the rsil fault.
      - moderate
@@ -106,3 +112,25 @@ test or run that covers it now. Nothing in the specification was eased for any o
        high rsil, each held to 25 to 130 mV (code 11) and 3 mV (code 00).
      - hys11_crossing and hys00_crossing rows of the crossings configuration, recorded under
        runs/crossings.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project. The table gives the slip
+it plants and the check that must fail on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - pre2_x1_switch_on_c0
+     - The switches of pre2's cross pair x1 are driven by c0 instead of c0b, in the schematic
+       and the drawing, which gives M = 1.3 at code 00.
+     - hys00 (project configuration, whole circuit on the extracted pre12)
+   * - no_substrate_ties
+     - The layout script draws pre12 without its substrate ties.
+     - drc (pre12 configuration). The script's own LU.b figure refuses the same drawing
+       (no_substrate_ties_measured).
