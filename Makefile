@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds layout-plot crossings stress plots clean
+.PHONY: all function test gds layout-plot crossings stress offset-share plots clean
 
 all: build/ctrl_cosim.vvp function
 
@@ -57,6 +57,14 @@ stress: build/ctrl_cosim.vvp
 	  grep '^#' build/signoff/radial_trip.sim.stress/spec/stress/$$corner/post.log \
 	    >> runs/stress/$$corner.txt; \
 	done
+
+# each matched pair's share of the code-00 offset at tt, schematic
+offset-share:
+	mkdir -p runs/offset-share
+	echo "made by make offset-share" > runs/offset-share/tt.txt
+	$(PYTHON) benches/offset_share.py --corner tt --jobs 3 --out build/offset-share \
+	  >> runs/offset-share/tt.txt 2>&1; \
+	  echo "exit status $$?" >> runs/offset-share/tt.txt
 
 clean:
 	rm -rf build
