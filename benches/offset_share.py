@@ -41,6 +41,8 @@ GROUPS = {
     "outstage": ["outstage.*"],
 }
 EVERYTHING = "all devices"
+# half-widths of the fine sweeps about the o3 null, tried in turn
+WINDOWS = ["1.5m", "2.5m", "4m"]
 MISMATCHED = re.compile(r"^x\S*\s.*\b(sg13_(hv|lv)_(nmos|pmos)|rsil|rppd|rhigh)\b", re.I)
 
 
@@ -61,7 +63,7 @@ def netlist(enabled):
     return "\n".join(lines)
 
 
-def deck(corner, seed, cells):
+def deck(corner, seed, cells, window):
     settings = CORNERS[corner]
     vdd = settings["vdd"]
     header = [
@@ -99,8 +101,8 @@ set num_threads=1
 save v(out) v(xdut.o3p) v(xdut.o3n)
 dc vd -40m 40m 1m
 meas dc o3 when v(xdut.o3p)=v(xdut.o3n) cross=1
-let low = o3 - 1.5m
-let high = o3 + 1.5m
+let low = o3 - {window}
+let high = o3 + {window}
 set o3 = "$&o3"
 set low = "$&low"
 set high = "$&high"
@@ -121,21 +123,26 @@ echo "result $up $&down $o3"
 def run(folder, corner, seed, cells):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck(corner, seed, cells))
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                       env=environment, timeout=600)
-    text = (folder / "run.log").read_text(errors="replace")
 
-    # A failed meas keeps its old value, so every failure in the log stops the table.
-    if re.search(r"(?im)^.*(meas\S* .*fail|error)", text):
-        raise RuntimeError(f"a measurement failed in {folder / 'run.log'}")
-    for line in text.splitlines():
-        if line.startswith("result "):
-            up, down, o3 = (float(word) for word in line.split()[1:4])
-            return (up + down) / 2, up - down, o3
-    raise RuntimeError(f"no result in {folder / 'run.log'}")
+    # The operating point at the start of a fine sweep now and then fails to converge at the
+    # bias node (about one run in 200). The same sample is then swept again over a wider window,
+    # which gives the same centre to within the sweep step.
+    for window in WINDOWS:
+        (folder / "run.sp").write_text(deck(corner, seed, cells, window))
+        with open(folder / "run.log", "w") as log:
+            subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                           env=environment, timeout=600)
+        text = (folder / "run.log").read_text(errors="replace")
+
+        # A failed meas keeps its old value, so every failure in the log voids the try.
+        if re.search(r"(?im)^.*(meas\S* .*fail|error)", text):
+            continue
+        for line in text.splitlines():
+            if line.startswith("result "):
+                up, down, o3 = (float(word) for word in line.split()[1:4])
+                return (up + down) / 2, up - down, o3
+    raise RuntimeError(f"no result in {folder / 'run.log'} with any sweep window")
 
 
 def main():
