@@ -28,8 +28,10 @@ XMPCA o1p pcas fa vdda sg13_hv_pmos w=16u l=0.5u ng=4
 XMPCB o1n pcas fb vdda sg13_hv_pmos w=16u l=0.5u ng=4
 
 * folding sinks, 50 uA
-XMNFA ga nbias vssa vssa sg13_hv_nmos w=10u l=1.2u ng=5
-XMNFB gb nbias vssa vssa sg13_hv_nmos w=10u l=1.2u ng=5
+* their gm is near the input pairs' own, so they led the offset at 1.2u long
+* 2.4u at the same W/L quarters their share, and ga and gb are low-impedance nodes
+XMNFA ga nbias vssa vssa sg13_hv_nmos w=20u l=2.4u ng=5
+XMNFB gb nbias vssa vssa sg13_hv_nmos w=20u l=2.4u ng=5
 XMNCA o1p ncas ga vssa sg13_hv_nmos w=12u l=0.6u ng=3
 XMNCB o1n ncas gb vssa sg13_hv_nmos w=12u l=0.6u ng=3
 

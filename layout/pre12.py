@@ -34,8 +34,8 @@ DEVICES = {
     "XMPFB": dict(type="p", w=40, l=1.2, ng=10, parts=5, d="fb", g="pbias", s="vdda"),
     "XMPCA": dict(type="p", w=16, l=0.5, ng=4, parts=1, d="o1p", g="pcas", s="fa"),
     "XMPCB": dict(type="p", w=16, l=0.5, ng=4, parts=1, d="o1n", g="pcas", s="fb"),
-    "XMNFA": dict(type="n", w=10, l=1.2, ng=5, parts=5, d="ga", g="nbias", s="vssa"),
-    "XMNFB": dict(type="n", w=10, l=1.2, ng=5, parts=5, d="gb", g="nbias", s="vssa"),
+    "XMNFA": dict(type="n", w=20, l=2.4, ng=5, parts=5, d="ga", g="nbias", s="vssa"),
+    "XMNFB": dict(type="n", w=20, l=2.4, ng=5, parts=5, d="gb", g="nbias", s="vssa"),
     "XMNCA": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1p", g="ncas", s="ga"),
     "XMNCB": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1n", g="ncas", s="gb"),
     "XMX1": dict(type="n", w=6, l=1, ng=2, parts=1, d="x1", g="x1", s="vssa"),
@@ -65,9 +65,9 @@ DEVICES = {
 # loads interleave ABBA with a dummy at each end.
 ROWS = [
     ["dummy:XMN1A", "XMNSA", "XMN1A", "XMN1B", "XMNSB", "XMNSB", "XMN1B", "XMN1A", "XMNSA", "dummy:XMN1A"],
-    ["XMNT", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB",
-     "XMNCA", "XMNCB", "XMX1", "XMNT2",
-     "dummy:XMNA", "XMNA", "XMNB", "XMNB", "XMNA", "dummy:XMNA"],
+    ["XMNT", "XMNT2", "dummy:XMNA", "XMNA", "XMNB", "XMNB", "XMNA", "dummy:XMNA",
+     "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB",
+     "XMNCA", "XMNCB", "XMX1"],
     ["XMPT", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB",
      "XMPCA", "XMPCB", "XMS1A", "XMS1B", "XMS2A", "XMS2B"],
     ["dummy:XMP1A", "XMPSA", "XMP1A", "XMP1B", "XMPSB", "XMPSB", "XMP1B", "XMP1A", "XMPSA", "dummy:XMP1A"],
