@@ -20,3 +20,8 @@ It gives exactly 10 uA with ibias 1.4 to 1.6 V below vdda in operation, gives wa
 nears vdda while the solver searches, and has no convergence test of its own. The start-up
 bench uses the same source, so its bias current is smaller while vdda is below about 1.8 V,
 as it would be with a real source.
+
+With the larger folding sinks, one offset sample at tt (seed 24) and one at ss_cold (seed 23)
+stopped in the operating point. Gmin and source stepping both failed, and every node went to
+nan, starting at ibias. A ``.nodeset`` of ibias at vdd - 1.4 V in the bench supply lets both
+converge. The other 58 samples read exactly the same offset with and without it.
