@@ -23,10 +23,13 @@ test: build/ctrl_cosim.vvp gds
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# pre12 layout; the script writes the GDS before it judges its own rule figures
+# pre12 layout; the script writes the GDS before it judges its own rule figures.
+# The kit's PCell library writes preprocessed modules into the temporary folder and
+# deletes them after loading, so two builds at once each get a folder of their own.
 gds:
 	rm -f build/gds/pre12.gds
-	$(LAYOUT_PYTHON) layout/pre12.py build/gds/pre12.gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) layout/pre12.py build/gds/pre12.gds; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 # Sweeps outside CI. Each run's output is kept under runs/, a failed one too, so
 # the recipes go on past a missed row and record its exit status.

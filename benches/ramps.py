@@ -76,6 +76,12 @@ DECKS = {
 
 # benches whose code comes from the controller in d_cosim, in normal mode with hyst_in at 00
 CONTROLLED = ("function",)
+
+# A few mismatch samples of the offset deck leave gmin and source stepping stuck at ibias, and
+# every node then goes to nan. Starting the search where the pin sits in operation lets them
+# converge to the same solution. pre12's own trip bench fails its operating point with it, so
+# only the sampled deck has it.
+NODESETS = {"offset": [".nodeset v(ibias)={vdd-1.4}"]}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
@@ -267,6 +273,7 @@ def write_deck(bench):
         ".include ../circuits/radial_trip.spice",
         *([".include ctrl_digital.spice"] if controlled else []),
         ".include supply.spice",
+        *NODESETS.get(bench, []),
         "",
         *control,
         "",

@@ -16,7 +16,3 @@ vddl vddl 0 {vddl}
 bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
 cpin ibias 0 1p
 
-* A few mismatch samples leave gmin and source stepping stuck at ibias, and every
-* node then goes to nan. Starting the search where the pin sits in operation lets
-* those samples converge, and the solution it reaches is unchanged.
-.nodeset v(ibias)={vdd-1.4}
