@@ -121,6 +121,11 @@ NOISY = {"c0b", "c1b", "s1a", "s1b", "s2a", "s2b"}
 NOISY_GAP = 2.0
 SHIELD = "vssa"
 
+# Signal nets whose capacitance sets the delay. Each gets a track of its own with an empty
+# track on either side, and its spine keeps NOISY_GAP from its neighbours too. Packed beside
+# vdda and each other, o2p alone carried 46 fF to vdda.
+SIGNAL = {"o1p", "o1n", "o2p", "o2n"}
+
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -312,11 +317,37 @@ spine_nets = PORTS + sorted(net for net, n in seen.items() if n > 1 and net not 
 for net in PORTS:
     if net not in seen:
         print(f"note: port {net} reaches no device, so it is only a labelled Metal3 line")
-spine_x, x = {}, -2.0
-for index, net in enumerate(spine_nets):
-    if index:
-        x -= SPINE_PITCH + (NOISY_GAP if {net, spine_nets[index - 1]} & NOISY else 0.0)
-    spine_x[net] = x
+# Each spine stands at the median of its net's terminals, so that the tracks stay short. The
+# first drawing ran every spine down the left edge, and the long tracks put over 100 fF on
+# o1 and o2, which cost 5 ns of delay. Spines whose channels overlap in height keep
+# SPINE_PITCH apart, and NOISY_GAP more beside a noisy net.
+load_rows = [index for index, kind in enumerate(row_kinds) if kind == "r"]
+nmos_rows = [index for index, kind in enumerate(row_kinds) if kind == "n"]
+pmos_rows = [index for index, kind in enumerate(row_kinds) if kind == "p"]
+height_order = [0] + [2 * index + side for index in nmos_rows for side in (0, 1)] + [1]
+height_order += [2 * index + side for index in pmos_rows for side in (0, 1)]
+rank = {channel: order for order, channel in enumerate(height_order)}
+
+terminal_x, ranks = {}, {}
+for channel, points in enumerate(channel_points):
+    for net, where in points.items():
+        terminal_x.setdefault(net, []).extend(x for x, _ in where)
+        ranks.setdefault(net, []).append(rank[channel])
+
+spine_x, reach = {}, {}
+for net in sorted(spine_nets, key=lambda name: sorted(terminal_x.get(name, [-2.0]))[len(terminal_x.get(name, [-2.0])) // 2]):
+    xs = sorted(terminal_x.get(net, [-2.0]))
+    wanted = round(xs[len(xs) // 2], 1)
+    low, high = min(ranks.get(net, [0])) - 1, max(ranks.get(net, [0])) + 1
+    for step in range(2000):
+        x = wanted + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1)
+        if all(abs(x - other_x) >= SPINE_PITCH + (NOISY_GAP if {net, other} & (NOISY | SIGNAL) else 0.0)
+               or low > other_high or other_low > high
+               for other, (other_x, other_low, other_high) in reach.items()):
+            break
+    else:
+        raise SystemExit(f"no place for the spine of {net}")
+    spine_x[net], reach[net] = x, (x, low, high)
 
 channel_tracks = []
 for points in channel_points:
@@ -325,7 +356,7 @@ for points in channel_points:
         xs = [x for x, _ in where] + ([spine_x[net]] if net in spine_x else [])
         spans.append((min(xs) - 0.25, max(xs) + 0.25, net))
     tracks = []
-    for left, right, net in sorted(span for span in spans if span[2] not in NOISY):
+    for left, right, net in sorted(span for span in spans if span[2] not in NOISY | SIGNAL):
         for track in tracks:
             if track[-1][1] + TRACK_PITCH - TRACK_WIDTH <= left:
                 track.append((left, right, net))
@@ -333,10 +364,18 @@ for points in channel_points:
         else:
             tracks.append([(left, right, net)])
 
+    # spaced tracks
+    signal = sorted(span for span in spans if span[2] in SIGNAL)
+    for span in signal:
+        tracks += [[], [span]]
+    if signal:
+        tracks.append([])
+
     # shielded tracks
     noisy = sorted(span for span in spans if span[2] in NOISY)
     if noisy:
-        shield = (spine_x[SHIELD] - 0.25, max(right for _, right, _ in noisy) + 0.25, f"shield:{SHIELD}")
+        shield = (min([spine_x[SHIELD]] + [left for left, _, _ in noisy]) - 0.25,
+                  max([spine_x[SHIELD]] + [right for _, right, _ in noisy]) + 0.25, f"shield:{SHIELD}")
         for span in noisy:
             tracks += [[shield], [span]]
         tracks.append([shield])
