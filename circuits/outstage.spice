@@ -15,8 +15,10 @@ XMXA o4p o4n vdda vdda sg13_hv_pmos w=6u l=0.5u ng=12
 XMXB o4n o4p vdda vdda sg13_hv_pmos w=6u l=0.5u ng=12
 
 * translator to one rail-to-rail node
-XMPT1 nd o4n vdda vdda sg13_hv_pmos w=2u l=0.5u ng=4
-XMPT2 nq o4p vdda vdda sg13_hv_pmos w=2u l=0.5u ng=4
+* The side that is on mirrors 3/10 of the whole tail, about 19 uA, which is a
+* static part of iq. Three fingers keep iq under 460 uA for 0.1 ns of delay.
+XMPT1 nd o4n vdda vdda sg13_hv_pmos w=1.5u l=0.5u ng=3
+XMPT2 nq o4p vdda vdda sg13_hv_pmos w=1.5u l=0.5u ng=3
 XMNT1 nd nd vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
 XMNT2 nq nd vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
 
