@@ -77,18 +77,20 @@ DECKS = {
 # benches whose code comes from the controller in d_cosim, in normal mode with hyst_in at 00
 CONTROLLED = ("function",)
 
-# A few mismatch samples of the offset deck leave gmin and source stepping stuck at ibias, and
-# every node then goes to nan. Starting the search where the pin sits in operation lets them
-# converge to the same solution. pre12's own trip bench fails its operating point with it, so
-# only the sampled deck has it.
-NODESETS = {"offset": [".nodeset v(ibias)={vdd-1.4}"]}
+# decks that start from a supply step instead of an operating point, and the time they
+# allow for power-on. A few mismatch samples of the offset deck find no operating point
+# (gmin and source stepping both stall at ibias), and a nodeset there only moved the
+# failure to other samples. hyst_mid must also run on a copy whose pre2 is bistable at
+# code 00, whose operating point fails at ff_cold. From power-on every case starts, and
+# the start-up bench shows the bias and every tail settled within 1 us at every corner.
+POWER_ON = {"offset": 3e-6, "hyst_mid": 3e-6}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
-def schedule(cases):
-    """Times of every piece of every case."""
+def schedule(cases, lead=0.0):
+    """Times of every piece of every case, the first starting at lead."""
     timings = []
-    t = 0.0
+    t = lead
     for case in cases:
         start = t
         coarse = start + SETTLE
@@ -141,7 +143,7 @@ def write_deck(bench):
     controlled = bench in CONTROLLED
     if controlled and any(case.code for case in cases):
         raise SystemExit(f"ramps: {bench} takes its code from the controller, which holds 00")
-    timings = schedule(cases)
+    timings = schedule(cases, POWER_ON.get(bench, 0.0))
     stop = timings[-1].end + MOVE
 
     common, bit0, bit1 = [], [], []
@@ -273,7 +275,6 @@ def write_deck(bench):
         ".include ../circuits/radial_trip.spice",
         *([".include ctrl_digital.spice"] if controlled else []),
         ".include supply.spice",
-        *NODESETS.get(bench, []),
         "",
         *control,
         "",
@@ -319,7 +320,7 @@ def write_deck(bench):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {recorded}",
-        f"tran 1n {_time(stop)} 0 {step}",
+        f"tran 1n {_time(stop)} 0 {step}" + (" uic" if bench in POWER_ON else ""),
         f"wrdata ramps.txt {recorded}",
         ".endc",
         ".end",

@@ -23,7 +23,7 @@ as it would be with a real source.
 
 With the larger folding sinks, one offset sample at tt (seed 24) and one at ss_cold (seed 23)
 stopped in the operating point. Gmin and source stepping both failed, and every node went to
-nan, starting at ibias. A ``.nodeset`` of ibias at vdd - 1.4 V lets both converge, and the
-other 58 samples read exactly the same offset with and without it. It sits in the offset deck
-only (ramps.py writes it there). In the shared bench supply it stopped the operating point of
-pre12's own trip bench at tt, with pre12 extracted, at node o2n.
+nan, starting at ibias. A ``.nodeset`` of ibias at vdd - 1.4 V let both converge, but it
+stopped pre12's own trip bench at node o2n, and once pre12's routing changed it stopped three
+other offset samples. The offset deck now starts from a supply step with no operating point
+(design note "Trip-point benches as one transient").

@@ -19,3 +19,13 @@ A few transients still stopped with "timestep too small" in the middle of a code
 The solver had taken 5 ns steps up to the flip and could not recover. A largest step of
 2 ns on the ramps (1 ns with steps or a square wave) removed those failures at the signoff
 corners.
+
+That one operating point still failed in two cases. With pre12 extracted, three of the 60
+offset samples stopped in it (gmin and source stepping stalled at ibias), and a nodeset of
+ibias only moved the failure to other samples. A copy with x1's switches on c0, which makes
+pre2 bistable at code 00, failed it at ff_cold in hyst_mid. The offset and hyst_mid decks
+now skip the operating point. Their transient starts with uic from a supply step, and the
+first case starts 3 us later. The start-up bench shows the bias and every tail settled
+within 1 us of a 1 us ramp at every corner, so 3 us is ample. All 60 offset samples then
+converged, and hyst_mid read the same hysteresis as before at all five corners (0.32 and
+64.09 mV at tt, ``signoff sim signoff/radial_trip.toml hyst_mid``, pre12 extracted).
