@@ -38,10 +38,11 @@ ANALOG_CROSSINGS := ss_hot_lowres,ff_cold_highres,ss_cold_lowres,ff_hot_lowsuppl
 CROSSING_BENCHES := swap margins startup hyst_mid hyst_codes cmloop delay
 JOBS ?= 3
 
-crossings: build/ctrl_cosim.vvp
+crossings: build/ctrl_cosim.vvp gds
 	mkdir -p runs/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(ANALOG_CROSSINGS) -j $(JOBS) --out build/signoff/crossings.$$bench \
+	    $$(test $$bench = margins && echo --schematic) \
 	    > runs/crossings/$$bench.txt 2>&1; \
 	  echo "exit status $$?" >> runs/crossings/$$bench.txt; \
 	done

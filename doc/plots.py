@@ -1,4 +1,4 @@
-"""Datasheet plots from the records of the last signoff run (schematic, typical corner)."""
+"""Datasheet plots from the records of the last signoff run (pre12 extracted, typical corner)."""
 import sys
 from pathlib import Path
 
@@ -27,7 +27,7 @@ def hysteresis_codes(target):
     axes.set_xticks(range(4), ["00", "01", "10", "11"])
     axes.set_xlabel("hysteresis code")
     axes.set_ylabel("hysteresis (mV)")
-    axes.set_title("Hysteresis, schematic, tt", fontsize=9)
+    axes.set_title("Hysteresis, pre12 extracted, tt", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
@@ -44,7 +44,7 @@ def delay_steps(target):
     axes.set_xlim(-2, 15)
     axes.set_xlabel("time from the input step (ns)")
     axes.set_ylabel("out (V)")
-    axes.set_title("50 mV before to 10 mV past the trip point, schematic, tt", fontsize=8)
+    axes.set_title("50 mV before to 10 mV past the trip point, pre12 extracted, tt", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
