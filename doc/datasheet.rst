@@ -5,10 +5,12 @@ Radial-trip is a continuous-time comparator with a 2-bit hysteresis code and a p
 test mode, built on IHP SG13G2 sg13_hv MOS. It compares inp with inn anywhere from 0 to vdda
 and drives a rail-to-rail output into 200 fF.
 
-Every figure below is from the schematic with estimated wire loads. No block is drawn yet,
-so no figure is extracted, and the Verilog-A model does not exist yet. The source of each
-figure is the run named beside it. "signoff run" means ``signoff run signoff/radial_trip.toml``
-of 2026-12-24 (the run that ``make test`` makes).
+pre1 and pre2 are drawn as one cell, pre12, and every whole-circuit figure below is
+simulated with pre12 from its extracted layout, wire capacitance included. The other blocks
+are on their schematics with estimated wire loads, and the Verilog-A model does not exist
+yet. The source of each figure is the run named beside it. "signoff run" means
+``signoff run signoff/radial_trip.toml`` in the ``.ci/run`` of 2026-12-25 on a fresh clone
+(the run that ``make test`` makes).
 
 Operating conditions
 --------------------
@@ -38,7 +40,8 @@ at bcs).
 Main figures
 ------------
 
-Schematic, signoff run. Where a row names one corner, the specification bounds it there only.
+pre12 extracted, signoff run. Where a row names one corner, the specification bounds it
+there only.
 
 .. list-table::
    :header-rows: 1
@@ -52,11 +55,11 @@ Schematic, signoff run. Where a row names one corner, the specification bounds i
      - ff_hot
    * - Propagation delay, worse edge (ns)
      - 12 (stretch 6)
-     - 7.06
-     - 6.83
-     - 8.21
-     - 6.34
-     - 7.62
+     - 8.94
+     - 8.52
+     - 10.59
+     - 7.85
+     - 9.70
    * - Wrong or late decisions, whole circuit with controller
      - 0
      - 0
@@ -73,66 +76,70 @@ Schematic, signoff run. Where a row names one corner, the specification bounds i
      - 0
    * - Hysteresis at vdda/2, code 00 (mV)
      - below 3
-     - 0.33
-     - 0.34
-     - 0.41
      - 0.32
-     - 0.37
+     - 0.35
+     - 0.42
+     - 0.30
+     - 0.35
    * - Hysteresis at vdda/2, code 11 (mV)
      - 40 to 80 at tt, 25 to 130
-     - 66.7
-     - 69.1
-     - 75.0
-     - 73.4
-     - 79.4
+     - 64.1
+     - 73.8
+     - 78.2
+     - 68.7
+     - 74.8
    * - Least rise of hysteresis from one code to the next (mV)
      - at least 1
-     - 9.63
-     - 8.63
-     - 8.27
-     - 12.0
-     - 11.3
+     - 9.06
+     - 8.74
+     - 8.30
+     - 11.1
+     - 10.5
    * - Input-referred noise, 1 kHz to 100 MHz, .noise estimate (uV rms)
      - 250 (stretch 120)
-     - 99.5
+     - 90.6
      - 101
-     - 138
-     - 86.0
-     - 119
+     - 131
+     - 78.0
+     - 107
    * - Phase margin of pre3's common-mode loop (degrees)
      - at least 45
      - 71.1
      - 68.9
      - 72.4
      - 70.2
-     - 73.7
-   * - Settling after the supply ramp (us)
+     - 73.6
+   * - Settling after the 1 us supply ramp, from its end (us)
      - 10
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - -0.20
+     - -0.14
+     - -0.10
+     - -0.28
+     - -0.24
    * - Quiescent current, code 00, logic idle (uA)
      - 500 at tt
-     - 460
+     - 459
      -
      -
      -
      -
 
-The common-mode step overshoots by 1.7% at most (ss_cold). The bias and every
-tail current settle within 5% before the supply ramp ends, between 6.9 and 8.6 us into the
-10 us ramp, so the settling figure is 0 at every corner. With vddl held at 0 for 20 us after
-vdda, every level shifter woke at 0 and out was right for a 50 mV input at every corner.
+The common-mode step overshoots by 0.87% at most (ff_cold). The start-up bench ramps vdda
+from 0 in 1 us and takes the time from the end of the ramp to the last entry of the bias
+current and of every tail current into its 5% band, without a clamp. Every one of them
+settles before the ramp ends at every corner, by 0.10 us at ss_hot and up to 0.28 us at
+ff_cold, so the figures are negative. With vddl held at 0 for 20 us after vdda, every level
+shifter woke at 0 and out was right for a 50 mV input at every corner.
 
 The delay of the 50 mV to 10 mV steps in the whole-circuit bench, at the three common modes
-and with the controller running, is at most 8.76 ns (ss_hot).
+and with the controller running, is at most 11.2 ns (ss_hot, common mode 0.1 V). The design
+note "Delay of the extracted pre12" tells how the routing of o1 and o2 brought the
+extracted delay from 15.5 ns to this figure.
 
 Offset and test mode
 --------------------
 
-Schematic, signoff run, 30 fixed-seed mismatch samples.
+pre12 extracted, signoff run, 30 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -143,28 +150,30 @@ Schematic, signoff run, 30 fixed-seed mismatch samples.
      - ss_cold
    * - Untrimmed offset at vdda/2, code 00, mean (mV)
      -
-     - -0.92
-     - -0.99
+     - 0.30
+     - 0.30
    * - Offset sigma (mV)
      -
-     - 3.50
-     - 4.07
+     - 2.45
+     - 3.17
    * - Mean -3 sigma and mean +3 sigma (mV)
      - within +-15
-     - -11.4 and 9.6
-     - -13.2 and 11.2
+     - -7.04 and 7.63
+     - -9.20 and 9.79
    * - Test-mode offset against a direct sweep, worst sample (mV)
      - 1
      - 0.0001
      -
 
-The offset sigma is above the 2.3 mV of the architecture's budget, so the offset row has
-less margin at ss_cold than planned.
+The folding sinks of pre1, the largest share of the offset variance, are 20u/2.4u (design
+note "Offset contributors and the larger folding sinks"). The sigma is still above the
+2.3 mV of the architecture's budget, and the row keeps about 5 mV of margin at ss_cold.
 
 Hysteresis against code and common mode
 ---------------------------------------
 
-Schematic, typical, signoff run (hyst_codes bench). The limits on hysteresis apply at vdda/2.
+pre12 extracted, typical, signoff run (hyst_codes bench). The limits on hysteresis apply at
+vdda/2.
 Near either rail one input pair is off, the first stage's gain halves and the hysteresis
 roughly doubles.
 
@@ -178,44 +187,72 @@ roughly doubles.
      - vdda/2 (mV)
      - vdda - 0.1 V (mV)
    * - 00
-     - 0.61
-     - 0.33
-     - 0.50
+     - 0.59
+     - 0.32
+     - 0.47
    * - 01
-     - 22.0
-     - 9.96
-     - 16.9
+     - 20.7
+     - 9.38
+     - 15.7
    * - 10
-     - 67.0
-     - 29.7
-     - 51.2
+     - 65.2
+     - 28.0
+     - 48.7
    * - 11
-     - 155
-     - 66.7
-     - 117
+     - 150
+     - 64.1
+     - 113
 
 The crossings that the signoff corners leave out were run by ``make crossings``
-(runs/crossings). At ss, 105 C, 3.0 V with low rsil the code-11 hysteresis is 95.7 mV, and
-at ff, -40 C, 3.6 V with high rsil it is 55.1 mV, both inside 25 to 130 mV. Code 00 reads
-0.55 and 0.24 mV there. A level shifter alone at sf, -40 C, 3.6 V with vddl at 1.08 V follows
-its input with full levels, in 0.98 ns rising and 1.58 ns falling.
+(runs/crossings), with pre12 extracted. At ss, 105 C, 3.0 V with low rsil the code-11
+hysteresis is 94.0 mV, and at ff, -40 C, 3.6 V with high rsil it is 51.9 mV, both inside
+25 to 130 mV. Code 00 reads 0.53 mV at most. The delay is 10.2 ns at most (ss, 105 C, low
+rsil). Every device that must stay saturated keeps at least 116 mV of V_DS - V_DSAT at input
+common modes of 0 V and vdda (pre12 on its schematic there, because the bench reads each
+device by name). A level shifter alone at sf, -40 C, 3.6 V with vddl at 1.08 V follows its
+input with full levels.
 
 Propagation delay
 -----------------
 
 .. image:: delay_steps.png
 
-Schematic, typical, signoff run (delay bench). The input steps from 50 mV before to 10 mV
-past the trip point through 1 kohm, and out drives 200 fF.
+pre12 extracted, typical, signoff run (delay bench). The input steps from 50 mV before to
+10 mV past the trip point through 1 kohm, and out drives 200 fF.
 
 Voltage stress at the fast corners
 ----------------------------------
 
-The process rates hv MOS to 3.3 V across gate or channel. ``make stress`` runs a transient
-at ff_cold and ff_hot that sweeps the inputs from rail to rail with a 300 mV square wave on
-top and toggles every control bit, and prints the largest abs(V_GS) and abs(V_DS) of every
-hv device (runs/stress). 58 of 115 devices exceed 3.3 V at ff_cold and 54 at ff_hot. The
-worst by block at ff_cold:
+The process rates hv MOS to 3.3 V across gate or channel. The stress bench sweeps the inputs
+from rail to rail with a 300 mV square wave on top and toggles every control bit, at ff_cold
+and ff_hot, and prints the furthest any node goes past a rail and the largest voltage across
+two terminals of an hv device beyond vdda. Two rows of the project's configuration hold both
+to 0.1 V in the signoff run. ``make stress`` records every device over 3.3 V (runs/stress),
+with pre12 extracted, so each drawn finger of pre12 counts as a device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_cold
+     - ff_hot
+   * - Furthest past a rail, any node (V)
+     - 0.1
+     - 0.080
+     - 0.066
+   * - Largest across an hv device, less vdda (V)
+     - 0.1
+     - 0.080
+     - 0.066
+   * - Devices over 3.3 V, of 319
+     -
+     - 134
+     - 134
+
+Both worst cases are the output stage's translator node nq and XMNT2 at the first input edge.
+The devices over 3.3 V are those that switch from rail to rail and so see the full 3.6 V,
+at most 0.38 V over the rating. By block at ff_cold:
 
 .. list-table::
    :header-rows: 1
@@ -226,12 +263,12 @@ worst by block at ff_cold:
      - Largest V_DS (V)
    * - lshift, each of three
      - 11
-     - 4.07
-     - 4.07
-   * - pre2 (pair, switches, cross pairs)
-     - 8
-     - 3.73
-     - 4.05
+     - 3.65
+     - 3.65
+   * - pre12 (drawn fingers, numbered afresh by the extraction)
+     - 84
+     - 3.62
+     - 3.63
    * - outstage (translator and inverters)
      - 9
      - 3.68
@@ -239,21 +276,64 @@ worst by block at ff_cold:
    * - swap gates
      - 8
      - 3.60
-     - 0.30
+     - 0.42
 
-Devices that switch rail to rail see the full 3.6 V as expected, by 0.3 to 0.38 V over the
-rating. The level shifters' latch nodes and pre2's switch nodes also move about 0.45 V beyond
-the rails for under a nanosecond after each control edge, which takes those devices to 4.07 V.
-The design note "Nodes beyond the rails after control edges" gives the causes and fixes,
-and what is still open with pre12 extracted. Each device and its figures:
+The level shifters' latch nodes and pre2's switch nodes used to move about 0.45 V beyond the
+rails after each control edge. The design note "Nodes beyond the rails after control edges"
+gives the causes and the fixes. Each device and its figures:
 
 .. literalinclude:: ../runs/stress/ff_cold.txt
 
 .. literalinclude:: ../runs/stress/ff_hot.txt
 
+Layout of pre12
+---------------
+
+.. image:: pre12_layout.png
+
+pre1 and pre2 are drawn as one cell by ``layout/pre12.py`` (``make gds``), which places the
+kit's PCells in rows. The NMOS rows stand beside the rsil loads and the PMOS rows above them
+in one NWell. The input pairs and pre2's pair are common-centroid, the folding sources and
+sinks alternate, and the two rsil loads interleave in 16 segments with a dummy at each end.
+Each net's vertical Metal3 spine stands at the middle of its terminals. o1 and o2 run on
+tracks with an empty track on either side, and the nets that swing rail to rail on a code
+change (c0b, c1b and the sources of the cross pairs) run between vssa shield tracks. The
+picture is drawn by ``make layout-plot``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Rule
+   * - Size
+     - 146.5 um x 116.7 um, 17092 um2
+     -
+   * - Largest distance from N+ diffusion outside a well to a substrate tie (LU.b)
+     - 13.2 um
+     - at most 20 um
+   * - Least space beside a Metal1 line wider than 0.3 um, run above 1 um
+     - 1.35 um
+     - at least 0.22 um
+   * - Lines on Metal2 to Metal5 and TopMetal2 wide enough for the wide-line rules
+     - none
+     -
+   * - DRC (kit deck) and LVS
+     - clean and matched
+     -
+   * - Code-11 trip width of pre12 alone, loaded by pre3, at vdda/2 (mV)
+     - 68.9 (tt), 82.4 (ss_hot), 73.6 (ff_cold)
+     - 25 to 130
+
+The script measures LU.b and the wide-line spaces on its own shapes and refuses a drawing
+that breaks them. The kit's DRC, LVS, the extraction and the trip-width row are from
+``signoff run signoff/pre12.toml`` in the same CI run.
+
 Not yet characterised
 ---------------------
 
-No layout is drawn, so there is no extracted figure and no area. The Verilog-A model and its
-delay against the transistors, the controller's flow and timing, and the planted faults are
-not built yet. ``signoff/pending`` lists each of them.
+The Verilog-A model and its delay against the transistors, the controller's flow and timing,
+and two of the planted faults (pre1's rsil loads at half length, and the controller's key
+compare) are not built yet. ``signoff/pending`` lists each of them. bias, swap, pre3, the
+output stage and the level shifters are not drawn, so their figures carry estimated wire
+loads.

@@ -3,7 +3,8 @@ Offset contributors and the larger folding sinks
 
 The first full signoff run on the schematic gave an offset sigma of 3.50 mV at tt and
 4.07 mV at ss_cold, against 2.3 mV in the architecture's budget. The offset row read
--13.2 mV at ss_cold (mean -0.99 mV), close to its 15 mV limit. To find where the variance
+-13.2 mV at ss_cold (mean -0.99 mV), close to its 15 mV limit. Our design target is 10 mV
+or less at both corners, which leaves a third of the limit as margin. To find where the variance
 comes from, we ran the code-00 loop centre again with mismatch switched on for one matched
 pair at a time (``mm_ok=0`` on every other device) and compared each pair's variance with
 the others.
@@ -150,7 +151,9 @@ the change. With ``benches/offset_share.py`` and every device mismatched, sigma 
 run before the change, that gives about 2.5 mV at tt and 3.0 mV at ss_cold, so the row
 should read near 9 mV on another draw.
 
-Note that the delay row misses its 12 ns limit at tt on the extracted circuit, before and
-after this change (7.0 ns on the schematic). The extracted wiring adds over 100 fF to each of
-o1 and o2. The quiescent current reads 465 uA at tt on the extracted circuit, against 462 uA
-on the schematic.
+The routing of pre12 changed after this run (design note "Delay of the extracted pre12"),
+which draws new samples once more. The offset row of the CI run of 2026-12-25, with the
+final routing, reads 9.79 mV at ss_cold, with a sigma of 2.45 mV at tt and 3.17 mV at
+ss_cold (pre12 extracted). That meets our design target of 10 mV with little to spare. The pre2
+pair, next in the table, is the one left to enlarge, and it costs delay through its gates
+on o1.

@@ -73,10 +73,13 @@ opposite directions, and c0b kicked c1b 0.15 V above vdda.
 
 The layout script now keeps those six nets apart. Their spines stand 2 um further from their
 neighbours, and in each channel every one of them has its own track between two vssa shield
-tracks. The extracted coupling between any two of them is now 3.1 fF at most, and each sees
+tracks. The extracted coupling between any two of them was then 3.1 fF at most, and each sees
 48 to 104 fF to vssa instead. The cell grew from 13459 to 18119 um2.
 
-``make stress`` (runs/stress), with pre12 from its extracted layout:
+That drawing read 0.077 V past a rail and 0.085 V over the supply at ff_cold, and 0.064 V
+and 0.058 V at ff_hot. pre12 was then routed again for its delay (design note "Delay of the
+extracted pre12"), and the output stage's translator went to three fingers. ``make stress``
+(runs/stress), with pre12 from its extracted layout, now reads:
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +89,10 @@ tracks. The extracted coupling between any two of them is now 3.1 fF at most, an
      - over_supply_v (V)
      - Worst node or device
    * - ff_cold
-     - 0.077
-     - 0.085
-     - shifter gate node ing, outstage XMNT2
+     - 0.080
+     - 0.080
+     - output stage node nq and XMNT2 at the first input edge
    * - ff_hot
-     - 0.064
-     - 0.058
-     - shifter gate node ing, outstage XMNT2
+     - 0.066
+     - 0.066
+     - output stage node nq and XMNT2 at the first input edge

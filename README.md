@@ -24,37 +24,60 @@ points. Level shifters carry the three control bits into the analog domain.
  ibias (10 uA) --> [bias] --> nbias nsw ncas pbias psw pcas to every stage
 ```
 
-This is a first cut. Every block is on transistors and the whole circuit is simulated with the
-controller acting, but nothing is drawn yet, and the Verilog-A model, the controller's flow and
-the planted faults are still to come (see `signoff/pending`).
+pre1 and pre2 are drawn together as one cell, pre12, by a layout script on the kit's PCells,
+and every whole-circuit figure below is simulated with pre12 from its extracted layout. The
+other blocks are still on their schematics with estimated wire loads. The Verilog-A model, the
+controller's flow and two of the planted faults are still to come (see `signoff/pending`).
 
 ## Results
 
-Figures from the `signoff run signoff/radial_trip.toml` of 2026-12-24, on the schematic with
-estimated wire loads (no layout is extracted yet). Offset and test-mode agreement are over 30
-fixed-seed mismatch samples. The noise figure is a small-signal `.noise` estimate.
+Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which runs
+`signoff run signoff/radial_trip.toml` and `signoff run signoff/pre12.toml`. The whole circuit
+runs with pre12 extracted (with wire capacitance) and the other blocks on their schematics.
+Offset and test-mode agreement are over 30 fixed-seed mismatch samples. The noise figure is a
+small-signal `.noise` estimate.
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
-| function_tt, function | 0 wrong or late decisions | 0 | every corner | schematic |
-| delay | at most 12 ns | 8.21 ns | ss_hot | schematic |
-| delay_stretch | at most 6 ns (stretch) | 8.21 ns, missed | ss_hot | schematic |
-| decide_cm_low, _mid, _high | 0 wrong decisions | 0 | every corner | schematic |
-| hys00 | below 3 mV | 0.41 mV | ss_hot | schematic |
-| hys11_tt | 40 to 80 mV | 66.7 mV | tt | schematic |
-| hys11 | 25 to 130 mV | 66.7 to 79.4 mV | tt to ff_hot | schematic |
-| hys_rise | at least 1 mV | 8.27 mV | ss_hot | schematic |
-| offset | within +-15 mV (mean +- 3 sigma) | -13.2 mV | ss_cold, 30 samples | schematic |
-| noise | at most 250 uV | 138 uV | ss_hot | schematic |
-| noise_stretch | at most 120 uV (stretch) | 138 uV, missed | ss_hot | schematic |
-| iq | at most 500 uA | 460 uA | tt | schematic |
-| testmode | at most 1 mV | 0.0001 mV | tt, 30 samples | schematic |
-| cm_loop | at least 45 degrees | 68.9 degrees | ss_cold | schematic |
-| startup | at most 10 us | 0 us | every corner | schematic |
+| function_tt, function | 0 wrong or late decisions | 0 | every corner | pre12 extracted |
+| delay | at most 12 ns | 10.6 ns | ss_hot | pre12 extracted |
+| delay_stretch | at most 6 ns (stretch) | 10.6 ns, missed | ss_hot | pre12 extracted |
+| decide_cm_low, _mid, _high | 0 wrong decisions | 0 | every corner | pre12 extracted |
+| hys00 | below 3 mV | 0.42 mV | ss_hot | pre12 extracted |
+| hys11_tt | 40 to 80 mV | 64.1 mV | tt | pre12 extracted |
+| hys11 | 25 to 130 mV | 64.1 to 78.2 mV | tt to ss_hot | pre12 extracted |
+| hys_rise | at least 1 mV | 8.30 mV | ss_hot | pre12 extracted |
+| offset | within +-15 mV (mean +- 3 sigma) | 9.79 mV | ss_cold, 30 samples | pre12 extracted |
+| noise | at most 250 uV | 131 uV | ss_hot | pre12 extracted |
+| noise_stretch | at most 120 uV (stretch) | 131 uV, missed | ss_hot | pre12 extracted |
+| iq | at most 500 uA | 459 uA | tt | pre12 extracted |
+| testmode | at most 1 mV | 0.0001 mV | tt, 30 samples | pre12 extracted |
+| cm_loop | at least 45 degrees | 68.9 degrees | ss_cold | pre12 extracted |
+| startup | at most 10 us | -0.10 us (settled before the ramp ends) | ss_hot | pre12 extracted |
+| stress_past_rail (project row) | at most 0.1 V past a rail | 0.080 V | ff_cold | pre12 extracted |
+| stress_over_supply (project row) | at most 0.1 V over vdda | 0.080 V | ff_cold | pre12 extracted |
+| trip11 (pre12 alone) | 25 to 130 mV | 68.9 to 82.4 mV | tt to ss_hot | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
 | model_delay, flow_setup, flow_hold, flow_drc | | not built yet | | |
 
-The datasheet gives every corner.
+The start-up figure is the time from the end of a 1 us vdda ramp to the last entry of every
+tail current into its 5% band, so a negative figure means that all of them settled during the
+ramp. The datasheet gives every corner.
+
+## Layout of pre12
+
+![pre12](doc/pre12_layout.png)
+
+`layout/pre12.py` places the kit's PCells in rows and routes them on Metal1 to Metal3. The
+input pairs, the folding sources and sinks, pre2's pair and the rsil loads are common-centroid
+or interleaved. pre12 is 146.5 um by 116.7 um, 17092 um2. Its own DRC (the kit's KLayout
+deck) and LVS (Netgen) pass in `signoff run signoff/pre12.toml`, which also simulates its
+code-11 trip width on the extraction at tt and the two extreme corners. The script measures
+two kit rules on its own shapes and refuses a drawing that breaks them. Every N+ diffusion
+outside a well lies at most 13.2 um from a substrate tie (LU.b, at most 20 um), and the least
+space beside a Metal1 line wider than 0.3 um is 1.35 um (at least 0.22 um). No line on Metal2
+to Metal5 or TopMetal2 is wide enough for the wide-line rules. The picture is drawn by
+`make layout-plot`.
 
 ## Ports of the core (`radial_trip`)
 
@@ -78,28 +101,38 @@ make          # controller for d_cosim, then the function bench at typical
 make test     # pytest cases of the measurement code, then signoff run on each configuration
 ```
 
-`.ci/run` installs what the checks need (NumPy and pytest from Debian), runs `make test` and
-prints `signoff/pending`. Longer sweeps are make targets whose output goes under `runs/`:
-`make crossings` (hysteresis at the process, temperature and rsil crossings that the signoff
-corners leave out, and a level shifter at sf with the lowest logic supply) and `make stress` (largest V_GS and V_DS of every hv device at the ff
-corners). `make plots` redraws the datasheet plots from the last `make test`.
+`.ci/run` installs what the checks need (NumPy and pytest from Debian), checks that the
+tools below are there, runs `make test` and prints `signoff/pending`. `make gds` draws pre12
+into `build/gds/pre12.gds`, and `make test` does that first. Longer sweeps are make targets
+whose output goes under `runs/`:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings that the signoff corners leave out (slow and cold, fast and hot at 3.0 V, rsil and rppd against the transistors), with the least V_DS - V_DSAT of every device that must stay saturated at input common modes of 0 V and vdda |
+| `make stress` | every node past a rail and every hv device over 3.3 V at ff_cold and ff_hot |
+| `make offset-share` | each matched pair's share of the offset variance, on the schematic at tt |
+
+`make plots` redraws the datasheet plots from the last `make test`.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off command), ngspice
-45 with d_cosim, Icarus Verilog 13, Verilator, GNU make, and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Until every open item
-is built and met, `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists what is open
-and why.
+45 with d_cosim, Icarus Verilog 13, Verilator, KLayout with its Python module (named by
+`$PYTHON_EXE`), Magic, Netgen, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+run whose last line reads SIGNOFF PASS is signed off. Until every open item is built and met,
+`signoff run signoff/radial_trip.toml` ends in SIGNOFF OPEN, and `signoff/pending` lists
+what is open and why.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, and the top `radial_trip.spice` |
+| `layout/` | layout script of pre12 |
 | `benches/` | ngspice decks and their Python posts; the trip-point decks are written by `ramps.py` |
 | `rtl/`, `tb/` | controller, its d_cosim wrapper, testbench and reset test |
 | `radial_trip/` | measurement code: trip points, delay, the tester's offset |
-| `tests/cases/` | pytest cases of the measurement code |
-| `signoff/` | locked limits, the configuration and the pending list |
+| `tests/cases/` | pytest cases of the measurement code and the stress post |
+| `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
+| `signoff/` | locked limits, the configurations of the whole circuit and of pre12, and the pending list |
 | `crossings/` | configuration of the crossing runs (outside CI) |
 | `doc/` | datasheet, design review table, design notes, plots |
 | `runs/` | recorded results of the longer sweeps |
