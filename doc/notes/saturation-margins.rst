@@ -18,6 +18,6 @@ under 0.1 V.
   8 um to 6 um wide, which lifts o1 by its overdrive.
 
 With both changes the least margin over the five signoff corners and the four analog
-crossings was 116.9 mV on the schematic. The crossings run (make crossings, margins rows in
+crossings was 116.9 mV on the schematic. With the final sizes and bias the crossings run reads 116.4 mV (ss, 105 C, low rsil). The crossings run (make crossings, margins rows in
 runs/crossings/margins.txt) records the present figures, and the row margins_crossing of the
 crossings configuration holds them to 0.1 V.
