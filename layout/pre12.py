@@ -321,7 +321,6 @@ for net in PORTS:
 # first drawing ran every spine down the left edge, and the long tracks put over 100 fF on
 # o1 and o2, which cost 5 ns of delay. Spines whose channels overlap in height keep
 # SPINE_PITCH apart, and NOISY_GAP more beside a noisy net.
-load_rows = [index for index, kind in enumerate(row_kinds) if kind == "r"]
 nmos_rows = [index for index, kind in enumerate(row_kinds) if kind == "n"]
 pmos_rows = [index for index, kind in enumerate(row_kinds) if kind == "p"]
 height_order = [0] + [2 * index + side for index in nmos_rows for side in (0, 1)] + [1]
@@ -334,10 +333,14 @@ for channel, points in enumerate(channel_points):
         terminal_x.setdefault(net, []).extend(x for x, _ in where)
         ranks.setdefault(net, []).append(rank[channel])
 
-spine_x, reach = {}, {}
-for net in sorted(spine_nets, key=lambda name: sorted(terminal_x.get(name, [-2.0]))[len(terminal_x.get(name, [-2.0])) // 2]):
+def median_x(net):
     xs = sorted(terminal_x.get(net, [-2.0]))
-    wanted = round(xs[len(xs) // 2], 1)
+    return xs[len(xs) // 2]
+
+
+spine_x, reach = {}, {}
+for net in sorted(spine_nets, key=median_x):
+    wanted = round(median_x(net), 1)
     low, high = min(ranks.get(net, [0])) - 1, max(ranks.get(net, [0])) + 1
     for step in range(2000):
         x = wanted + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1)
