@@ -109,12 +109,13 @@ def main(bench):
     if bench in ramps.CONTROLLED:
         columns += list(ramps.CONTROL_NODES)
     table = measure.read_table(folder / "ramps.txt", columns)
-    if table["time"][-1] < ramps.schedule(cases, ramps.POWER_ON.get(bench, 0.0))[-1].end:
+    timings = ramps.bench_schedule(bench)
+    if table["time"][-1] < timings[-1].end:
         raise measure.MeasureError("ramps.txt ends before the last case (truncated run)")
 
     widths = {}
     errors = 0
-    for case, timing in zip(cases, ramps.schedule(cases, ramps.POWER_ON.get(bench, 0.0))):
+    for case, timing in zip(cases, timings):
         if bench == "function":
             errors += decisions(table, case, timing, threshold)
             continue

@@ -114,6 +114,11 @@ def schedule(cases, lead=0.0):
     return timings
 
 
+def bench_schedule(bench):
+    """Times of a bench's cases, after its power-on lead if it has one."""
+    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0))
+
+
 def _time(t):
     return f"{t * 1e9:.4f}n"
 
@@ -143,7 +148,7 @@ def write_deck(bench):
     controlled = bench in CONTROLLED
     if controlled and any(case.code for case in cases):
         raise SystemExit(f"ramps: {bench} takes its code from the controller, which holds 00")
-    timings = schedule(cases, POWER_ON.get(bench, 0.0))
+    timings = bench_schedule(bench)
     stop = timings[-1].end + MOVE
 
     common, bit0, bit1 = [], [], []

@@ -36,7 +36,7 @@ def hysteresis_codes(target):
 def delay_steps(target):
     figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
     table = measure.read_table(RUN / "delay/tt/ramps.txt", ["time", "v(d)", "v(out)"])
-    timing = ramps.schedule(ramps.DECKS["delay"][1])[0]
+    timing = ramps.bench_schedule("delay")[0]
     for edge, moment in zip(("rise", "fall"), timing.steps):
         keep = (table["time"] > moment - 5e-9) & (table["time"] < moment + 20e-9)
         time = (table["time"][keep] - moment) * 1e9
