@@ -106,7 +106,7 @@ def stress(subcircuits, top, record):
     past_rail, past_node = -np.inf, None
     for net in nets:
         if net not in record:
-            continue
+            raise SystemExit(f"post_stress: net {net} is not in the record")
         excursion = float(np.max(np.maximum(record[net] - record[high], record[low] - record[net])))
         if excursion > past_rail:
             past_rail, past_node = excursion, net
