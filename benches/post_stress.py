@@ -1,60 +1,16 @@
 """Voltages across the hv devices and node excursions past the rails in the stress record."""
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from radial_trip.netlist import flatten, read_netlist  # noqa: E402
+
 RATING = 3.3
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 DUT = "xdut"
-
-
-def logical_lines(path):
-    lines = []
-    for raw in Path(path).read_text(encoding="utf-8", errors="replace").splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_netlist(paths):
-    """Subcircuits (ports, instances) and the top-level instances of the deck."""
-    subcircuits, top, current = {}, [], None
-    for path in paths:
-        for line in logical_lines(path):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                ports = [word.lower() for word in words[2:] if "=" not in word]
-                subcircuits[current] = (ports, [])
-            elif keyword == ".ends":
-                current = None
-            elif keyword.startswith("x"):
-                nodes = [word.lower() for word in words[1:] if "=" not in word]
-                instance = (keyword, nodes[:-1], nodes[-1])
-                (subcircuits[current][1] if current else top).append(instance)
-    return subcircuits, top
-
-
-def flatten(subcircuits, instances, prefix, mapping, found):
-    """Leaf instances (path, cell, nets) under instances, with nets named as ngspice names them."""
-    for name, nodes, cell in instances:
-        path = f"{prefix}{name}"
-        nets = [mapping.get(node, node if node == "0" or not prefix else f"{prefix}{node}")
-                for node in nodes]
-        if cell in subcircuits:
-            ports, body = subcircuits[cell]
-            if len(ports) != len(nets):
-                raise SystemExit(f"post_stress: {path} has {len(nets)} nodes, {cell} has {len(ports)}")
-            flatten(subcircuits, body, f"{path}.", dict(zip(ports, nets)), found)
-        else:
-            found.append((path, cell, nets))
 
 
 def rails(subcircuits, instance):
@@ -87,8 +43,7 @@ def stress(subcircuits, top, record):
     duts = [instance for instance in top if instance[0] == DUT]
     if not duts:
         raise SystemExit(f"post_stress: no instance {DUT} in the deck")
-    leaves = []
-    flatten(subcircuits, duts, "", {}, leaves)
+    leaves = flatten(subcircuits, duts)
     devices = [leaf for leaf in leaves if leaf[1] in DEVICES]
     if not devices:
         raise SystemExit(f"post_stress: no hv device found under {DUT}")

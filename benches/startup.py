@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from radial_trip import measure  # noqa: E402
+from radial_trip.netlist import flatten, logical_lines, read_netlist  # noqa: E402
 
 RAMP_END = 1e-6
 VDDL_START = 21e-6
@@ -32,63 +33,17 @@ BIAS_GATES = {"xdut.nbias", "xdut.pbias"}
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
-def logical_lines(path):
-    lines = []
-    for raw in Path(path).read_text(encoding="utf-8", errors="replace").splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subcircuits(paths):
-    subcircuits, current = {}, None
-    for path in paths:
-        for line in logical_lines(path):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                ports = [word.lower() for word in words[2:] if "=" not in word]
-                subcircuits[current] = (ports, [])
-            elif keyword == ".ends":
-                current = None
-            elif keyword.startswith("x") and current:
-                nodes = [word.lower() for word in words[1:] if "=" not in word]
-                subcircuits[current][1].append((keyword, nodes[:-1], nodes[-1]))
-    return subcircuits
-
-
-def flatten(subcircuits, cell, prefix, mapping, found):
-    ports, body = subcircuits[cell]
-    for name, nodes, child in body:
-        path = f"{prefix}.{name}"
-        nets = [mapping.get(node, f"{prefix}.{node}") for node in nodes]
-        if child in MOS:
-            found.append((path, child, nets))
-        elif child in subcircuits:
-            if len(subcircuits[child][0]) != len(nets):
-                raise SystemExit(f"startup: {path} has {len(nets)} nodes, {child} has "
-                                 f"{len(subcircuits[child][0])}")
-            flatten(subcircuits, child, path, dict(zip(subcircuits[child][0], nets)), found)
-
-
 def canonical(net):
     return net.replace("_", ".")
 
 
 def tail_devices(netlist_paths):
-    subcircuits = read_subcircuits(netlist_paths)
+    subcircuits, _top = read_netlist(netlist_paths)
     if "radial_trip" not in subcircuits:
         raise SystemExit("startup: no radial_trip subcircuit in the netlist")
     top_ports = "vdda 0 vddl ibias inp inn hyst1 hyst0 swap out".split()
-    devices = []
-    flatten(subcircuits, "radial_trip", "xdut",
-            dict(zip(subcircuits["radial_trip"][0], top_ports)), devices)
+    devices = [leaf for leaf in flatten(subcircuits, [("xdut", top_ports, "radial_trip")])
+               if leaf[1] in MOS]
     if not devices:
         raise SystemExit("startup: no MOS device found under radial_trip")
     tails = {}
