@@ -6,22 +6,24 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 BLOCKS = ["bias", "lshift", "swap", "pre1", "pre2", "pre12", "pre3", "outstage", "radial_trip"]
-OPTIONS = ("method=gear reltol=1e-4 abstol=1e-12 vntol=1e-5 chgtol=1e-15 itl1=1000 itl6=1000 "
-           "gmin=1e-10")
 
-CORNERS = {
-    "tt": dict(mos="tt", passive="typ", vdd=3.3, vddl=1.2, temp=27),
-    "ss_cold": dict(mos="ss", passive="wcs", vdd=3.0, vddl=1.08, temp=-40),
-}
+# simulator options and corners as the signoff configuration gives them
+with open(ROOT / "signoff" / "radial_trip.toml", "rb") as handle:
+    OPTIONS = tomllib.load(handle)["spice"]["options"]
+with open(ROOT / "signoff" / "radial_trip.limits.toml", "rb") as handle:
+    CORNERS = {corner["name"]: dict(mos=corner["process"], passive=corner.get("res", "typ"),
+                                    vdd=corner["vdd"], vddl=corner["params"]["vddl"], temp=corner["temp"])
+               for corner in tomllib.load(handle)["corner"]}
 
 # matched pairs along the signal path
 GROUPS = {
@@ -81,10 +83,7 @@ def deck(corner, seed, cells, window):
     # sweep finds where o3p meets o3n, and fine sweeps either way around that
     # point give the loop centre at out, which keeps each run near 3 s.
     bench = f"""
-.options rshunt=1e9
-vdda vdda 0 {{vdd}}
-vddl vddl 0 {{vddl}}
-bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)
+.include {ROOT / "benches" / "supply.spice"}
 vh0 hyst0 0 0
 vh1 hyst1 0 0
 vsw swap 0 0
@@ -132,7 +131,7 @@ def run(folder, corner, seed, cells):
         (folder / "run.sp").write_text(deck(corner, seed, cells, window))
         with open(folder / "run.log", "w") as log:
             subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                           env=environment, timeout=600)
+                           env=environment)
         text = (folder / "run.log").read_text(errors="replace")
 
         # A failed meas keeps its old value, so every failure in the log voids the try.

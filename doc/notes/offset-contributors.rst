@@ -13,7 +13,8 @@ Share of each pair
 ------------------
 
 The figures below are from ``make offset-share`` (runs/offset-share/tt.txt), on the
-schematic at tt, with 30 fixed seeds for each pair. The loop centre comes from DC sweeps
+schematic at tt, with 30 fixed seeds for each pair, and are of the first sizes (sinks at
+10u/1.2u). Running the target again measures the present ones. The loop centre comes from DC sweeps
 rather than the transient of the offset bench, so it reads a lower sigma when every device
 is mismatched (2.69 mV against 3.50 mV). The share is the pair's variance over the sum of
 all pair variances, and that sum is 85 % of the variance with every device on at once.
