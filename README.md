@@ -129,7 +129,7 @@ what is open and why.
 | `layout/` | layout script of pre12 |
 | `benches/` | ngspice decks and their Python posts; the trip-point decks are written by `ramps.py` |
 | `rtl/`, `tb/` | controller, its d_cosim wrapper, testbench and reset test |
-| `radial_trip/` | measurement code: trip points, delay, the tester's offset |
+| `radial_trip/` | measurement code: trip points, delay, the tester's offset, and the netlist reading of the start-up bench and the stress post |
 | `tests/cases/` | pytest cases of the measurement code and the stress post |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | locked limits, the configurations of the whole circuit and of pre12, and the pending list |
