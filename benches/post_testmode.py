@@ -9,10 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from radial_trip import measure, tester  # noqa: E402
 
 # windows of benches/testmode.sp
-SWAP0 = (0.5e-6, 3.5e-6)
-SWAP1 = (4.0e-6, 7.0e-6)
-UP = (7.5e-6, 10.5e-6)
-DOWN = (10.5e-6, 13.5e-6)
+SWAP0 = (0.5e-6, 2.0e-6)
+SWAP1 = (2.5e-6, 4.0e-6)
+UP = (4.5e-6, 6.0e-6)
+DOWN = (6.0e-6, 7.5e-6)
 
 
 def expect(record, node, level, high, what):
