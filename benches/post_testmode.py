@@ -1,4 +1,4 @@
-"""Tester's offset from the swapped ramps against the loop centre of the direct sweep."""
+"""Tester's offset from the swapped ramps, against a direct sweep or the model's known offset."""
 import os
 import sys
 from pathlib import Path
@@ -8,11 +8,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from radial_trip import measure, tester  # noqa: E402
 
-# windows of benches/testmode.sp
+# windows of benches/tester_sequence.spice
 SWAP0 = (0.5e-6, 2.0e-6)
 SWAP1 = (2.5e-6, 4.0e-6)
 UP = (4.5e-6, 6.0e-6)
 DOWN = (6.0e-6, 7.5e-6)
+
+# record, and the swap and code nets with the supply they swing to: the shifter outputs
+# on the transistors, the controller's buffered outputs on the model
+BENCHES = {
+    "transistors": ("testmode.txt", ("v(xdut.s)", "v(xdut.c0)", "v(xdut.c1)"), "SIGNOFF_VDD"),
+    "model": ("tester_model.txt", ("v(swap)", "v(hyst0)", "v(hyst1)"), "SIGNOFF_VDDL"),
+}
 
 
 def expect(record, node, level, high, what):
@@ -21,15 +28,19 @@ def expect(record, node, level, high, what):
         raise measure.MeasureError(f"{node} is not {'high' if high else 'low'} {what}")
 
 
-def main():
+def main(bench):
+    if bench not in BENCHES:
+        raise SystemExit(f"post_testmode: no bench {bench!r}, only {', '.join(BENCHES)}")
+    record_name, (swap_net, code0_net, code1_net), supply = BENCHES[bench]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
+    level = float(os.environ[supply])
     threshold = vdd / 2
-    table = measure.read_table(
-        folder / "testmode.txt",
-        ["time", "v(d)", "v(out)", "v(xdut.s)", "v(xdut.c0)", "v(xdut.c1)", "v(test_mode)"],
-    )
+    columns = ["time", "v(d)", "v(out)", swap_net, code0_net, code1_net, "v(test_mode)"]
+    if bench == "model":
+        columns.append("v(known)")
+    table = measure.read_table(folder / record_name, columns)
 
     # the controller must hold each forced state for the whole ramp
     records = {name: measure.window(table, *span) for name, span in
@@ -37,9 +48,9 @@ def main():
     for name, mode, swap in (("swap0", True, False), ("swap1", True, True),
                              ("up", False, False), ("down", False, False)):
         expect(records[name], "v(test_mode)", vddl, mode, f"on the {name} ramp")
-        expect(records[name], "v(xdut.s)", vdd, swap, f"on the {name} ramp")
-        expect(records[name], "v(xdut.c0)", vdd, False, f"on the {name} ramp")
-        expect(records[name], "v(xdut.c1)", vdd, False, f"on the {name} ramp")
+        expect(records[name], swap_net, level, swap, f"on the {name} ramp")
+        expect(records[name], code0_net, level, False, f"on the {name} ramp")
+        expect(records[name], code1_net, level, False, f"on the {name} ramp")
 
     offset = tester.tester_offset_from_records(
         (records["swap0"]["v(d)"], records["swap0"]["v(out)"]),
@@ -53,8 +64,13 @@ def main():
     print(f"tester_offset_mv = {offset * 1e3:.4f}")
     print(f"direct_offset_mv = {centre * 1e3:.4f}")
     print(f"hys00_mv = {width * 1e3:.4f}")
-    print(f"agree_mv = {abs(offset - centre) * 1e3:.4f}")
+    if bench == "model":
+        known = float(np.median(table["v(known)"]))
+        print(f"known_offset_mv = {known * 1e3:.4f}")
+        print(f"offset_error_mv = {abs(offset - known) * 1e3:.4f}")
+    else:
+        print(f"agree_mv = {abs(offset - centre) * 1e3:.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else "transistors")
