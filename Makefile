@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds layout-plot crossings stress offset-share plots clean
+.PHONY: all function test gds layout-plot crossings stress offset-share flow plots clean
 
 all: build/ctrl_cosim.vvp function
 
@@ -70,6 +70,13 @@ offset-share:
 	$(PYTHON) benches/offset_share.py --corner tt --jobs 3 --out build/offset-share \
 	  >> runs/offset-share/tt.txt 2>&1; \
 	  echo "exit status $$?" >> runs/offset-share/tt.txt
+
+# controller through the stock OpenROAD flow, routed and reported
+flow:
+	mkdir -p runs/flow
+	echo "made by make flow" > runs/flow/ctrl.txt
+	flow/run_flow.sh build/flow >> runs/flow/ctrl.txt 2>&1; \
+	  status=$$?; echo "exit status $$status" >> runs/flow/ctrl.txt; exit $$status
 
 clean:
 	rm -rf build
