@@ -332,8 +332,7 @@ that breaks them. The kit's DRC, LVS, the extraction and the trip-width row are 
 Not yet characterised
 ---------------------
 
-The Verilog-A model and its delay against the transistors, the controller's flow and timing,
-and two of the planted faults (pre1's rsil loads at half length, and the controller's key
-compare) are not built yet. ``signoff/pending`` lists each of them. bias, swap, pre3, the
+The Verilog-A model and its delay against the transistors, and two of the planted faults
+(pre1's rsil loads at half length, and the controller's key compare) are not built yet. ``signoff/pending`` lists each of them. bias, swap, pre3, the
 output stage and the level shifters are not drawn, so their figures carry estimated wire
 loads.

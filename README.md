@@ -26,8 +26,9 @@ points. Level shifters carry the three control bits into the analog domain.
 
 pre1 and pre2 are drawn together as one cell, pre12, by a layout script on the kit's PCells,
 and every whole-circuit figure below is simulated with pre12 from its extracted layout. The
-other blocks are still on their schematics with estimated wire loads. The Verilog-A model, the
-controller's flow and two of the planted faults are still to come (see `signoff/pending`).
+other blocks are still on their schematics with estimated wire loads. The controller is placed
+and routed by the stock OpenROAD flow. The Verilog-A model and two of the planted faults are
+still to come (see `signoff/pending`).
 
 ## Results
 
@@ -35,7 +36,8 @@ Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which runs
 `signoff run signoff/radial_trip.toml` and `signoff run signoff/pre12.toml`. The whole circuit
 runs with pre12 extracted (with wire capacitance) and the other blocks on their schematics.
 Offset and test-mode agreement are over 30 fixed-seed mismatch samples. The noise figure is a
-small-signal `.noise` estimate.
+small-signal `.noise` estimate. The controller's flow rows are from a later `make flow`, recorded
+in `runs/flow/ctrl.txt`.
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
@@ -58,7 +60,9 @@ small-signal `.noise` estimate.
 | stress_over_supply (project row) | at most 0.1 V over vdda | 0.080 V | ff_cold | pre12 extracted |
 | trip11 (pre12 alone) | 25 to 130 mV | 68.9 to 82.4 mV | tt to ss_hot | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
-| model_delay, flow_setup, flow_hold, flow_drc | | not built yet | | |
+| flow_setup, flow_hold | slack at least 0 ns | 12.86 ns setup, 0.095 ns hold | slow and fast Liberty, `make flow` | routed controller |
+| flow_drc | 0 routing violations | 0 | `make flow` | routed controller |
+| model_delay | | not built yet | | |
 
 The start-up figure is the time from the end of a 1 us vdda ramp to the last entry of every
 tail current into its 5% band, so a negative figure means that all of them settled during the
@@ -129,10 +133,11 @@ what is open and why.
 | `layout/` | layout script of pre12 |
 | `benches/` | ngspice decks and their Python posts; the trip-point decks are written by `ramps.py` |
 | `rtl/`, `tb/` | controller, its d_cosim wrapper, testbench and reset test |
-| `radial_trip/` | measurement code: trip points, delay, the tester's offset, and the netlist reading of the start-up bench and the stress post |
-| `tests/cases/` | pytest cases of the measurement code and the stress post |
+| `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
+| `radial_trip/` | measurement code: trip points, delay, the tester's offset, and the netlist reading of the start-up bench and the stress post, and the flow's report reader |
+| `tests/cases/` | pytest cases of the measurement code, the stress post and the flow's report reader |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | locked limits, the configurations of the whole circuit and of pre12, and the pending list |
 | `crossings/` | configuration of the crossing runs (outside CI) |
-| `doc/` | datasheet, design review table, design notes, plots |
+| `doc/` | datasheet, design review table, the controller's place and route, design notes, plots |
 | `runs/` | recorded results of the longer sweeps |
