@@ -99,7 +99,7 @@ with the extraction of its final step.
      - 95.4 um by 95.4 um, most of it the power ring margin
      -
 
-The run takes about 67 s of CPU time (50 s user, 17 s system) and 57 s of wall time on two
+The run takes about 78 s of CPU time (60 s user, 18 s system) and 66 s of wall time on two
 threads. The hold slack is the one that is close. Those two registers are a direct shift from
 Q to D. The worst hold slack after global routing was 0.107 ns, above the flow's 0.1 ns
 margin, and the extracted detailed routes took 12 ps of it.

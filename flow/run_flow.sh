@@ -17,20 +17,18 @@ done
 rm -rf "$work/orfs"
 
 # The flow's own make lvs fails as installed, so the run ends at the final report.
-start=$(date +%s)
-/usr/bin/time -f '%U %S' -o "$work/time.txt" \
-  make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/orfs" \
-    NUM_CORES=2 finish >"$work/flow.log" 2>&1
+TIMEFORMAT='%R %U %S'
+{ time make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/orfs" \
+    NUM_CORES=2 finish >"$work/flow.log" 2>&1; } 2>"$work/time.txt"
 status=$?
-wall=$(( $(date +%s) - start ))
 if [ $status -ne 0 ]; then
   tail -n 20 "$work/flow.log" >&2
   echo "flow: make finish failed (exit $status), see $work/flow.log" >&2
   exit 2
 fi
 
-# Child processes of make count in the user and system times.
-read -r user system <"$work/time.txt"
-echo "# flow cpu ${user}s user ${system}s system, wall ${wall}s"
+# The user and system times include every tool that make started.
+read -r wall user system <"$work/time.txt"
+echo "# flow cpu ${user} s user, ${system} s system, wall ${wall} s"
 
 /usr/bin/python3 -m radial_trip.flow_reports "$work/orfs" ihp-sg13g2 ctrl
