@@ -50,8 +50,9 @@ test or run that covers it now. Nothing in the specification was eased for any o
        at the comparator input, which fails hys00.
      - serious
      - Diode loads with cross-coupled unit fingers beside them at a ratio of 1.2.
-     - hys00 at every corner. The output stage's own loop is printed by the block benches that
-       feed the model, which are not built yet (listed under model).
+     - hys00 at every corner, and the outstage_loop row of the project configuration at
+       every corner (the model bench sweeps the output stage alone up and down and holds its
+       own loop under 100 mV at its input).
    * - R6
      - Breaking pre3's common-mode loop at the load gates removes their capacitance and reads
        about 66 degrees where the loop has about 35.
@@ -88,7 +89,9 @@ test or run that covers it now. Nothing in the specification was eased for any o
      - The model is refitted from a faulted circuit, so model_delay cannot show the rsil fault.
      - moderate
      - The fault is named on hys11_tt, and a row holds the model's own code-11 hysteresis.
-     - Not covered yet, the model and the fault are listed as not built.
+     - The model_hys11_tt row of the project configuration (the fitted model's own code-11
+       hysteresis at typical, 40 to 80 mV), and the pre1_rsil_half_length fault, named twice,
+       on hys11_tt and on model_hys11_tt.
    * - R11
      - The noise budget left out the swap gates and folding sources.
      - moderate
@@ -134,3 +137,11 @@ it plants and the check that must fail on it.
      - The layout script draws pre12 without its substrate ties.
      - drc (pre12 configuration). The script's own LU.b figure refuses the same drawing
        (no_substrate_ties_measured).
+   * - pre1_rsil_half_length
+     - The shared length of pre1's two rsil loads is halved, in the schematic and the
+       drawing, which halves A1 and about doubles the hysteresis of every code.
+     - hys11_tt (whole circuit on the extracted pre12) and model_hys11_tt (the model fitted
+       to that circuit), both in the project configuration
+   * - ctrl_key_lsb
+     - The key compare ignores the lowest bit, so 8'hA6 opens test mode as well as 8'hA7.
+     - logic_bench (its near-miss case sends 8'hA6)
