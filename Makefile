@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds layout-plot crossings stress offset-share plots clean
+.PHONY: all function test gds layout-plot crossings stress offset-share delay-sweep plots model-plots clean
 
 all: build/ctrl_cosim.vvp function
 
@@ -71,12 +71,30 @@ offset-share:
 	  >> runs/offset-share/tt.txt 2>&1; \
 	  echo "exit status $$?" >> runs/offset-share/tt.txt
 
+# delay against overdrive at three common modes, tt and ss_hot, pre12 extracted
+SWEEP := sweeps/radial_trip_delay.toml
+SWEEP_BENCHES := delay_sweep_low delay_sweep_mid delay_sweep_high
+
+delay-sweep: gds
+	mkdir -p runs/delay-sweep
+	$(SIGNOFF) sim $(SWEEP) $(SWEEP_BENCHES) --corner tt,ss_hot -j $(JOBS) --out build/signoff/delay-sweep \
+	  > runs/delay-sweep/signoff.txt 2>&1; \
+	  echo "exit status $$?" >> runs/delay-sweep/signoff.txt
+	echo "made by make delay-sweep" > runs/delay-sweep/delay.txt
+	$(PYTHON) benches/delay_sweep_table.py build/signoff/delay-sweep >> runs/delay-sweep/delay.txt 2>&1; \
+	  echo "exit status $$?" >> runs/delay-sweep/delay.txt
+
 clean:
 	rm -rf build
 
-# datasheet plots from the last make test
+# datasheet plots from the last make test, runs/delay-sweep and the model's record
+OFFSET_RUN ?= build/signoff/radial_trip/spec/offset
+
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --offset-run $(OFFSET_RUN)
+
+model-plots:
+	$(PYTHON) doc/plots.py --only hysteresis-temperature
 
 layout-plot: gds
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/pre12.gds doc/pre12_layout.png

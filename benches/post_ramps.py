@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ramps  # noqa: E402
-from radial_trip import measure  # noqa: E402
+from radial_trip import curves, measure  # noqa: E402
 
 # the held trip points may leave the steps and the square wave this far off
 PLACEMENT = 0.1e-3
@@ -31,31 +31,50 @@ def placed(level, wanted, what):
         )
 
 
-def steps(table, timing, trips, threshold):
-    """Delay of each step, None where out does not cross, and whether out ended right."""
-    results = {}
-    for edge, moment, trip, before, after in (
-        ("rise", timing.steps[0], trips[0], -50e-3, 10e-3),
-        ("fall", timing.steps[1], trips[1], 50e-3, -10e-3),
-    ):
-        record = measure.window(table, moment - ramps.PRESTATE, moment + ramps.AFTER)
-        time, drive, out = record["time"], record["v(d)"], record["v(out)"]
-        start = float(np.median(drive[time < moment]))
-        end = float(np.median(drive[time > moment + 1e-9]))
-        placed(start, trip + before, f"{edge} step start")
-        placed(end, trip + after, f"{edge} step end")
-        try:
-            delay = measure.propagation_delay(
-                time, drive, out, (start + end) / 2, threshold, start=moment - 1e-9, edge=edge,
-            )
-        except measure.MeasureError:
-            results[edge] = (None, False)
-            continue
-        high = edge == "rise"
-        was_right = (out[time < moment][-1] > threshold) != high
-        stays = np.all((out[time > moment + delay + 1e-9] > threshold) == high)
-        results[edge] = (delay, bool(was_right and stays))
+def steps(table, case, timing, trips, threshold):
+    """Delay of each step, None where out does not cross, and whether out ended right.
+
+    One dictionary of both edges for each overdrive of the case.
+    """
+    results = []
+    for (rise, fall), overdrive in zip(timing.steps, case.overdrives):
+        pair = {}
+        for edge, moment, trip, before, after in (
+            ("rise", rise, trips[0], -50e-3, overdrive),
+            ("fall", fall, trips[1], 50e-3, -overdrive),
+        ):
+            record = measure.window(table, moment - ramps.PRESTATE, moment + ramps.AFTER)
+            time, drive, out = record["time"], record["v(d)"], record["v(out)"]
+            start = float(np.median(drive[time < moment]))
+            end = float(np.median(drive[time > moment + 1e-9]))
+            placed(start, trip + before, f"{edge} step start")
+            placed(end, trip + after, f"{edge} step end")
+            try:
+                delay = measure.propagation_delay(
+                    time, drive, out, (start + end) / 2, threshold, start=moment - 1e-9, edge=edge,
+                )
+            except measure.MeasureError:
+                pair[edge] = (None, False)
+                continue
+            high = edge == "rise"
+            was_right = (out[time < moment][-1] > threshold) != high
+            stays = np.all((out[time > moment + delay + 1e-9] > threshold) == high)
+            pair[edge] = (delay, bool(was_right and stays))
+        results.append(pair)
     return results
+
+
+def sweep(table, case, timing, trips, threshold):
+    """Both delays and the worse one at each overdrive of a delay-sweep case."""
+    for overdrive, pair in zip(case.overdrives, steps(table, case, timing, trips, threshold)):
+        name = curves.overdrive_name(overdrive)
+        for edge, (delay, right) in pair.items():
+            if delay is None:
+                raise measure.MeasureError(f"out does not {edge} after the {name} {edge} step")
+            if not right:
+                raise measure.MeasureError(f"out is wrong before or after the {name} {edge} step")
+            print(f"tpd_{edge}_{name}_ns = {delay * 1e9:.4f}")
+        print(f"tpd_{name}_ns = {max(delay for delay, _ in pair.values()) * 1e9:.4f}")
 
 
 def square(table, timing, centre, threshold):
@@ -83,7 +102,7 @@ def decisions(table, case, timing, threshold):
     print(f"trip_{case.place}_up_mv = {upper * 1e3:.4f}")
     print(f"trip_{case.place}_down_mv = {lower * 1e3:.4f}")
     wrong = 0
-    for edge, (delay, right) in steps(table, timing, (upper, lower), threshold).items():
+    for edge, (delay, right) in steps(table, case, timing, (upper, lower), threshold)[0].items():
         if delay is not None:
             print(f"tpd_{case.place}_{edge}_ns = {delay * 1e9:.4f}")
         wrong += int(delay is None or delay > LATEST or not right)
@@ -132,12 +151,16 @@ def main(bench):
         if case.extra == "steps" and bench == "delay":
             print(f"trip_up_mv = {upper * 1e3:.4f}")
             print(f"trip_down_mv = {lower * 1e3:.4f}")
-            results = steps(table, timing, (upper, lower), threshold)
+            results = steps(table, case, timing, (upper, lower), threshold)[0]
             for edge, (delay, _) in results.items():
                 if delay is None:
                     raise measure.MeasureError(f"out does not {edge} after the {edge} step")
                 print(f"tpd_{edge}_ns = {delay * 1e9:.4f}")
             print(f"tpd_ns = {max(delay for delay, _ in results.values()) * 1e9:.4f}")
+        if bench in ramps.SWEEPS:
+            print(f"trip_up_mv = {upper * 1e3:.4f}")
+            print(f"trip_down_mv = {lower * 1e3:.4f}")
+            sweep(table, case, timing, (upper, lower), threshold)
         if case.extra == "square":
             print(f"centre_{case.place}_mv = {centre * 1e3:.4f}")
             print(f"wrong_cm_{case.place} = {square(table, timing, centre, threshold)}")

@@ -24,6 +24,7 @@ BELOW = 5e-3        # a fine ramp starts this far before the held coarse trip po
 PAST = 0.5e-3       # and ends this far past it
 PRESTATE = 0.3e-6   # delay steps: time at 50 mV before the trip point
 AFTER = 0.2e-6      # delay steps: time after each step
+OVERDRIVE = 10e-3   # delay steps: how far past the trip point each step ends
 EDGE = 0.1e-9       # step and square-wave edges
 PERIOD = 100e-9     # square wave, 10 MHz
 PERIODS = 10
@@ -31,12 +32,16 @@ PERIODS = 10
 COMMON_MODES = {"low": "0.1", "mid": "{vdd/2}", "high": "{vdd-0.1}"}
 SPANS = {0: 20e-3, 1: 80e-3, 2: 150e-3, 3: 250e-3}
 
+# datasheet curves of delay against overdrive, one pair of steps each
+SWEEP_OVERDRIVES = (2e-3, 5e-3, 10e-3, 20e-3, 50e-3)
+
 
 @dataclass
 class Case:
     place: str          # low, mid or high common mode
     code: int
     extra: str = ""     # "", "steps" or "square"
+    overdrives: tuple = (OVERDRIVE,)
 
     @property
     def tag(self):
@@ -55,7 +60,7 @@ class Timing:
     fine_up: float
     fine_down: float
     fine_end: float
-    steps: tuple = ()
+    steps: tuple = ()   # (rise, fall) moments, one pair for each overdrive
     square: float = 0.0
     end: float = 0.0
 
@@ -73,6 +78,15 @@ DECKS = {
     "function": ("whole circuit with the controller, trip points and decisions at three common modes",
                  [Case(place, 0, "steps") for place in COMMON_MODES], "2n"),
 }
+
+# delay against overdrive, one deck for each common mode; run by make delay-sweep
+SWEEP_LABELS = {"low": "0.1 V", "mid": "vdda/2", "high": "vdda - 0.1 V"}
+DECKS.update({
+    f"delay_sweep_{place}": (f"delay against overdrive, code 00, common mode {label}",
+                             [Case(place, 0, "steps", SWEEP_OVERDRIVES)], "1n")
+    for place, label in SWEEP_LABELS.items()
+})
+SWEEPS = tuple(name for name in DECKS if name.startswith("delay_sweep_"))
 
 # benches whose code comes from the controller in d_cosim, in normal mode with hyst_in at 00
 CONTROLLED = ("function",)
@@ -101,10 +115,13 @@ def schedule(cases, lead=0.0):
         timing = Timing(start, coarse, turn, fine_up, fine_down, fine_end)
         t = fine_end
         if case.extra == "steps":
-            rise = t + MOVE + PRESTATE
-            fall = rise + AFTER + MOVE + PRESTATE
-            timing.steps = (rise, fall)
-            t = fall + AFTER
+            pairs = []
+            for _ in case.overdrives:
+                rise = t + MOVE + PRESTATE
+                fall = rise + AFTER + MOVE + PRESTATE
+                pairs.append((rise, fall))
+                t = fall + AFTER
+            timing.steps = tuple(pairs)
         elif case.extra == "square":
             timing.square = t + MOVE + PERIOD
             t = timing.square + PERIODS * PERIOD
@@ -215,22 +232,27 @@ def write_deck(bench):
             level(series, timing.fine_end, 0)
 
         if case.extra == "steps":
-            rise, fall = timing.steps
             level(down_select, timing.fine_end + MOVE, 0)
-            level(fine_up_select, timing.fine_end + MOVE, 1)
-            level(plain, timing.fine_end + MOVE, _volts(-50e-3))
-            level(plain, rise, _volts(-50e-3))
-            level(plain, rise + EDGE, _volts(10e-3))
-            level(plain, rise + AFTER, _volts(10e-3))
-            level(fine_up_select, rise + AFTER, 1)
-            level(fine_up_select, rise + AFTER + MOVE, 0)
-            level(fine_down_select, rise + AFTER, 0)
-            level(fine_down_select, rise + AFTER + MOVE, 1)
-            level(plain, rise + AFTER + MOVE, _volts(50e-3))
-            level(plain, fall, _volts(50e-3))
-            level(plain, fall + EDGE, _volts(-10e-3))
-            level(plain, timing.end, _volts(-10e-3))
-            level(fine_down_select, timing.end, 1)
+            begin = timing.fine_end
+            for (rise, fall), overdrive in zip(timing.steps, case.overdrives):
+                level(fine_up_select, begin, 0)
+                level(fine_up_select, begin + MOVE, 1)
+                if begin > timing.fine_end:
+                    level(fine_down_select, begin + MOVE, 0)
+                level(plain, begin + MOVE, _volts(-50e-3))
+                level(plain, rise, _volts(-50e-3))
+                level(plain, rise + EDGE, _volts(overdrive))
+                level(plain, rise + AFTER, _volts(overdrive))
+                level(fine_up_select, rise + AFTER, 1)
+                level(fine_up_select, rise + AFTER + MOVE, 0)
+                level(fine_down_select, rise + AFTER, 0)
+                level(fine_down_select, rise + AFTER + MOVE, 1)
+                level(plain, rise + AFTER + MOVE, _volts(50e-3))
+                level(plain, fall, _volts(50e-3))
+                level(plain, fall + EDGE, _volts(-overdrive))
+                begin = fall + AFTER
+                level(plain, begin, _volts(-overdrive))
+                level(fine_down_select, begin, 1)
             level(fine_down_select, timing.end + MOVE, 0)
         elif case.extra == "square":
             level(down_select, timing.fine_end + MOVE, 0)
