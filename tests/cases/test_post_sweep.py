@@ -1,0 +1,126 @@
+"""Delay-sweep post on a record made from its own deck's sources and an ideal comparator."""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+spec = importlib.util.spec_from_file_location("post_ramps", BENCHES / "post_ramps.py")
+post_ramps = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post_ramps)
+ramps = post_ramps.ramps
+
+VDD = 3.3
+UPPER, LOWER = 0.3e-3, -0.3e-3
+COARSE_UP, COARSE_DOWN = 0.8e-3, -0.6e-3
+RISE_TIME = 0.2e-9
+
+
+def deck_sources(deck):
+    """Time and value arrays of the sources that make d in a generated deck, keyed by node."""
+    text = deck.read_text()
+    sources = {}
+    pattern = r"^v\w+ (plain|su|sd|sfu|sfd) 0 pwl\(\n((?:\+ .*\n)+)"
+    for match in re.finditer(pattern, text, re.MULTILINE):
+        tokens = match.group(2).replace("+", " ").replace(")", " ").split()
+        values = []
+        for token in tokens:
+            scale = {"n": 1e-9, "m": 1e-3}.get(token[-1], 1.0)
+            values.append(float(token.rstrip("nm")) * scale)
+        sources[match.group(1)] = (np.array(values[0::2]), np.array(values[1::2]))
+    return sources
+
+
+def delay_for(overdrive):
+    return 4e-9 + 20e-9 * 1e-3 / max(overdrive, 1e-3)
+
+
+def record(deck, folder):
+    sources = deck_sources(deck)
+    timing = ramps.bench_schedule(deck.stem)[0]
+    moments = [moment for pair in timing.steps for moment in pair]
+    grid = [np.arange(0, timing.end + ramps.MOVE + 1e-9, 2e-9)]
+    grid += [np.arange(moment - 2e-9, moment + 60e-9, 0.02e-9) for moment in moments]
+    time = np.unique(np.round(np.concatenate(grid + [sources["plain"][0]]), 14))
+
+    def level(node):
+        return np.interp(time, *sources[node])
+
+    drive = (level("plain") + level("su") * COARSE_UP + level("sd") * COARSE_DOWN
+             + level("sfu") * UPPER + level("sfd") * LOWER)
+
+    # ideal decisions with hysteresis, each flip late by a delay that falls with overdrive
+    state = False
+    flips = []
+    for index, value in enumerate(drive):
+        if state != (value > UPPER if not state else value > LOWER):
+            state = not state
+            later = np.searchsorted(time, time[index] + 20e-9)
+            overdrive = abs(drive[min(later, time.size - 1)] - (UPPER if state else LOWER))
+            flips.append((time[index] + delay_for(overdrive), state))
+    out = np.zeros_like(time)
+    for moment, high in flips:
+        edge = np.clip((time - moment) / RISE_TIME, 0, 1)
+        out = np.where(time >= moment, VDD * (edge if high else 1 - edge), out)
+
+    lines = [" time v(d) v(out)"]
+    lines += [f" {t:.15e} {d:.9e} {o:.9e}" for t, d, o in zip(time, drive, out)]
+    (folder / "ramps.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("bench", ["delay_sweep_mid", "delay_sweep_low"])
+def test_sweep_post_finds_each_delay(tmp_path, monkeypatch, capsys, bench):
+    record(BENCHES / f"{bench}.sp", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post_ramps.main(bench)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    assert float(printed["trip_up_mv"]) == pytest.approx(UPPER * 1e3, abs=0.06)
+    assert float(printed["trip_down_mv"]) == pytest.approx(LOWER * 1e3, abs=0.06)
+    for overdrive in ramps.SWEEP_OVERDRIVES:
+        name = f"{overdrive * 1e3:g}mv"
+        expected = delay_for(overdrive) * 1e9
+        rise = float(printed[f"tpd_rise_{name}_ns"])
+        fall = float(printed[f"tpd_fall_{name}_ns"])
+        assert rise == pytest.approx(expected, abs=0.3)
+        assert fall == pytest.approx(expected, abs=0.3)
+        assert float(printed[f"tpd_{name}_ns"]) == max(rise, fall)
+
+
+def test_sweep_post_fails_where_out_never_falls(tmp_path, monkeypatch):
+    bench = "delay_sweep_mid"
+    record(BENCHES / f"{bench}.sp", tmp_path)
+    path = tmp_path / "ramps.txt"
+    lines = path.read_text().splitlines()
+    last_fall = ramps.bench_schedule(bench)[0].steps[-1][1]
+    kept = [lines[0]]
+    for line in lines[1:]:
+        t, d, o = line.split()
+        if float(t) > last_fall:
+            o = f"{VDD:.9e}"
+        kept.append(f" {t} {d} {o}")
+    path.write_text("\n".join(kept) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(post_ramps.measure.MeasureError, match="does not fall after the 50mv"):
+        post_ramps.main(bench)
+
+
+def test_delay_deck_keeps_its_single_step():
+    timing = ramps.bench_schedule("delay")[0]
+    assert len(timing.steps) == 1
+    assert len(ramps.bench_schedule("delay_sweep_high")[0].steps) == len(ramps.SWEEP_OVERDRIVES)
+
+
+def test_delay_post_keeps_its_figures(tmp_path, monkeypatch, capsys):
+    record(BENCHES / "delay.sp", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post_ramps.main("delay")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"trip_up_mv", "trip_down_mv", "tpd_rise_ns", "tpd_fall_ns", "tpd_ns"}
+    assert float(printed["tpd_ns"]) == pytest.approx(delay_for(10e-3) * 1e9, abs=0.3)
