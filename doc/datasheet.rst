@@ -165,6 +165,14 @@ pre12 extracted, signoff run, 30 fixed-seed mismatch samples.
      - 0.0001
      -
 
+.. image:: offset_histogram.png
+
+The histogram shows the code-00 offset of each of the 30 samples at tt and ss_cold, with the
+limit and mean +- 3 sigma marked. It is drawn from
+``signoff sim signoff/radial_trip.toml offset --corner tt,ss_cold``, pre12 extracted, on the
+same circuit and seeds as the signoff run, and its means and sigmas agree with the table.
+``make plots`` draws it from the signoff run, or from another run given as OFFSET_RUN.
+
 The folding sinks of pre1, the largest share of the offset variance, are 20u/2.4u (design
 note "Offset contributors and the larger folding sinks"). The sigma is still above the
 2.3 mV of the architecture's budget, and the row keeps about 5 mV of margin at ss_cold.
@@ -219,6 +227,69 @@ Propagation delay
 
 pre12 extracted, typical, signoff run (delay bench). The input steps from 50 mV before to
 10 mV past the trip point through 1 kohm, and out drives 200 fF.
+
+Delay against overdrive and common mode
+---------------------------------------
+
+.. image:: delay_overdrive.png
+
+pre12 extracted, ``make delay-sweep`` (runs/delay-sweep), at tt and at ss_hot, the slowest
+corner for delay. Each step starts 50 mV before the trip point that it crosses and ends 2 to
+50 mV past it, through 1 kohm into 200 fF at code 00. One transient at each common mode finds
+both trip points by ramp and then steps through the five overdrives in turn, each after
+0.3 us at the 50 mV pre-state. The figures are the worse edge, 50% of the input step to
+vdda/2 at out. The two edges differ by 0.3 ns at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overdrive (mV)
+     - tt, 0.1 V (ns)
+     - tt, vdda/2 (ns)
+     - tt, vdda - 0.1 V (ns)
+     - ss_hot, 0.1 V (ns)
+     - ss_hot, vdda/2 (ns)
+     - ss_hot, vdda - 0.1 V (ns)
+   * - 2
+     - 15.0
+     - 13.6
+     - 14.2
+     - 17.3
+     - 16.0
+     - 16.5
+   * - 5
+     - 11.6
+     - 10.7
+     - 11.1
+     - 13.5
+     - 12.7
+     - 12.9
+   * - 10
+     - 9.55
+     - 8.93
+     - 9.08
+     - 11.1
+     - 10.6
+     - 10.7
+   * - 20
+     - 7.84
+     - 7.52
+     - 7.49
+     - 9.21
+     - 8.86
+     - 8.85
+   * - 50
+     - 6.23
+     - 6.12
+     - 5.99
+     - 7.28
+     - 7.13
+     - 7.02
+
+The 10 mV row agrees with the delay bench (8.94 ns at tt and 10.59 ns at ss_hot, vdda/2)
+and with the function bench's 11.2 ns at ss_hot and 0.1 V. The 12 ns of the specification
+holds from 10 mV at both corners and from 5 mV at tt. A common mode of 0.1 V is the slowest
+at every overdrive, by 0.2 ns at 50 mV up to 1.5 ns at 2 mV.
 
 Voltage stress at the fast corners
 ----------------------------------
@@ -336,4 +407,5 @@ The Verilog-A model and its delay against the transistors, the controller's flow
 and two of the planted faults (pre1's rsil loads at half length, and the controller's key
 compare) are not built yet. ``signoff/pending`` lists each of them. bias, swap, pre3, the
 output stage and the level shifters are not drawn, so their figures carry estimated wire
-loads.
+loads. The hysteresis of each code against temperature will be drawn from the model's record
+by ``make model-plots`` once the model exists.

@@ -67,15 +67,16 @@ def delay_overdrive(target, table=SWEEP):
                 raise measure.MeasureError(f"{table}: no rows for {corner} at common mode {label}")
             overdrive, delay = zip(*points)
             axes.plot(overdrive, delay, style, marker="o", markersize=3, color=colours[mode],
-                      label=f"{corner}, {label}")
+                      label=f"common mode {label}" if corner == "tt" else None)
     axes.axhline(12, color="0.5", linewidth=0.8, linestyle=":", label="12 ns limit (10 mV)")
+    axes.set_ylim(top=axes.get_ylim()[1] + 3)
     axes.set_xscale("log")
     axes.set_xticks([2, 5, 10, 20, 50], ["2", "5", "10", "20", "50"])
     axes.set_xlabel("overdrive past the trip point (mV)")
     axes.set_ylabel("delay, worse edge (ns)")
     axes.set_title("Delay from 50 mV before the trip point, pre12 extracted,\n"
                    "code 00, make delay-sweep (tt solid, ss_hot dashed)", fontsize=8)
-    axes.legend(fontsize=6, ncol=2)
+    axes.legend(fontsize=6, loc="upper right")
     figure.tight_layout()
     figure.savefig(target)
 
@@ -85,19 +86,24 @@ def offset_histogram(target, folder):
     if folder.resolve() == (RUN / "offset").resolve():
         source = "signoff run"
     else:
-        source = f"signoff sim offset, {os.path.relpath(folder.resolve(), ROOT)}"
+        run = folder.parents[1] if folder.parent.name == "spec" else folder
+        source = f"signoff sim offset, {os.path.relpath(run.resolve(), ROOT)}"
     figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
-    bins = [edge / 2 for edge in range(-2 * OFFSET_LIMIT - 2, 2 * OFFSET_LIMIT + 3)]
+    bins = range(-OFFSET_LIMIT - 1, OFFSET_LIMIT + 2)
     for corner, colour in (("tt", "C0"), ("ss_cold", "C3")):
         offsets = curves.sample_offsets(folder, corner)
         mean = sum(offsets) / len(offsets)
         sigma = (sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) ** 0.5
         axes.hist(offsets, bins=bins, histtype="step", color=colour, linewidth=1.2,
                   label=f"{corner}, mean {mean:.2f}, sigma {sigma:.2f} mV")
+        # mean +- 3 sigma, the figure that the limit bounds
+        for bound in (mean - 3 * sigma, mean + 3 * sigma):
+            axes.axvline(bound, color=colour, linestyle=":", linewidth=0.8)
     for limit in (-OFFSET_LIMIT, OFFSET_LIMIT):
         axes.axvline(limit, color="0.3", linestyle="--", linewidth=0.8)
-    axes.text(OFFSET_LIMIT - 0.5, axes.get_ylim()[1] * 0.95, "limit of\nmean +- 3 sigma",
-              fontsize=6, ha="right", va="top")
+    axes.plot([], [], color="0.3", linestyle="--", linewidth=0.8, label=f"limit, +-{OFFSET_LIMIT} mV")
+    axes.plot([], [], color="0.3", linestyle=":", linewidth=0.8, label="mean +- 3 sigma")
+    axes.set_ylim(0, axes.get_ylim()[1] * 1.4)
     axes.set_xlim(-OFFSET_LIMIT - 2, OFFSET_LIMIT + 2)
     axes.set_xlabel("code-00 offset at vdda/2 (mV)")
     axes.set_ylabel("samples of 30")
