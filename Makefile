@@ -87,7 +87,7 @@ delay-sweep: gds
 clean:
 	rm -rf build
 
-# datasheet plots from the last make test, runs/delay-sweep and the model's record
+# datasheet plots from the last make test and runs/delay-sweep; the model's own below
 OFFSET_RUN ?= build/signoff/radial_trip/spec/offset
 
 plots:

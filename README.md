@@ -111,8 +111,11 @@ whose output goes under `runs/`:
 | `make crossings` | each block's shortest bench at the crossings that the signoff corners leave out (slow and cold, fast and hot at 3.0 V, rsil and rppd against the transistors), with the least V_DS - V_DSAT of every device that must stay saturated at input common modes of 0 V and vdda |
 | `make stress` | every node past a rail and every hv device over 3.3 V at ff_cold and ff_hot |
 | `make offset-share` | each matched pair's share of the offset variance, on the schematic at tt |
+| `make delay-sweep` | delay against overdrive (2 to 50 mV) at three common modes, tt and ss_hot, pre12 extracted |
 
-`make plots` redraws the datasheet plots from the last `make test`.
+`make plots` redraws the datasheet plots from the last `make test` and `runs/delay-sweep`
+(`OFFSET_RUN=folder` takes the offset histogram from another offset run). `make model-plots`
+draws hysteresis against temperature from the model's `runs/model/hysteresis_temperature.csv`.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off command), ngspice
 45 with d_cosim, Icarus Verilog 13, Verilator, KLayout with its Python module (named by
