@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds layout-plot crossings stress offset-share plots clean
+.PHONY: all function test gds model layout-plot crossings stress offset-share plots clean model-decisions model-temperature
 
 all: build/ctrl_cosim.vvp function
 
@@ -19,7 +19,14 @@ build/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
 function: build/ctrl_cosim.vvp
 	$(SIGNOFF) sim signoff/radial_trip.toml function --corner tt
 
-test: build/ctrl_cosim.vvp gds
+# Verilog-A model; the model bench compiles its own copy into each run folder
+model: build/model/radial_trip.osdi
+
+build/model/radial_trip.osdi: model/radial_trip.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+test: build/ctrl_cosim.vvp gds build/model/radial_trip.osdi
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

@@ -72,6 +72,8 @@ DECKS = {
                [Case(place, 0, "square") for place in COMMON_MODES], "1n"),
     "function": ("whole circuit with the controller, trip points and decisions at three common modes",
                  [Case(place, 0, "steps") for place in COMMON_MODES], "2n"),
+    "model_codes": ("hysteresis of codes 01, 10 and 11 at vdda/2, for the model's fit",
+                    [Case("mid", code) for code in (1, 2, 3)], "2n"),
 }
 
 # benches whose code comes from the controller in d_cosim, in normal mode with hyst_in at 00
@@ -81,23 +83,30 @@ CONTROLLED = ("function",)
 # allow for power-on. A few mismatch samples of the offset deck find no operating point
 # (gmin and source stepping both stall at ibias), and a nodeset there only moved the
 # failure to other samples. hyst_mid must also run on a copy whose pre2 is bistable at
-# code 00, whose operating point fails at ff_cold. From power-on every case starts, and
+# code 00, whose operating point fails at ff_cold, and model_codes begins at code 01,
+# where pre2 is bistable. From power-on every case starts, and
 # the start-up bench shows the bias and every tail settled within 1 us at every corner.
-POWER_ON = {"offset": 3e-6, "hyst_mid": 3e-6}
+POWER_ON = {"offset": 3e-6, "hyst_mid": 3e-6, "model_codes": 3e-6}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
-def schedule(cases, lead=0.0):
+# Shorter coarse loops and fine ramps for the model bench, which has a tight CPU budget.
+# The coarse trip point then lags by about 3 mV at code 11, which the fine ramp's 5 mV
+# below it still covers, and the fine ramp's own lag stays under 0.05 mV.
+PACE = {"model_codes": (3e-6, 1.5e-6)}
+
+
+def schedule(cases, lead=0.0, coarse_time=COARSE, fine_time=FINE):
     """Times of every piece of every case, the first starting at lead."""
     timings = []
     t = lead
     for case in cases:
         start = t
         coarse = start + SETTLE
-        turn = coarse + COARSE / 2
-        fine_up = coarse + COARSE + MOVE
-        fine_down = fine_up + FINE + MOVE
-        fine_end = fine_down + FINE
+        turn = coarse + coarse_time / 2
+        fine_up = coarse + coarse_time + MOVE
+        fine_down = fine_up + fine_time + MOVE
+        fine_end = fine_down + fine_time
         timing = Timing(start, coarse, turn, fine_up, fine_down, fine_end)
         t = fine_end
         if case.extra == "steps":
@@ -116,7 +125,7 @@ def schedule(cases, lead=0.0):
 
 def bench_schedule(bench):
     """Times of a bench's cases, after its power-on lead if it has one."""
-    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0))
+    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0), *PACE.get(bench, (COARSE, FINE)))
 
 
 def _time(t):

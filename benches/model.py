@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Model bench: block runs on the transistors, fit, then the delay deck on the model and on the transistors."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import post_ramps  # noqa: E402
+import ramps  # noqa: E402
+from radial_trip import fit, measure  # noqa: E402
+
+BENCHES = ROOT / "benches"
+TOP = ROOT / "circuits" / "radial_trip.spice"
+SOURCE = ROOT / "model" / "radial_trip.va"
+CARD = "radial_trip_fit"
+DUT = "xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip"
+
+# chain_tran.txt: the large steps of the chain, and the output stage's own sweep
+STEP_RISE = (0.6e-6, 1.0e-6)
+STEP_FALL = (1.0e-6, 1.4e-6)
+PLATEAU = 0.1e-6
+ALONE_UP = (0.2e-6, 0.8e-6)
+ALONE_DOWN = (0.8e-6, 1.4e-6)
+
+
+def fail(message):
+    raise SystemExit(f"model: {message}")
+
+
+def write_deck(name, source, header, netlist, card=None, osdi=None):
+    """A bench deck with the run's models and cells, on the transistors or on the model."""
+    lines = (BENCHES / source).read_text().splitlines()
+    text = [lines[0], f".include {header}", f".include {netlist}"]
+    if card is None:
+        text.append(f".include {TOP}")
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".include"]:
+            target = words[1].strip("'\"")
+            if target.endswith("radial_trip.spice"):
+                continue
+            line = f".include {(BENCHES / target).resolve()}"
+        elif card is not None and line.strip() == DUT:
+            line = f"ndut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out {CARD}\n{card}"
+        elif osdi is not None and line.strip().lower() == ".control":
+            line = f".control\npre_osdi {osdi}"
+        text.append(line)
+    if card is not None and not any(line.startswith("ndut ") for line in text):
+        fail(f"{source} has no line '{DUT}' to put the model in")
+    path = Path(os.environ["SIGNOFF_DIR"]) / name
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def simulate(deck):
+    folder = deck.parent
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{deck.stem}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
+    if result.returncode != 0 or errors:
+        fail(f"ngspice failed on {deck.name} ({result.returncode}): "
+             f"{'; '.join(errors[:3]) or 'see ' + deck.stem + '.log'}")
+    return log
+
+
+def chain_figures(folder, threshold):
+    """Gain, poles, slew, swing and decision time of the chain, and the output stage's loop."""
+    figures = {}
+    response = measure.read_table(folder / "chain_ac.txt", ["response_re", "response_im"])
+    figures["gain"], figures["pole1"], figures["pole2"] = fit.two_poles(
+        response["frequency"], response["response_re"], response["response_im"])
+
+    table = measure.read_table(folder / "chain_tran.txt",
+                               ["v(d)", "o3d", "v(out)", "v(od)", "v(alone_out)"])
+    rates, swings, decisions = [], [], []
+    for (start, stop), rising in ((STEP_RISE, True), (STEP_FALL, False)):
+        step = measure.window(table, start, stop)
+        rates.append(fit.edge_rate(step["time"], step["o3d"], rising))
+        settled = step["time"] > stop - PLATEAU
+        swings.append(abs(float(np.median(step["o3d"][settled]))))
+        decisions.append(fit.decision_time(step["time"], step["o3d"], step["v(out)"], threshold,
+                                           rising))
+    figures["slew"] = min(rates)
+    figures["swing"] = min(swings)
+    figures["tout"] = float(np.mean(decisions))
+
+    up = measure.window(table, *ALONE_UP)
+    down = measure.window(table, *ALONE_DOWN)
+    upper = measure.trip_point(up["v(od)"], up["v(alone_out)"], threshold, "rise")
+    lower = measure.trip_point(down["v(od)"], down["v(alone_out)"], threshold, "fall")
+    figures["outstage_loop"], _ = measure.loop(upper, lower)
+    return figures
+
+
+def delay_figures(folder, threshold):
+    """Trip points and step delays of the delay deck's one case."""
+    table = measure.read_table(folder / "ramps.txt", ["v(d)", "v(out)"])
+    timing = ramps.bench_schedule("delay")[0]
+    if table["time"][-1] < timing.end:
+        raise measure.MeasureError("the delay record ends before its steps (truncated run)")
+    upper, lower = post_ramps.fine_trips(table, timing, threshold)
+    delays = {}
+    for edge, (delay, _) in post_ramps.steps(table, timing, (upper, lower), threshold).items():
+        if delay is None:
+            raise measure.MeasureError(f"out does not {edge} after the {edge} step")
+        delays[edge] = delay
+    width, centre = measure.loop(upper, lower)
+    return width, centre, delays
+
+
+def code_widths(folder, threshold):
+    """Hysteresis of codes 01, 10 and 11 from the codes deck."""
+    table = measure.read_table(folder / "ramps.txt", ["v(d)", "v(out)"])
+    timings = ramps.bench_schedule("model_codes")
+    if table["time"][-1] < timings[-1].end:
+        raise measure.MeasureError("the codes record ends before its last case (truncated run)")
+    widths = {}
+    for case, timing in zip(ramps.DECKS["model_codes"][1], timings):
+        width, _ = measure.loop(*post_ramps.fine_trips(table, timing, threshold))
+        widths[f"hys{case.code:02b}"] = width
+    return widths
+
+
+def run(name, source, header, netlist, card=None, osdi=None):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(exist_ok=True)
+    deck = write_deck(f"{name}/{name}.sp", source, header, netlist, card, osdi)
+    simulate(deck)
+    return folder
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+
+    # block runs on the transistors
+    chain = chain_figures(run("chain", "model_chain.sp", header, netlist), threshold)
+    hys00, offset, transistor_delays = delay_figures(run("delay", "delay.sp", header, netlist),
+                                                     threshold)
+    widths = code_widths(run("codes", "model_codes.sp", header, netlist), threshold)
+    print(f"outstage_loop_mv = {chain['outstage_loop'] * 1e3:.4f}")
+
+    # fit and compile
+    values = {key: chain[key] for key in ("gain", "pole1", "pole2", "slew", "swing", "tout")}
+    values.update(offset=offset, hys00=hys00, **widths)
+    card = fit.model_card(CARD, values)
+    (run_dir / "radial_trip_fit.lib").write_text(card + "\n")
+    osdi = run_dir / "radial_trip.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True,
+                            text=True)
+    (run_dir / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not osdi.is_file():
+        fail(f"openvaf failed ({result.returncode}), see openvaf.log")
+
+    # the same decks on the model
+    model_hys00, _, model_delays = delay_figures(
+        run("model_delay", "delay.sp", header, netlist, card, osdi), threshold)
+    model_widths = code_widths(run("model_codes", "model_codes.sp", header, netlist, card, osdi),
+                               threshold)
+
+    print(f"gain = {values['gain']:.4f}")
+    print(f"pole1_mhz = {values['pole1'] * 1e-6:.4f}")
+    print(f"pole2_mhz = {values['pole2'] * 1e-6:.4f}")
+    print(f"slew_v_per_us = {values['slew'] * 1e-6:.4f}")
+    print(f"swing_v = {values['swing']:.4f}")
+    print(f"tout_ns = {values['tout'] * 1e9:.4f}")
+    print(f"offset_mv = {offset * 1e3:.4f}")
+    for code in ("00", "01", "10", "11"):
+        print(f"fit_hys{code}_mv = {values['hys' + code] * 1e3:.4f}")
+    print(f"hys00_mv = {model_hys00 * 1e3:.4f}")
+    for code in ("01", "10", "11"):
+        print(f"hys{code}_mv = {model_widths['hys' + code] * 1e3:.4f}")
+    for edge in ("rise", "fall"):
+        print(f"tpd_{edge}_ns = {transistor_delays[edge] * 1e9:.4f}")
+        print(f"model_tpd_{edge}_ns = {model_delays[edge] * 1e9:.4f}")
+    print(f"delay_error_pct = {fit.delay_error(model_delays, transistor_delays):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        fail(str(error))
