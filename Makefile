@@ -87,3 +87,32 @@ plots:
 
 layout-plot: gds
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/pre12.gds doc/pre12_layout.png
+
+# Long records on the Verilog-A model, outside CI. Each first runs the model bench for
+# its fit, with pre12 extracted, and keeps that bench's output beside its own.
+TEMPERATURE := crossings/radial_trip_temperature.toml
+TEMPERATURE_CORNERS := tt_m40,tt_0,tt_27,tt_65,tt_105
+
+model-decisions: gds build/model/radial_trip.osdi
+	mkdir -p runs/model
+	echo "made by make model-decisions: 10000 random decisions on the Verilog-A model," \
+	  "fitted by the model bench at tt (pre12 extracted, run build/signoff/model-decisions)" \
+	  > runs/model/decisions.txt
+	$(SIGNOFF) sim signoff/radial_trip.toml model --corner tt --out build/signoff/model-decisions \
+	  >> runs/model/decisions.txt 2>&1; \
+	  echo "model bench exit status $$?" >> runs/model/decisions.txt
+	$(PYTHON) benches/model_decisions.py build/signoff/model-decisions/spec/model/tt \
+	  --out build/model/decisions >> runs/model/decisions.txt 2>&1; \
+	  echo "exit status $$?" >> runs/model/decisions.txt
+
+model-temperature: gds build/model/radial_trip.osdi
+	mkdir -p runs/model
+	echo "made by make model-temperature: hysteresis of the Verilog-A model, each point fitted" \
+	  "by the model bench at its own temperature, tt process, 3.3 V (pre12 extracted," \
+	  "run build/signoff/model-temperature)" > runs/model/temperature.txt
+	$(SIGNOFF) sim $(TEMPERATURE) model --corner $(TEMPERATURE_CORNERS) -j $(JOBS) \
+	  --out build/signoff/model-temperature >> runs/model/temperature.txt 2>&1; \
+	  echo "model bench exit status $$?" >> runs/model/temperature.txt
+	$(PYTHON) benches/model_temperature.py $(TEMPERATURE) build/signoff/model-temperature \
+	  runs/model/hysteresis_temperature.csv >> runs/model/temperature.txt 2>&1; \
+	  echo "exit status $$?" >> runs/model/temperature.txt

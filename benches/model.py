@@ -21,24 +21,26 @@ SOURCE = ROOT / "model" / "radial_trip.va"
 CARD = "radial_trip_fit"
 DUT = "xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip"
 
-# chain_tran.txt: the large steps of the chain, and the output stage's own sweep
-STEP_RISE = (0.6e-6, 1.0e-6)
-STEP_FALL = (1.0e-6, 1.4e-6)
-PLATEAU = 0.1e-6
-ALONE_UP = (0.2e-6, 0.8e-6)
-ALONE_DOWN = (0.8e-6, 1.4e-6)
+# the chain's large steps, and the output stage's own sweep
+STEP_RISE = (200e-9, 350e-9)
+STEP_FALL = (350e-9, 500e-9)
+PLATEAU = 50e-9
+SWEEP_UP = (0.2e-6, 2.2e-6)
+SWEEP_DOWN = (2.2e-6, 4.2e-6)
 
 
 def fail(message):
     raise SystemExit(f"model: {message}")
 
 
-def write_deck(name, source, header, netlist, card=None, osdi=None):
+def write_deck(name, source, header, netlist, card=None, osdi=None, params=""):
     """A bench deck with the run's models and cells, on the transistors or on the model."""
     lines = (BENCHES / source).read_text().splitlines()
     text = [lines[0], f".include {header}", f".include {netlist}"]
     if card is None:
         text.append(f".include {TOP}")
+    if params:
+        text.append(f".param {params}")
     for line in lines[1:]:
         words = line.split()
         if words[:1] == [".include"]:
@@ -49,7 +51,8 @@ def write_deck(name, source, header, netlist, card=None, osdi=None):
         elif card is not None and line.strip() == DUT:
             line = f"ndut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out {CARD}\n{card}"
         elif osdi is not None and line.strip().lower() == ".control":
-            line = f".control\npre_osdi {osdi}"
+            readback = " ".join(f"@{CARD}[{key}]" for key in fit.PARAMETERS)
+            line = f".control\npre_osdi {osdi}\nprint {readback}"
         text.append(line)
     if card is not None and not any(line.startswith("ndut ") for line in text):
         fail(f"{source} has no line '{DUT}' to put the model in")
@@ -70,15 +73,29 @@ def simulate(deck):
     return log
 
 
+def check_card(log, card):
+    """Every parameter of the loaded model as on the card; ngspice ignores unknown names."""
+    loaded = {}
+    for line in log.splitlines():
+        match = re.match(rf"\s*@{CARD}\[(\w+)\]\s*=\s*(\S+)", line)
+        if match:
+            loaded[match.group(1)] = float(match.group(2))
+    for key in fit.PARAMETERS:
+        wanted = float(card.split(f" {key}=")[1].split()[0])
+        if key not in loaded:
+            fail(f"the loaded model does not report {key}")
+        if abs(loaded[key] - wanted) > 1e-5 * abs(wanted):
+            fail(f"the loaded model has {key} = {loaded[key]:.6g}, the card {wanted:.6g}")
+
+
 def chain_figures(folder, threshold):
-    """Gain, poles, slew, swing and decision time of the chain, and the output stage's loop."""
+    """Gain, poles, slew, swing and decision time of the chain."""
     figures = {}
     response = measure.read_table(folder / "chain_ac.txt", ["response_re", "response_im"])
     figures["gain"], figures["pole1"], figures["pole2"] = fit.two_poles(
         response["frequency"], response["response_re"], response["response_im"])
 
-    table = measure.read_table(folder / "chain_tran.txt",
-                               ["v(d)", "o3d", "v(out)", "v(od)", "v(alone_out)"])
+    table = measure.read_table(folder / "chain_tran.txt", ["v(d)", "o3d", "v(out)"])
     rates, swings, decisions = [], [], []
     for (start, stop), rising in ((STEP_RISE, True), (STEP_FALL, False)):
         step = measure.window(table, start, stop)
@@ -91,12 +108,22 @@ def chain_figures(folder, threshold):
     figures["swing"] = min(swings)
     figures["tout"] = float(np.mean(decisions))
 
-    up = measure.window(table, *ALONE_UP)
-    down = measure.window(table, *ALONE_DOWN)
-    upper = measure.trip_point(up["v(od)"], up["v(alone_out)"], threshold, "rise")
-    lower = measure.trip_point(down["v(od)"], down["v(alone_out)"], threshold, "fall")
-    figures["outstage_loop"], _ = measure.loop(upper, lower)
+    common = measure.read_figures(folder / "chain.log").get("o3_cm_v")
+    if common is None:
+        raise measure.MeasureError("the chain run printed no o3_cm_v")
+    figures["o3_cm"] = common
     return figures
+
+
+def outstage_loop(folder, threshold):
+    """Width of the output stage's own loop at its input."""
+    table = measure.read_table(folder / "outstage.txt", ["v(od)", "v(out)"])
+    up = measure.window(table, *SWEEP_UP)
+    down = measure.window(table, *SWEEP_DOWN)
+    upper = measure.trip_point(up["v(od)"], up["v(out)"], threshold, "rise")
+    lower = measure.trip_point(down["v(od)"], down["v(out)"], threshold, "fall")
+    width, _ = measure.loop(upper, lower)
+    return width
 
 
 def delay_figures(folder, threshold):
@@ -128,11 +155,13 @@ def code_widths(folder, threshold):
     return widths
 
 
-def run(name, source, header, netlist, card=None, osdi=None):
+def run(name, source, header, netlist, card=None, osdi=None, params=""):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(exist_ok=True)
-    deck = write_deck(f"{name}/{name}.sp", source, header, netlist, card, osdi)
-    simulate(deck)
+    deck = write_deck(f"{name}/{name}.sp", source, header, netlist, card, osdi, params)
+    log = simulate(deck)
+    if card is not None:
+        check_card(log, card)
     return folder
 
 
@@ -144,10 +173,12 @@ def main():
 
     # block runs on the transistors
     chain = chain_figures(run("chain", "model_chain.sp", header, netlist), threshold)
+    loop = outstage_loop(run("outstage", "model_outstage.sp", header, netlist,
+                             params=f"o3cm={chain['o3_cm']:.6g}"), threshold)
     hys00, offset, transistor_delays = delay_figures(run("delay", "delay.sp", header, netlist),
                                                      threshold)
     widths = code_widths(run("codes", "model_codes.sp", header, netlist), threshold)
-    print(f"outstage_loop_mv = {chain['outstage_loop'] * 1e3:.4f}")
+    print(f"outstage_loop_mv = {loop * 1e3:.4f}")
 
     # fit and compile
     values = {key: chain[key] for key in ("gain", "pole1", "pole2", "slew", "swing", "tout")}

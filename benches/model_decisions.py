@@ -88,6 +88,7 @@ def main():
         ".end",
     ]
     (args.out / "decisions.sp").write_text("\n".join(deck) + "\n")
+    (args.out / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "decisions.sp"], cwd=args.out, capture_output=True,
                             text=True)
     (args.out / "decisions.log").write_text(result.stdout + result.stderr)

@@ -30,6 +30,9 @@ PERIODS = 10
 
 COMMON_MODES = {"low": "0.1", "mid": "{vdd/2}", "high": "{vdd-0.1}"}
 SPANS = {0: 20e-3, 1: 80e-3, 2: 150e-3, 3: 250e-3}
+# At vdda/2 alone the loops are narrower than at the ends of the input range, so the
+# model bench sweeps less and its shorter coarse loop moves no slower.
+MODEL_SPANS = {1: 40e-3, 2: 60e-3, 3: 100e-3}
 
 
 @dataclass
@@ -37,6 +40,7 @@ class Case:
     place: str          # low, mid or high common mode
     code: int
     extra: str = ""     # "", "steps" or "square"
+    reach: float = 0.0  # coarse span in place of the code's own, if given
 
     @property
     def tag(self):
@@ -44,7 +48,7 @@ class Case:
 
     @property
     def span(self):
-        return SPANS[self.code]
+        return self.reach or SPANS[self.code]
 
 
 @dataclass
@@ -73,7 +77,7 @@ DECKS = {
     "function": ("whole circuit with the controller, trip points and decisions at three common modes",
                  [Case(place, 0, "steps") for place in COMMON_MODES], "2n"),
     "model_codes": ("hysteresis of codes 01, 10 and 11 at vdda/2, for the model's fit",
-                    [Case("mid", code) for code in (1, 2, 3)], "2n"),
+                    [Case("mid", code, reach=reach) for code, reach in MODEL_SPANS.items()], "2n"),
 }
 
 # benches whose code comes from the controller in d_cosim, in normal mode with hyst_in at 00
@@ -86,13 +90,14 @@ CONTROLLED = ("function",)
 # code 00, whose operating point fails at ff_cold, and model_codes begins at code 01,
 # where pre2 is bistable. From power-on every case starts, and
 # the start-up bench shows the bias and every tail settled within 1 us at every corner.
-POWER_ON = {"offset": 3e-6, "hyst_mid": 3e-6, "model_codes": 3e-6}
+# The model bench's budget allows its deck 2 us of that lead.
+POWER_ON = {"offset": 3e-6, "hyst_mid": 3e-6, "model_codes": 2e-6}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
 # Shorter coarse loops and fine ramps for the model bench, which has a tight CPU budget.
-# The coarse trip point then lags by about 3 mV at code 11, which the fine ramp's 5 mV
-# below it still covers, and the fine ramp's own lag stays under 0.05 mV.
+# With its narrower spans the coarse ramps are no faster than those of hyst_mid, and the
+# fine ramps' own lag stays under 0.1 mV.
 PACE = {"model_codes": (3e-6, 1.5e-6)}
 
 

@@ -10,7 +10,7 @@ module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, 
     parameter real gain = 100 from (0:inf);
     parameter real pole1 = 50e6 from (0:inf);
     parameter real pole2 = 200e6 from (0:inf);
-    parameter real \slew  = 1e9 from (0:inf);
+    parameter real slew_rate = 1e9 from (0:inf);
     parameter real offset = 0;
     parameter real hys00 = 0.3e-3 from [0:inf);
     parameter real hys01 = 17e-3 from [0:inf);
@@ -19,6 +19,11 @@ module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, 
     parameter real swing = 1.0 from (0:inf);
     parameter real tout = 3e-9 from (0:inf);
     parameter real rout = 100 from (0:inf);
+
+    // slew is a Verilog-AMS keyword, so the simulator's name for slew_rate is an escaped
+    // alias. OpenVAF drops the last character of an escaped name, so \slewx reaches
+    // ngspice as slew.
+    aliasparam \slewx = slew_rate;
 
     // internal nodes carry volts through a unit admittance
     localparam real g = 1e-3;
@@ -50,7 +55,7 @@ module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, 
         I(second) <+ g * ddt(V(second)) / (`M_TWO_PI * pole2);
 
         // slew-limited node
-        I(slewed) <+ g * slew_knee * (ddt(V(slewed)) / \slew  - tanh((V(second) - V(slewed)) / slew_knee));
+        I(slewed) <+ g * slew_knee * (ddt(V(slewed)) / slew_rate - tanh((V(second) - V(slewed)) / slew_knee));
 
         // held state, positive feedback through drive
         I(state) <+ g * (V(state) - tanh(V(slewed) / state_knee));

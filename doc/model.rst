@@ -1,0 +1,140 @@
+Radial-trip Verilog-A model
+===========================
+
+``model/radial_trip.va`` (module ``radial_trip_model``) stands in for the whole comparator in
+system benches and in long records that the transistors could not afford. It has the ports of
+the subcircuit ``radial_trip`` in the same order, and every parameter is fitted at one corner
+by the model bench, from block runs on the transistors with pre12 extracted.
+
+Equations
+---------
+
+The code bits and swap are logic levels on vddl. Each is decoded continuously about vddl/2,
+for example
+
+.. math::
+
+   b_0 = \tfrac12\left(1 + \tanh\frac{V(\mathrm{hyst0}) - V(\mathrm{vddl})/2}{20\ \mathrm{mV}}\right)
+
+and the hysteresis :math:`H` is the bilinear blend of ``hys00`` to ``hys11`` by :math:`b_0` and
+:math:`b_1`. Swap turns the sign :math:`\sigma = 1 - 2 b_s` of the input, so with swap on the
+comparator sees :math:`-(V_{inp} - V_{inn})` and out inverts, as in the transistor circuit.
+
+The chain is driven by the input less the offset, moved by half the loop width towards the
+held state :math:`s` (about -1 while out is low, +1 while it is high):
+
+.. math::
+
+   u = A\left(\sigma (V_{inp} - V_{inn}) - V_{os} + \tfrac{H}{2} s\right)
+
+Two poles follow, the first one saturating at the chain's swing :math:`V_{sw}`, and then a node
+:math:`y` limited to the slew rate :math:`S`:
+
+.. math::
+
+   \tau_1 \dot x_1 + x_1 = V_{sw} \tanh(u / V_{sw}), \qquad
+   \tau_2 \dot x_2 + x_2 = x_1, \qquad
+   \dot y = S \tanh\frac{x_2 - y}{5\ \mathrm{mV}}
+
+with :math:`\tau_i = 1/(2\pi f_i)`. The state follows the sign of :math:`y` within 20 ps,
+:math:`20\ \mathrm{ps}\cdot\dot s + s = \tanh(y / 1\ \mathrm{mV})`, and feeds back into
+:math:`u`. That positive feedback holds the state on its own node, so a slow ramp trips at
+exactly :math:`V_{os} \pm H/2`. The output stage is one pole whose 50% point falls
+:math:`t_{out}` after the state flips, :math:`(t_{out}/\ln 2)\,\dot d + d = s`, and out is pulled
+to :math:`V_{ssa} + (V_{dda} - V_{ssa})(1 + d)/2` through ``rout``. ibias draws 10 uA at
+1 V as a plain conductance, and vdda draws no current.
+
+Parameters
+----------
+
+Each fitted parameter comes from one block run of the model bench at the corner it models.
+The chain's response is taken from the bench source d, through the delay bench's 1 kohm
+resistors, so the input pole of that source is part of the fitted poles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Meaning
+     - Block run
+   * - gain
+     - V/V
+     - DC gain of the preamplifier chain
+     - .ac from d to o3p - o3n, code 00 at vdda/2, loaded by the output stage (lowest
+       frequency)
+   * - pole1, pole2
+     - Hz
+     - two real poles of the chain
+     - the same .ac, fitted down to a tenth of the DC gain
+   * - slew
+     - V/s
+     - slew limit at the chain's output
+     - steepest edge of o3p - o3n on a 200 mV input step, the slower edge
+   * - swing
+     - V
+     - saturated swing of the chain's output
+     - o3p - o3n settled after the same step, the smaller side
+   * - tout
+     - s
+     - output stage's decision time
+     - same step, from o3p - o3n crossing zero to out crossing vdda/2, both edges' mean
+   * - offset
+     - V
+     - input-referred offset
+     - centre of the code-00 loop from the fine ramps of the delay deck
+   * - hys00
+     - V
+     - hysteresis of code 00
+     - width of that loop
+   * - hys01, hys10, hys11
+     - V
+     - hysteresis of the other codes
+     - fine ramps on the whole circuit at vdda/2 (deck model_codes)
+   * - rout
+     - ohm
+     - output resistance, 100 by default
+     - not fitted
+
+In a simulator, ``slew`` is an alias of the parameter ``slew_rate``, because slew is a
+keyword of Verilog-AMS.
+
+Use in ngspice
+--------------
+
+Compile the model with ``make model``, which writes ``build/model/radial_trip.osdi``. Load it
+with ``pre_osdi`` at the top of the deck's control block (or ``osdi`` in ``.spiceinit``) and
+place it as an N device with a model card. The model bench leaves the card that it fitted in
+``radial_trip_fit.lib`` of its run folder. For example
+
+.. code-block:: spice
+
+   ndut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip_fit
+   .include radial_trip_fit.lib
+   .control
+   pre_osdi build/model/radial_trip.osdi
+   tran 1n 10u
+   .endc
+
+ngspice does not report a model parameter that it does not know and simulates the default
+instead. The model bench therefore reads every parameter back from the loaded model and
+fails when one differs from the card.
+
+Fitted values
+-------------
+
+FITTED_TABLE
+
+How well the model holds
+------------------------
+
+The bench runs the delay deck (code 00 at vdda/2, 50 mV before to 10 mV past each trip point
+through 1 kohm into 200 fF) on the model and on the transistors and prints the larger of the
+two edges' relative delay error, which the row model_delay holds under 25% at every corner.
+It also runs the code ramps on the model. The model's own code-11 hysteresis at typical is
+held to 40 to 80 mV by the row model_hys11_tt, so a circuit slip that moves the fit shows up
+through the model.
+
+The model is a small-signal chain with one saturation, so it has no common-mode
+dependence, no supply rejection and no noise. Its delay follows the overdrive of a two-pole
+chain, which runs somewhat faster than the transistors for small overdrives.
