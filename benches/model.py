@@ -2,6 +2,7 @@
 """Model bench: block runs on the transistors, fit, then the delay deck on the model and on the transistors."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -214,6 +215,8 @@ def main():
         print(f"tpd_{edge}_ns = {transistor_delays[edge] * 1e9:.4f}")
         print(f"model_tpd_{edge}_ns = {model_delays[edge] * 1e9:.4f}")
     print(f"delay_error_pct = {fit.delay_error(model_delays, transistor_delays):.4f}")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 
 
 if __name__ == "__main__":

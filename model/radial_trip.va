@@ -25,7 +25,7 @@ module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, 
     // ngspice as slew.
     aliasparam \slewx = slew_rate;
 
-    // internal nodes carry volts through a unit admittance
+    // internal nodes carry volts, each through 1 mS
     localparam real g = 1e-3;
     // logic decode width, and the knees of the slew limit and of the state
     localparam real logic_width = 20e-3;
@@ -33,7 +33,7 @@ module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, 
     localparam real state_knee = 1e-3;
     localparam real state_time = 20e-12;
 
-    real bit0, bit1, crossed, sign, hysteresis, drive, target, level;
+    real bit0, bit1, crossed, sign, hysteresis, drive, level;
 
     analog begin
         // code and swap, decoded about vddl/2
