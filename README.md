@@ -26,8 +26,8 @@ points. Level shifters carry the three control bits into the analog domain.
 
 pre1 and pre2 are drawn together as one cell, pre12, by a layout script on the kit's PCells,
 and every whole-circuit figure below is simulated with pre12 from its extracted layout. The
-other blocks are still on their schematics with estimated wire loads. The Verilog-A model, the
-controller's flow and two of the planted faults are still to come (see `signoff/pending`).
+other blocks are still on their schematics with estimated wire loads. The controller's flow and
+two of the planted faults are still to come (see `signoff/pending`).
 
 ## Results
 
@@ -58,7 +58,10 @@ small-signal `.noise` estimate.
 | stress_over_supply (project row) | at most 0.1 V over vdda | 0.080 V | ff_cold | pre12 extracted |
 | trip11 (pre12 alone) | 25 to 130 mV | 68.9 to 82.4 mV | tt to ss_hot | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
-| model_delay, flow_setup, flow_hold, flow_drc | | not built yet | | |
+| flow_setup, flow_hold, flow_drc | | not built yet | | |
+
+The rows of the Verilog-A model (model_delay, outstage_loop and model_hys11_tt) came after
+that run. `doc/model.rst` gives their figures at every corner from the model bench's own run.
 
 The start-up figure is the time from the end of a 1 us vdda ramp to the last entry of every
 tail current into its 5% band, so a negative figure means that all of them settled during the
@@ -111,11 +114,16 @@ whose output goes under `runs/`:
 | `make crossings` | each block's shortest bench at the crossings that the signoff corners leave out (slow and cold, fast and hot at 3.0 V, rsil and rppd against the transistors), with the least V_DS - V_DSAT of every device that must stay saturated at input common modes of 0 V and vdda |
 | `make stress` | every node past a rail and every hv device over 3.3 V at ff_cold and ff_hot |
 | `make offset-share` | each matched pair's share of the offset variance, on the schematic at tt |
+| `make model-decisions` | 10,000 random decisions at 10 MHz on the Verilog-A model fitted at tt |
+| `make model-temperature` | hysteresis of each code on the model, fitted at five temperatures from -40 to 105 C |
+
+`make model` compiles the Verilog-A model into `build/model/radial_trip.osdi` with OpenVAF, and
+`make test` does that too.
 
 `make plots` redraws the datasheet plots from the last `make test`.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off command), ngspice
-45 with d_cosim, Icarus Verilog 13, Verilator, KLayout with its Python module (named by
+45 with d_cosim, Icarus Verilog 13, Verilator, OpenVAF, KLayout with its Python module (named by
 `$PYTHON_EXE`), Magic, Netgen, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
 run whose last line reads SIGNOFF PASS is signed off. Until every open item is built and met,
 `signoff run signoff/radial_trip.toml` ends in SIGNOFF OPEN, and `signoff/pending` lists
@@ -126,13 +134,14 @@ what is open and why.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, and the top `radial_trip.spice` |
+| `model/` | Verilog-A model of the whole comparator |
 | `layout/` | layout script of pre12 |
 | `benches/` | ngspice decks and their Python posts; the trip-point decks are written by `ramps.py` |
 | `rtl/`, `tb/` | controller, its d_cosim wrapper, testbench and reset test |
-| `radial_trip/` | measurement code: trip points, delay, the tester's offset, and the netlist reading of the start-up bench and the stress post |
+| `radial_trip/` | measurement code: trip points, delay, the tester's offset, the model's fit, and the netlist reading of the start-up bench and the stress post |
 | `tests/cases/` | pytest cases of the measurement code and the stress post |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | locked limits, the configurations of the whole circuit and of pre12, and the pending list |
-| `crossings/` | configuration of the crossing runs (outside CI) |
+| `crossings/` | configurations of the crossing runs and of the model's temperature runs (outside CI) |
 | `doc/` | datasheet, design review table, design notes, plots |
 | `runs/` | recorded results of the longer sweeps |
