@@ -39,7 +39,7 @@ Two poles follow, the first one saturating at the chain's swing :math:`V_{sw}`, 
 with :math:`\tau_i = 1/(2\pi f_i)`. The state follows the sign of :math:`y` within 20 ps,
 :math:`20\ \mathrm{ps}\cdot\dot s + s = \tanh(y / 1\ \mathrm{mV})`, and feeds back into
 :math:`u`. That positive feedback holds the state on its own node, so a slow ramp trips at
-exactly :math:`V_{os} \pm H/2`. The output stage is one pole whose 50% point falls
+:math:`V_{os} \pm H/2` to within about 25 uV. The output stage is one pole whose 50% point falls
 :math:`t_{out}` after the state flips, :math:`(t_{out}/\ln 2)\,\dot d + d = s`, and out is pulled
 to :math:`V_{ssa} + (V_{dda} - V_{ssa})(1 + d)/2` through ``rout``. ibias draws 10 uA at
 1 V as a plain conductance, and vdda draws no current.
@@ -123,7 +123,136 @@ fails when one differs from the card.
 Fitted values
 -------------
 
-FITTED_TABLE
+These are from ``signoff sim signoff/radial_trip.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/signoff/model``, with pre12 extracted. The
+fit puts both poles at one frequency at every corner, because the chain's response falls
+faster past its corner than one pole allows and two equal poles match it best down to a tenth
+of the gain. The CPU time counts the bench's own simulations and fit, measured while three corners ran
+at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain (V/V)
+     - 43.6
+     - 40.1
+     - 38.7
+     - 36.4
+     - 33.7
+   * - pole1 (MHz)
+     - 73.0
+     - 77.7
+     - 62.1
+     - 84.8
+     - 68.4
+   * - pole2 (MHz)
+     - 73.0
+     - 77.7
+     - 62.1
+     - 84.8
+     - 68.4
+   * - slew (V/ns)
+     - 1.21
+     - 1.33
+     - 0.92
+     - 1.32
+     - 0.91
+   * - swing (V)
+     - 1.25
+     - 1.35
+     - 1.20
+     - 1.23
+     - 1.10
+   * - tout (ns)
+     - 2.29
+     - 2.19
+     - 2.60
+     - 2.09
+     - 2.46
+   * - offset (mV)
+     - -0.001
+     - -0.000
+     - -0.001
+     - -0.001
+     - -0.001
+   * - hys00 (mV)
+     - 0.32
+     - 0.35
+     - 0.42
+     - 0.31
+     - 0.35
+   * - hys01 (mV)
+     - 9.80
+     - 9.53
+     - 9.22
+     - 11.77
+     - 11.27
+   * - hys10 (mV)
+     - 28.33
+     - 30.46
+     - 31.55
+     - 31.72
+     - 33.15
+   * - hys11 (mV)
+     - 63.13
+     - 71.65
+     - 76.10
+     - 68.03
+     - 74.36
+   * - model's own code-11 hysteresis (mV)
+     - 63.01
+     - 71.49
+     - 75.97
+     - 67.85
+     - 74.19
+   * - transistor delay, rise (ns)
+     - 8.94
+     - 8.52
+     - 10.59
+     - 7.82
+     - 9.62
+   * - transistor delay, fall (ns)
+     - 8.92
+     - 8.44
+     - 10.55
+     - 7.85
+     - 9.70
+   * - model delay, rise (ns)
+     - 8.02
+     - 7.83
+     - 9.50
+     - 7.26
+     - 8.81
+   * - model delay, fall (ns)
+     - 8.02
+     - 7.84
+     - 9.50
+     - 7.27
+     - 8.81
+   * - delay error (%)
+     - 10.3
+     - 8.1
+     - 10.3
+     - 7.5
+     - 9.1
+   * - output stage's own loop (mV)
+     - 10.7
+     - 11.0
+     - 13.2
+     - 8.8
+     - 9.7
+   * - bench CPU time (s)
+     - 165
+     - 172
+     - 161
+     - 192
+     - 177
 
 How well the model holds
 ------------------------
@@ -135,6 +264,24 @@ It also runs the code ramps on the model. The model's own code-11 hysteresis at 
 held to 40 to 80 mV by the row model_hys11_tt, so a circuit slip that moves the fit shows up
 through the model.
 
-The model is a small-signal chain with one saturation, so it has no common-mode
-dependence, no supply rejection and no noise. Its delay follows the overdrive of a two-pole
-chain, which runs somewhat faster than the transistors for small overdrives.
+In the run above the model is faster than the transistors at every corner, by 7.5% at ff_cold
+to 10.3% at ss_hot, on both edges alike. We take this to be the recovery of each transistor
+stage from the 50 mV pre-state, which the model's one saturation leaves out.
+
+The model is a small-signal chain with one saturation, so it has no common-mode dependence,
+no supply rejection and no noise. Its hysteresis does not change with the input common mode,
+while the transistors' doubles at either end of the input range.
+
+Long records
+------------
+
+Two make targets run the model where the transistors would take hours. Each first runs the
+model bench for its fit and keeps that output in its record under ``runs/model/``.
+
+- ``make model-decisions`` gives 10,000 decisions at 10 MHz, code 00 at vdda/2, on the model
+  fitted at tt. Each period holds a level drawn from a seeded generator, on either side of the
+  loop centre with equal odds and 2 to 50 mV past it, and out is read 5 ns before the next
+  edge. The record counts wrong decisions.
+- ``make model-temperature`` fits the model at tt process and 3.3 V at -40, 0, 27, 65 and
+  105 C (configuration ``crossings/radial_trip_temperature.toml``) and writes each code's
+  hysteresis on the model to ``runs/model/hysteresis_temperature.csv``.
