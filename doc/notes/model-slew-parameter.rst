@@ -20,6 +20,7 @@ Fix
 The parameter is ``slew_rate`` inside the model, and ``aliasparam \slewx = slew_rate`` gives
 it the name ``slew`` in ngspice. Because ngspice gives no error for a parameter it does not
 know, the model bench now prints every parameter back from the loaded model
-(``@radial_trip_fit[gain]`` and so on) and fails when one differs from the card. At tt the
-model's delay moved from 8.035 to 8.027 ns with the fitted 1.21 V/ns, so the five-corner run
-before the fix (delay error 7.4 to 10.3%) stands close to the present one.
+(``@radial_trip_fit[gain]`` and so on) and fails when one differs from the card. The tt delay
+deck, rerun on the model with the same card, moved from 8.035 to 8.027 ns once the fitted
+1.21 V/ns reached it. The delay error over the five corners was 7.4 to 10.3% before the fix
+and 7.5 to 10.3% after it.
