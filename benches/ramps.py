@@ -31,6 +31,9 @@ PERIODS = 10
 
 COMMON_MODES = {"low": "0.1", "mid": "{vdd/2}", "high": "{vdd-0.1}"}
 SPANS = {0: 20e-3, 1: 80e-3, 2: 150e-3, 3: 250e-3}
+# At vdda/2 alone the loops are narrower than at the ends of the input range, so the
+# model bench sweeps less and its shorter coarse loop moves no slower.
+MODEL_SPANS = {1: 40e-3, 2: 60e-3, 3: 100e-3}
 
 # datasheet curves of delay against overdrive, one pair of steps each
 SWEEP_OVERDRIVES = (2e-3, 5e-3, 10e-3, 20e-3, 50e-3)
@@ -42,6 +45,7 @@ class Case:
     code: int
     extra: str = ""     # "", "steps" or "square"
     overdrives: tuple = (OVERDRIVE,)
+    reach: float = 0.0  # coarse span in place of the code's own, if given
 
     @property
     def tag(self):
@@ -49,7 +53,7 @@ class Case:
 
     @property
     def span(self):
-        return SPANS[self.code]
+        return self.reach or SPANS[self.code]
 
 
 @dataclass
@@ -77,6 +81,8 @@ DECKS = {
                [Case(place, 0, "square") for place in COMMON_MODES], "1n"),
     "function": ("whole circuit with the controller, trip points and decisions at three common modes",
                  [Case(place, 0, "steps") for place in COMMON_MODES], "2n"),
+    "model_codes": ("hysteresis of codes 01, 10 and 11 at vdda/2, for the model's fit",
+                    [Case("mid", code, reach=reach) for code, reach in MODEL_SPANS.items()], "2n"),
 }
 
 # delay against overdrive, one deck for each common mode; run by make delay-sweep
@@ -95,23 +101,31 @@ CONTROLLED = ("function",)
 # allow for power-on. A few mismatch samples of the offset deck find no operating point
 # (gmin and source stepping both stall at ibias), and a nodeset there only moved the
 # failure to other samples. hyst_mid must also run on a copy whose pre2 is bistable at
-# code 00, whose operating point fails at ff_cold. From power-on every case starts, and
+# code 00, whose operating point fails at ff_cold, and model_codes begins at code 01,
+# where pre2 is bistable. From power-on every case starts, and
 # the start-up bench shows the bias and every tail settled within 1 us at every corner.
-POWER_ON = {"offset": 3e-6, "hyst_mid": 3e-6}
+# The model bench's budget allows its deck 2 us of that lead.
+POWER_ON = {"offset": 3e-6, "hyst_mid": 3e-6, "model_codes": 2e-6}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
-def schedule(cases, lead=0.0):
+# Shorter coarse loops and fine ramps for the model bench, which has a tight CPU budget.
+# With its narrower spans the coarse ramps are no faster than those of hyst_mid, and the
+# fine ramps' own lag stays under 0.1 mV.
+PACE = {"model_codes": (3e-6, 1.5e-6)}
+
+
+def schedule(cases, lead=0.0, coarse_time=COARSE, fine_time=FINE):
     """Times of every piece of every case, the first starting at lead."""
     timings = []
     t = lead
     for case in cases:
         start = t
         coarse = start + SETTLE
-        turn = coarse + COARSE / 2
-        fine_up = coarse + COARSE + MOVE
-        fine_down = fine_up + FINE + MOVE
-        fine_end = fine_down + FINE
+        turn = coarse + coarse_time / 2
+        fine_up = coarse + coarse_time + MOVE
+        fine_down = fine_up + fine_time + MOVE
+        fine_end = fine_down + fine_time
         timing = Timing(start, coarse, turn, fine_up, fine_down, fine_end)
         t = fine_end
         if case.extra == "steps":
@@ -133,7 +147,7 @@ def schedule(cases, lead=0.0):
 
 def bench_schedule(bench):
     """Times of a bench's cases, after its power-on lead if it has one."""
-    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0))
+    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0), *PACE.get(bench, (COARSE, FINE)))
 
 
 def _time(t):
