@@ -130,12 +130,13 @@ def outstage_loop(folder, threshold):
 def delay_figures(folder, threshold):
     """Trip points and step delays of the delay deck's one case."""
     table = measure.read_table(folder / "ramps.txt", ["v(d)", "v(out)"])
+    case = ramps.DECKS["delay"][1][0]
     timing = ramps.bench_schedule("delay")[0]
     if table["time"][-1] < timing.end:
         raise measure.MeasureError("the delay record ends before its steps (truncated run)")
     upper, lower = post_ramps.fine_trips(table, timing, threshold)
     delays = {}
-    for edge, (delay, _) in post_ramps.steps(table, timing, (upper, lower), threshold).items():
+    for edge, (delay, _) in post_ramps.steps(table, case, timing, (upper, lower), threshold)[0].items():
         if delay is None:
             raise measure.MeasureError(f"out does not {edge} after the {edge} step")
         delays[edge] = delay
