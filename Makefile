@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds model layout-plot crossings stress offset-share flow delay-sweep plots model-plots clean model-decisions model-temperature
+.PHONY: all function test gds model layout-plot crossings stress offset-share flow delay-sweep plots clean model-decisions model-temperature
 
 all: build/ctrl_cosim.vvp function
 
@@ -101,14 +101,11 @@ delay-sweep: gds
 clean:
 	rm -rf build
 
-# datasheet plots from the last make test and runs/delay-sweep; the model's own below
+# datasheet plots from the last make test, runs/delay-sweep and runs/model
 OFFSET_RUN ?= build/signoff/radial_trip/spec/offset
 
 plots:
 	$(PYTHON) doc/plots.py --offset-run $(OFFSET_RUN)
-
-model-plots:
-	$(PYTHON) doc/plots.py --only hysteresis-temperature
 
 layout-plot: gds
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/pre12.gds doc/pre12_layout.png

@@ -12,6 +12,8 @@ from radial_trip import curves, measure  # noqa: E402
 
 # the held trip points may leave the steps and the square wave this far off
 PLACEMENT = 0.1e-3
+# each fine ramp must start at least this far before the trip point that it reads
+GUARD = 1e-3
 LOOK_BACK = 5e-9
 LATEST = 12e-9
 
@@ -21,6 +23,15 @@ def fine_trips(table, timing, threshold):
     down = measure.window(table, timing.fine_down, timing.fine_end)
     upper = measure.trip_point(up["v(d)"], up["v(out)"], threshold, "rise")
     lower = measure.trip_point(down["v(d)"], down["v(out)"], threshold, "fall")
+
+    # A fine ramp that starts past the trip point flips out at once and reads its own
+    # start, which happens when the coarse trip point lags by more than ramps.BELOW.
+    for what, lead in (("rising", upper - up["v(d)"][0]), ("falling", down["v(d)"][0] - lower)):
+        if lead < GUARD:
+            raise measure.MeasureError(
+                f"the {what} fine ramp starts only {lead * 1e3:.3f} mV before its trip point "
+                f"(at least {GUARD * 1e3:.1f} mV), so the coarse trip point lagged too far"
+            )
     return upper, lower
 
 

@@ -17,10 +17,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 SETTLE = 0.3e-6     # common mode and code move, d at -span
-COARSE = 5e-6       # up over the first half, down over the second
+COARSE = 5e-6       # coarse loop, up over the first half, down over the second
 MOVE = 0.1e-6       # d moves between pieces
-FINE = 3e-6         # each fine ramp
-BELOW = 5e-3        # a fine ramp starts this far before the held coarse trip point
+FINE = 3e-6         # each fine ramp from 5 mV before, longer ones at the same rate
 PAST = 0.5e-3       # and ends this far past it
 PRESTATE = 0.3e-6   # delay steps: time at 50 mV before the trip point
 AFTER = 0.2e-6      # delay steps: time after each step
@@ -30,10 +29,21 @@ PERIOD = 100e-9     # square wave, 10 MHz
 PERIODS = 10
 
 COMMON_MODES = {"low": "0.1", "mid": "{vdd/2}", "high": "{vdd-0.1}"}
-SPANS = {0: 20e-3, 1: 80e-3, 2: 150e-3, 3: 250e-3}
+
+# Each span covers the widest loop of its code (code 11 near a rail, up to 194 mV at the
+# crossings) with room to spare. The coarse trip point lags the true one by the comparator's response
+# on the ramp, and the fine ramp must still start below the true one (see GUARD in
+# post_ramps.py). Codes 01 to 11 regenerate slowly near their trip points, up to 70 ns
+# at code 01, so their coarse loops take the full COARSE. Code 00 decides within a few
+# nanoseconds and loops in 1 us.
+SPANS = {0: 20e-3, 1: 40e-3, 2: 80e-3, 3: 140e-3}
+COARSE_TIME = {0: 1e-6}
+# A fine ramp starts this far before the held coarse trip point. The coarse lag reaches
+# 4.9 mV at code 11 near a rail and 3.9 mV at code 10.
+BELOW = {0: 5e-3, 1: 5e-3, 2: 6e-3, 3: 8e-3}
 # At vdda/2 alone the loops are narrower than at the ends of the input range, so the
-# model bench sweeps less and its shorter coarse loop moves no slower.
-MODEL_SPANS = {1: 40e-3, 2: 60e-3, 3: 100e-3}
+# model bench sweeps less and its shorter coarse loop moves no faster.
+MODEL_SPANS = {1: 20e-3, 2: 40e-3, 3: 60e-3}
 
 # datasheet curves of delay against overdrive, one pair of steps each
 SWEEP_OVERDRIVES = (2e-3, 5e-3, 10e-3, 20e-3, 50e-3)
@@ -104,28 +114,36 @@ CONTROLLED = ("function",)
 # code 00, whose operating point fails at ff_cold, and model_codes begins at code 01,
 # where pre2 is bistable. From power-on every case starts, and
 # the start-up bench shows the bias and every tail settled within 1 us at every corner.
-# The model bench's budget allows its deck 2 us of that lead.
-POWER_ON = {"offset": 3e-6, "hyst_mid": 3e-6, "model_codes": 2e-6}
+# The offset and model benches, which run most often, allow 2 us of that lead.
+POWER_ON = {"offset": 2e-6, "hyst_mid": 3e-6, "model_codes": 2e-6}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
-# Shorter coarse loops and fine ramps for the model bench, which has a tight CPU budget.
-# With its narrower spans the coarse ramps are no faster than those of hyst_mid, and the
-# fine ramps' own lag stays under 0.1 mV.
-PACE = {"model_codes": (3e-6, 1.5e-6)}
+# Shorter loops where they may lag a little more: (coarse, fine) times, None for the
+# usual ones. The model bench has a tight CPU budget, and the fine ramps' own lag stays
+# under 0.3 mV there. The offset bench reads only the loop centre, where the lags of the
+# up and down ramps cancel.
+PACE = {"model_codes": (3e-6, 1.5e-6), "offset": (None, 1.5e-6)}
 
 
-def schedule(cases, lead=0.0, coarse_time=COARSE, fine_time=FINE):
+def coarse_time(case, coarse=None):
+    """Coarse loop time of a case, the bench's own if it has one."""
+    return coarse or COARSE_TIME.get(case.code, COARSE)
+
+
+def schedule(cases, lead=0.0, coarse_time_given=None, fine_time=FINE):
     """Times of every piece of every case, the first starting at lead."""
     timings = []
     t = lead
     for case in cases:
         start = t
         coarse = start + SETTLE
-        turn = coarse + coarse_time / 2
-        fine_up = coarse + coarse_time + MOVE
-        fine_down = fine_up + fine_time + MOVE
-        fine_end = fine_down + fine_time
+        loop = coarse_time(case, coarse_time_given)
+        fine = fine_time * (BELOW[case.code] + PAST) / (BELOW[0] + PAST)
+        turn = coarse + loop / 2
+        fine_up = coarse + loop + MOVE
+        fine_down = fine_up + fine + MOVE
+        fine_end = fine_down + fine
         timing = Timing(start, coarse, turn, fine_up, fine_down, fine_end)
         t = fine_end
         if case.extra == "steps":
@@ -147,7 +165,8 @@ def schedule(cases, lead=0.0, coarse_time=COARSE, fine_time=FINE):
 
 def bench_schedule(bench):
     """Times of a bench's cases, after its power-on lead if it has one."""
-    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0), *PACE.get(bench, (COARSE, FINE)))
+    coarse, fine = PACE.get(bench, (None, FINE))
+    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0), coarse, fine)
 
 
 def _time(t):
@@ -223,7 +242,7 @@ def write_deck(bench):
         for series in (up_select, down_select, fine_up_select, fine_down_select, centre_select):
             level(series, timing.start, 0)
             level(series, timing.fine_up - MOVE, 0)
-        level(plain, timing.fine_up, _volts(-BELOW))
+        level(plain, timing.fine_up, _volts(-BELOW[case.code]))
         level(up_select, timing.fine_up, 1)
         level(plain, timing.fine_down - MOVE, _volts(PAST))
         level(up_select, timing.fine_down - MOVE, 1)
@@ -231,7 +250,7 @@ def write_deck(bench):
         level(fine_up, timing.fine_up, 1)
         level(fine_up, timing.fine_down - MOVE, 1)
         level(fine_up, timing.fine_down - MOVE + 1e-9, 0)
-        level(plain, timing.fine_down, _volts(BELOW))
+        level(plain, timing.fine_down, _volts(BELOW[case.code]))
         level(up_select, timing.fine_down, 0)
         level(down_select, timing.fine_down - MOVE, 0)
         level(down_select, timing.fine_down, 1)

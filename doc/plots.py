@@ -138,8 +138,7 @@ PLOTS = {
     "hysteresis-temperature": lambda args: hysteresis_temperature(
         ROOT / "doc/hysteresis_temperature.png", args.model_record),
 }
-# the model's record is drawn by its own target until that record exists
-DEFAULT = ("hysteresis-codes", "delay-steps", "delay-overdrive", "offset-histogram")
+DEFAULT = tuple(PLOTS)
 
 
 if __name__ == "__main__":

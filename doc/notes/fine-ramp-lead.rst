@@ -1,0 +1,32 @@
+Fine ramps that started past the trip point
+============================================
+
+Each trip-point bench finds a coarse trip point on a fast loop, holds it, and then reads
+the trip point on a slow fine ramp that starts 5 mV before the held value. The coarse
+reading lags the true trip point by the comparator's response on the fast ramp. At codes 10
+and 11 that lag was larger than the 5 mV lead, so the fine ramp began past the true trip
+point, out flipped as soon as the ramp started, and the bench read the ramp's own start.
+
+We found it while shortening the coarse loops to save CPU time. With a 1.6 us coarse loop,
+code 01 at vdda/2 read 13.4 mV in place of 9.4 mV. A look at the fine ramps of the CI run
+before any change (hyst_codes at tt, pre12 extracted) showed the same thing there, with
+less effect. Code 11 flipped 0.09 to 0.12 mV after its fine ramp started at every common
+mode, and code 10 within 0.2 mV near either rail. The code-11 hysteresis at vdda/2 read
+64.09 mV, where a fine ramp with a 15 mV lead read 63.33 mV. Every row still passed with
+the figures read that way, because the error was about 1 mV on loops of 9 to 150 mV.
+
+The benches now guard against it, and the leads cover the lag:
+
+- The post fails any fine ramp that starts less than 1 mV before the trip point that it
+  reads.
+- The spans fit the widest loop of each code with room to spare (20, 40, 80 and 140 mV,
+  where code 11 reaches 194 mV near a rail at the crossings). The old spans went to 250 mV.
+- The fine ramps of codes 10 and 11 start 6 and 8 mV before the held coarse point and run
+  longer at the same rate. The coarse lag is at most 3.9 mV (code 10) and 4.9 mV (code 11)
+  at the corners that were checked.
+- Code 00 decides within a few nanoseconds, so its coarse loop takes 1 us in place of
+  5 us. That saves about a quarter of the offset, delay, decide and function transients.
+
+With these changes hyst_mid reads 62.85 mV at code 11 at tt (``signoff sim
+signoff/radial_trip.toml hyst_mid --corner tt``, pre12 extracted), and code 00 reads
+0.32 mV as before.
