@@ -41,9 +41,6 @@ COARSE_TIME = {0: 1e-6}
 # A fine ramp starts this far before the held coarse trip point. The coarse lag reaches
 # 4.9 mV at code 11 near a rail and 3.9 mV at code 10.
 BELOW = {0: 5e-3, 1: 5e-3, 2: 6e-3, 3: 8e-3}
-# At vdda/2 alone the loops are narrower than at the ends of the input range, so the
-# model bench sweeps less and its shorter coarse loop moves no faster.
-MODEL_SPANS = {1: 20e-3, 2: 40e-3, 3: 60e-3}
 
 # datasheet curves of delay against overdrive, one pair of steps each
 SWEEP_OVERDRIVES = (2e-3, 5e-3, 10e-3, 20e-3, 50e-3)
@@ -55,7 +52,6 @@ class Case:
     code: int
     extra: str = ""     # "", "steps" or "square"
     overdrives: tuple = (OVERDRIVE,)
-    reach: float = 0.0  # coarse span in place of the code's own, if given
 
     @property
     def tag(self):
@@ -63,7 +59,7 @@ class Case:
 
     @property
     def span(self):
-        return self.reach or SPANS[self.code]
+        return SPANS[self.code]
 
 
 @dataclass
@@ -92,7 +88,7 @@ DECKS = {
     "function": ("whole circuit with the controller, trip points and decisions at three common modes",
                  [Case(place, 0, "steps") for place in COMMON_MODES], "2n"),
     "model_codes": ("hysteresis of codes 01, 10 and 11 at vdda/2, for the model's fit",
-                    [Case("mid", code, reach=reach) for code, reach in MODEL_SPANS.items()], "2n"),
+                    [Case("mid", code) for code in (1, 2, 3)], "2n"),
 }
 
 # delay against overdrive, one deck for each common mode; run by make delay-sweep
@@ -119,11 +115,12 @@ POWER_ON = {"offset": 2e-6, "hyst_mid": 3e-6, "model_codes": 2e-6}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
-# Shorter loops where they may lag a little more: (coarse, fine) times, None for the
-# usual ones. The model bench has a tight CPU budget, and the fine ramps' own lag stays
-# under 0.3 mV there. The offset bench reads only the loop centre, where the lags of the
-# up and down ramps cancel.
-PACE = {"model_codes": (3e-6, 1.5e-6), "offset": (None, 1.5e-6)}
+# Loops of their own: (coarse, fine) times, None for the usual ones. hyst_mid holds code
+# 00 to 3 mV, so its code-00 loop takes the full coarse time and still reads a slip that
+# leaves hysteresis at code 00. The model bench has a tight CPU budget, and the fine
+# ramps' own lag stays under 0.3 mV there. The offset bench reads only the loop centre,
+# where the lags of the up and down ramps cancel.
+PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "offset": (None, 1.5e-6)}
 
 
 def coarse_time(case, coarse=None):
