@@ -117,6 +117,7 @@ whose output goes under `runs/`:
 | `make crossings` | each block's shortest bench at the crossings that the signoff corners leave out (slow and cold, fast and hot at 3.0 V, rsil and rppd against the transistors), with the least V_DS - V_DSAT of every device that must stay saturated at input common modes of 0 V and vdda |
 | `make stress` | every node past a rail and every hv device over 3.3 V at ff_cold and ff_hot |
 | `make offset-share` | each matched pair's share of the offset variance, on the schematic at tt |
+| `make flow` | the controller through the stock OpenROAD flow, recorded in `runs/flow` (CI runs the same script as the flow bench) |
 | `make delay-sweep` | delay against overdrive (2 to 50 mV) at three common modes, tt and ss_hot, pre12 extracted |
 | `make model-decisions` | 10,000 random decisions at 10 MHz on the Verilog-A model fitted at tt |
 | `make model-temperature` | hysteresis of each code on the model, fitted at five temperatures from -40 to 105 C |
@@ -124,13 +125,14 @@ whose output goes under `runs/`:
 `make model` compiles the Verilog-A model into `build/model/radial_trip.osdi` with OpenVAF, and
 `make test` does that too.
 
-`make plots` redraws the datasheet plots from the last `make test` and `runs/delay-sweep`
-(`OFFSET_RUN=folder` takes the offset histogram from another offset run). `make model-plots`
-draws hysteresis against temperature from the model's `runs/model/hysteresis_temperature.csv`.
+`make plots` redraws the datasheet plots from the last `make test`, `runs/delay-sweep` and
+`runs/model/hysteresis_temperature.csv` (`OFFSET_RUN=folder` takes the offset histogram from
+another offset run).
 
 The checks need these tools on the machine: `signoff` (the project's sign-off command), ngspice
 45 with d_cosim, Icarus Verilog 13, Verilator, OpenVAF, KLayout with its Python module (named by
-`$PYTHON_EXE`), Magic, Netgen, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+`$PYTHON_EXE`), Magic, Netgen, Yosys, OpenROAD and OpenROAD-flow-scripts (named by
+`$FLOW_HOME`), GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
 run whose last line reads SIGNOFF PASS is signed off. Until every open item is built and met,
 `signoff run signoff/radial_trip.toml` ends in SIGNOFF OPEN, and `signoff/pending` lists
 what is open and why.
@@ -149,6 +151,6 @@ what is open and why.
 | `tests/cases/` | pytest cases of the measurement code, the model's fit, the stress post and the flow's report reader |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | locked limits, the configurations of the whole circuit and of pre12, and the pending list |
-| `crossings/` | configurations of the crossing runs and of the model's temperature runs (outside CI) |
+| `crossings/`, `sweeps/` | configurations of the crossing runs, the model's temperature runs and the delay sweep (outside CI) |
 | `doc/` | datasheet, design review table, the controller's place and route, design notes, plots |
 | `runs/` | recorded results of the longer sweeps |
