@@ -7,10 +7,13 @@ and drives a rail-to-rail output into 200 fF.
 
 pre1 and pre2 are drawn as one cell, pre12, and every whole-circuit figure below is
 simulated with pre12 from its extracted layout, wire capacitance included. The other blocks
-are on their schematics with estimated wire loads, and the Verilog-A model does not exist
-yet. The source of each figure is the run named beside it. "signoff run" means
-``signoff run signoff/radial_trip.toml`` in the ``.ci/run`` of 2026-12-25 on a fresh clone
-(the run that ``make test`` makes).
+are on their schematics with estimated wire loads. A Verilog-A model of the whole comparator
+is fitted to the transistors at each corner and checked against them (section "Verilog-A
+model"), and the controller is placed and routed by the stock OpenROAD flow. Each figure is
+marked as extracted (pre12 extracted, the rest on schematics), schematic (a block alone on
+its schematic), model, RTL or routed, and the run that made it is named beside it. "signoff
+run" means ``signoff run signoff/radial_trip.toml`` in the ``.ci/run`` of 2026-12-25 on a
+fresh clone (the run that ``make test`` makes).
 
 Operating conditions
 --------------------
@@ -40,14 +43,15 @@ at bcs).
 Main figures
 ------------
 
-pre12 extracted, signoff run. Where a row names one corner, the specification bounds it
-there only.
+Signoff run. Where a row names one corner, the specification or the project bounds it there
+only.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
+     - Source
      - tt
      - ss_cold
      - ss_hot
@@ -55,13 +59,15 @@ there only.
      - ff_hot
    * - Propagation delay, worse edge (ns)
      - 12 (stretch 6)
-     - 8.94
-     - 8.52
-     - 10.59
+     - extracted
+     - 8.95
+     - 8.54
+     - 10.60
      - 7.85
      - 9.70
    * - Wrong or late decisions, whole circuit with controller
      - 0
+     - extracted
      - 0
      - 0
      - 0
@@ -69,6 +75,7 @@ there only.
      - 0
    * - Wrong decisions at 10 MHz, each of 0.1 V, vdda/2, vdda - 0.1 V
      - 0
+     - extracted
      - 0
      - 0
      - 0
@@ -76,6 +83,7 @@ there only.
      - 0
    * - Hysteresis at vdda/2, code 00 (mV)
      - below 3
+     - extracted
      - 0.32
      - 0.35
      - 0.42
@@ -83,13 +91,15 @@ there only.
      - 0.35
    * - Hysteresis at vdda/2, code 11 (mV)
      - 40 to 80 at tt, 25 to 130
-     - 64.1
-     - 73.8
-     - 78.2
-     - 68.7
-     - 74.8
+     - extracted
+     - 62.8
+     - 71.3
+     - 75.8
+     - 67.8
+     - 74.1
    * - Least rise of hysteresis from one code to the next (mV)
      - at least 1
+     - extracted
      - 9.06
      - 8.74
      - 8.30
@@ -97,6 +107,7 @@ there only.
      - 10.5
    * - Input-referred noise, 1 kHz to 100 MHz, .noise estimate (uV rms)
      - 250 (stretch 120)
+     - extracted
      - 90.6
      - 101
      - 131
@@ -104,6 +115,7 @@ there only.
      - 107
    * - Phase margin of pre3's common-mode loop (degrees)
      - at least 45
+     - extracted
      - 71.1
      - 68.9
      - 72.4
@@ -111,6 +123,7 @@ there only.
      - 73.6
    * - Settling after the 1 us supply ramp, from its end (us)
      - 10
+     - extracted
      - -0.20
      - -0.14
      - -0.10
@@ -118,7 +131,40 @@ there only.
      - -0.24
    * - Quiescent current, code 00, logic idle (uA)
      - 500 at tt
+     - extracted
      - 459
+     -
+     -
+     -
+     -
+   * - Output stage's own loop at its input, block alone (mV)
+     - below 100
+     - schematic
+     - 10.7
+     - 11.0
+     - 13.2
+     - 8.8
+     - 9.7
+   * - Model delay against the transistors' delay (%)
+     - 25
+     - model and extracted
+     - 10.4
+     - 8.28
+     - 10.4
+     - 7.47
+     - 9.12
+   * - Model's own code-11 hysteresis at vdda/2 (mV)
+     - 40 to 80 at tt
+     - model
+     - 63.0
+     -
+     -
+     -
+     -
+   * - Tester's offset on the model against its known 3.7 mV (mV)
+     - 0.1 at tt
+     - model and RTL
+     - 0.0000
      -
      -
      -
@@ -162,16 +208,15 @@ pre12 extracted, signoff run, 30 fixed-seed mismatch samples.
      - -9.20 and 9.79
    * - Test-mode offset against a direct sweep, worst sample (mV)
      - 1
-     - 0.0001
+     - 0.0002
      -
 
 .. image:: offset_histogram.png
 
 The histogram shows the code-00 offset of each of the 30 samples at tt and ss_cold, with the
-limit and mean +- 3 sigma marked. It is drawn from
-``signoff sim signoff/radial_trip.toml offset --corner tt,ss_cold``, pre12 extracted, on the
-same circuit and seeds as the signoff run, and its means and sigmas agree with the table.
-``make plots`` draws it from the signoff run, or from another run given as OFFSET_RUN.
+limit and mean +- 3 sigma marked, from the offset runs of the signoff run (pre12 extracted).
+``make plots`` draws it from the last ``make test``, or from another offset run given as
+OFFSET_RUN.
 
 The folding sinks of pre1, the largest share of the offset variance, are 20u/2.4u (design
 note "Offset contributors and the larger folding sinks"). The sigma is still above the
@@ -199,21 +244,21 @@ roughly doubles.
      - 0.32
      - 0.47
    * - 01
-     - 20.7
+     - 20.6
      - 9.38
      - 15.7
    * - 10
-     - 65.2
+     - 63.3
      - 28.0
-     - 48.7
+     - 47.8
    * - 11
-     - 150
-     - 64.1
-     - 113
+     - 145
+     - 62.8
+     - 109
 
 The crossings that the signoff corners leave out were run by ``make crossings``
 (runs/crossings), with pre12 extracted. At ss, 105 C, 3.0 V with low rsil the code-11
-hysteresis is 94.0 mV, and at ff, -40 C, 3.6 V with high rsil it is 51.9 mV, both inside
+hysteresis is 90.9 mV, and at ff, -40 C, 3.6 V with high rsil it is 51.6 mV, both inside
 25 to 130 mV. Code 00 reads 0.53 mV at most. The delay is 10.2 ns at most (ss, 105 C, low
 rsil). Every device that must stay saturated keeps at least 116 mV of V_DS - V_DSAT at input
 common modes of 0 V and vdda (pre12 on its schematic there, because the bench reads each
@@ -286,7 +331,7 @@ vdda/2 at out. The two edges differ by 0.3 ns at most.
      - 7.13
      - 7.02
 
-The 10 mV row agrees with the delay bench (8.94 ns at tt and 10.59 ns at ss_hot, vdda/2)
+The 10 mV row agrees with the delay bench (8.95 ns at tt and 10.60 ns at ss_hot, vdda/2)
 and with the function bench's 11.2 ns at ss_hot and 0.1 V. The 12 ns of the specification
 holds from 10 mV at both corners and from 5 mV at tt. A common mode of 0.1 V is the slowest
 at every overdrive, by 0.2 ns at 50 mV up to 1.5 ns at 2 mV.
@@ -396,15 +441,228 @@ picture is drawn by ``make layout-plot``.
      - 68.9 (tt), 82.4 (ss_hot), 73.6 (ff_cold)
      - 25 to 130
 
-The script measures LU.b and the wide-line spaces on its own shapes and refuses a drawing
-that breaks them. The kit's DRC, LVS, the extraction and the trip-width row are from
+The trip width of pre12 alone is read on one triangle ramp of 100 mV/us at pre2's output,
+so it carries pre2's lag on both edges and reads wider than a slow ramp would. It
+is a check of the drawn cell on its own, and the whole-circuit hysteresis rows above use the
+slow fine ramps. The script measures LU.b and the wide-line spaces on its own shapes and
+refuses a drawing that breaks them. The kit's DRC, LVS, the extraction and the trip-width row are from
 ``signoff run signoff/pre12.toml`` in the same CI run.
 
-Not yet characterised
----------------------
+Verilog-A model
+---------------
 
-The Verilog-A model and its delay against the transistors, and two of the planted faults
-(pre1's rsil loads at half length, and the controller's key compare) are not built yet. ``signoff/pending`` lists each of them. bias, swap, pre3, the
-output stage and the level shifters are not drawn, so their figures carry estimated wire
-loads. The hysteresis of each code against temperature will be drawn from the model's record
-by ``make model-plots`` once the model exists.
+``model/radial_trip.va`` stands in for the whole comparator in system benches and long
+records. It has the ports of the subcircuit ``radial_trip`` in the same order, continuous
+expressions only, and holds its state on an internal node by positive feedback through tanh.
+``doc/model.rst`` gives its equations and how to load it in ngspice. The model bench fits
+every parameter at each corner from block runs on the transistors (pre12 extracted): the
+preamplifier chain's gain and poles from an .ac run, its slew limit, swing and the output
+stage's decision time from a large step, the output stage's own loop from that block alone,
+and the offset and the hysteresis of each code from ramps on the whole circuit. It then runs
+the delay steps of the delay bench on the model and on the transistors.
+
+Fitted values from the model bench of the signoff run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain (V/V)
+     - 43.6
+     - 40.1
+     - 38.7
+     - 36.4
+     - 33.7
+   * - pole1 = pole2 (MHz)
+     - 73.0
+     - 77.7
+     - 62.1
+     - 84.8
+     - 68.4
+   * - slew limit (V/ns)
+     - 1.21
+     - 1.33
+     - 0.92
+     - 1.32
+     - 0.91
+   * - swing (V)
+     - 1.25
+     - 1.35
+     - 1.20
+     - 1.23
+     - 1.10
+   * - output stage decision time (ns)
+     - 2.29
+     - 2.19
+     - 2.60
+     - 2.09
+     - 2.46
+   * - offset (mV)
+     - -0.0007
+     - -0.0004
+     - -0.0005
+     - -0.0011
+     - -0.0013
+   * - hysteresis, codes 00, 01, 10, 11 (mV)
+     - 0.32, 9.80, 28.3, 63.1
+     - 0.35, 9.53, 30.5, 71.6
+     - 0.42, 9.22, 31.6, 76.1
+     - 0.31, 11.77, 31.7, 68.0
+     - 0.35, 11.27, 33.2, 74.4
+   * - delay, transistors, rise and fall (ns)
+     - 8.95, 8.92
+     - 8.54, 8.44
+     - 10.60, 10.55
+     - 7.83, 7.85
+     - 9.62, 9.70
+   * - delay, model, rise and fall (ns)
+     - 8.02, 8.02
+     - 7.83, 7.84
+     - 9.50, 9.50
+     - 7.26, 7.27
+     - 8.81, 8.81
+   * - delay error, worse edge (%)
+     - 10.37
+     - 8.28
+     - 10.40
+     - 7.47
+     - 9.12
+
+The model is 7 to 10% faster than the transistors at every corner, on both edges. Each
+transistor stage recovers on its own from the 50 mV pre-state, where the model has one
+saturating pole. The fit puts both poles at one frequency at every corner, because the
+chain's response falls faster past its corner than one pole allows.
+
+The model bench also prints the model's own code-11 hysteresis, read by ramps on the model,
+and a row holds it to 40 to 80 mV at tt. A slip in the circuit that moves the fit shows there
+even though the model, refitted to the slipped circuit, keeps its delay error. The planted
+fault with pre1's rsil loads at half length fails that row (section "Planted faults").
+
+A whole tester sequence also runs on the model with the controller in d_cosim (bench
+tester_model, tt): key, code 00 forced, rising ramps with swap 0 and 1, and exit. The model
+is given an offset of 3.7 mV and a different hysteresis at each code. The tester's extractor
+returns 3.7000 mV, and the controller holds each forced state for the whole of each ramp,
+which the bench checks on every sample of the record.
+
+Long records on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are make targets outside CI, with their output under ``runs/model``. Both come from
+the model, fitted by the model bench with pre12 extracted.
+
+``make model-decisions`` runs 10,000 random decisions at 10 MHz on the model fitted at tt,
+with a seeded PWL input (seed 20240) whose overdrive is 2 to 50 mV past the trip point of
+the decision. None of the 10,000 was wrong (runs/model/decisions.txt).
+
+``make model-temperature`` fits the model at -40, 0, 27, 65 and 105 C (tt process, 3.3 V)
+and reads the hysteresis of each code by ramps on each fitted model
+(runs/model/hysteresis_temperature.csv).
+
+.. image:: hysteresis_temperature.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - Code 00 (mV)
+     - Code 01 (mV)
+     - Code 10 (mV)
+     - Code 11 (mV)
+   * - -40
+     - 0.26
+     - 9.75
+     - 27.7
+     - 61.2
+   * - 0
+     - 0.27
+     - 9.68
+     - 27.8
+     - 61.8
+   * - 27
+     - 0.28
+     - 9.72
+     - 28.2
+     - 63.0
+   * - 65
+     - 0.30
+     - 9.79
+     - 29.0
+     - 65.4
+   * - 105
+     - 0.32
+     - 9.74
+     - 29.8
+     - 68.2
+
+Code-11 hysteresis rises by 11% from -40 to 105 C at tt, where the specification's limits
+allow for about a doubling.
+
+Controller
+----------
+
+The controller is taken through the stock OpenROAD flow on ihp-sg13g2 by the flow bench of
+the signoff run (``flow/run_flow.sh``, described in ``doc/flow.rst``). It is routed, and timed
+at the flow's slow and fast Liberty corners with a 20 ns clock and a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Worst setup slack, slow corner (ns)
+     - at least 0
+     - 12.86
+   * - Worst hold slack, fast corner (ns)
+     - at least 0
+     - 0.095
+   * - Routing violations
+     - 0
+     - 0
+   * - Cells without fill, area
+     -
+     - 68 cells, 1210 um2
+
+The controller's testbench under Verilator and its reset test under Icarus (bench logic, RTL)
+report no failure and no unknown output after reset. The worst hold path is a direct shift
+from one register to the next.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project in the signoff run. Each
+was caught by the check named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - pre2_x1_switch_on_c0
+     - pre2's cross pair x1 switched by c0 instead of c0b (schematic and drawing)
+     - hys00
+   * - pre1_rsil_half_length
+     - pre1's rsil loads at half length (schematic and drawing)
+     - hys11_tt, and the model's own code-11 hysteresis (model_hys11_tt)
+   * - no_substrate_ties
+     - pre12 drawn without substrate ties
+     - the kit's DRC on pre12, and the layout script's own LU.b figure
+   * - ctrl_key_lsb
+     - the key compare ignores its lowest bit
+     - logic_bench
+
+Open items
+----------
+
+Two stretch rows of the specification are missed and gate nothing, so they stand in
+``signoff/pending`` with their best figures. The delay is 10.60 ns at ss_hot against the
+6 ns stretch (12 ns is met at every corner), and the noise is 131 uV at ss_hot against the
+120 uV stretch (250 uV is met at every corner), both with pre12 extracted. bias, swap, pre3,
+the output stage and the level shifters are not drawn, so their figures carry estimated wire
+loads.

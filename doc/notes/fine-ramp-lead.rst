@@ -13,7 +13,9 @@ before any change (hyst_codes at tt, pre12 extracted) showed the same thing ther
 less effect. Code 11 flipped 0.09 to 0.12 mV after its fine ramp started at every common
 mode, and code 10 within 0.2 mV near either rail. The code-11 hysteresis at vdda/2 read
 64.09 mV, where a fine ramp with a 15 mV lead read 63.33 mV. Every row still passed with
-the figures read that way, because the error was about 1 mV on loops of 9 to 150 mV.
+the figures read that way. The error was about 1 mV at tt and up to 3 mV at the crossings
+(code 11 at ss, 105 C, 3.0 V with low rsil read 93.96 mV, and 90.92 mV after the fix), on
+loops of 9 to 190 mV.
 
 The benches now guard against it, and the leads cover the lag:
 
@@ -26,6 +28,9 @@ The benches now guard against it, and the leads cover the lag:
   at the corners that were checked.
 - Code 00 decides within a few nanoseconds, so its coarse loop takes 1 us in place of
   5 us. That saves about a quarter of the offset, delay, decide and function transients.
+  hyst_mid keeps 5 us at code 00. It holds code 00 to 3 mV, and a slip that leaves about
+  10 mV of hysteresis at code 00 lags like code 01 on a 1 us loop, so the guard refused it
+  (the planted fault pre2_x1_switch_on_c0 at ss_cold) where hys00 must read and fail it.
 
 With these changes hyst_mid reads 62.85 mV at code 11 at tt (``signoff sim
 signoff/radial_trip.toml hyst_mid --corner tt``, pre12 extracted), and code 00 reads

@@ -17,7 +17,10 @@ so out was already high when the fine ramp began and the trip point was read at 
 Fix
 ---
 
-The deck keeps the short schedule but sweeps less. At vdda/2 alone the loops are narrower
-than at the ends of the input range, so model_codes uses spans of 40, 60 and 100 mV for codes
-01, 10 and 11. The coarse ramp of code 11 is then 0.13 mV/ns, slower than that of hyst_mid.
-Code 11 read 63.13 mV at tt, within 1 mV of hyst_mid.
+The deck first kept the short coarse loop and swept less (spans of 40, 60 and 100 mV), which
+read 63.13 mV at tt. The same lag turned out to affect hyst_mid and hyst_codes too, whose
+64.09 mV was itself read at a ramp's start (design note "Fine ramps that started past the
+trip point"). model_codes now uses the project's spans and coarse loops like the other
+decks, the longer fine leads of codes 10 and 11, and the post's check that every fine ramp
+starts at least 1 mV before its trip point. It still reads 63.13 mV at tt, against 62.85 mV
+from hyst_mid. The difference is the extra lag of its 1.5 us fine ramps.

@@ -36,39 +36,43 @@ Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which runs
 `signoff run signoff/radial_trip.toml` and `signoff run signoff/pre12.toml`. The whole circuit
 runs with pre12 extracted (with wire capacitance) and the other blocks on their schematics.
 Offset and test-mode agreement are over 30 fixed-seed mismatch samples. The noise figure is a
-small-signal `.noise` estimate. The controller's flow rows are from a later `make flow`, recorded
-in `runs/flow/ctrl.txt`.
+small-signal `.noise` estimate. The datasheet (`doc/datasheet.rst`) gives every corner.
 
-| Row | Limit | Value | Where | Netlist |
+| Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 wrong or late decisions | 0 | every corner | pre12 extracted |
 | delay | at most 12 ns | 10.6 ns | ss_hot | pre12 extracted |
 | delay_stretch | at most 6 ns (stretch) | 10.6 ns, missed | ss_hot | pre12 extracted |
 | decide_cm_low, _mid, _high | 0 wrong decisions | 0 | every corner | pre12 extracted |
 | hys00 | below 3 mV | 0.42 mV | ss_hot | pre12 extracted |
-| hys11_tt | 40 to 80 mV | 64.1 mV | tt | pre12 extracted |
-| hys11 | 25 to 130 mV | 64.1 to 78.2 mV | tt to ss_hot | pre12 extracted |
+| hys11_tt | 40 to 80 mV | 62.8 mV | tt | pre12 extracted |
+| hys11 | 25 to 130 mV | 62.8 to 75.8 mV | tt to ss_hot | pre12 extracted |
 | hys_rise | at least 1 mV | 8.30 mV | ss_hot | pre12 extracted |
 | offset | within +-15 mV (mean +- 3 sigma) | 9.79 mV | ss_cold, 30 samples | pre12 extracted |
 | noise | at most 250 uV | 131 uV | ss_hot | pre12 extracted |
 | noise_stretch | at most 120 uV (stretch) | 131 uV, missed | ss_hot | pre12 extracted |
 | iq | at most 500 uA | 459 uA | tt | pre12 extracted |
-| testmode | at most 1 mV | 0.0001 mV | tt, 30 samples | pre12 extracted |
+| testmode | at most 1 mV | 0.0002 mV | tt, 30 samples | pre12 extracted |
 | cm_loop | at least 45 degrees | 68.9 degrees | ss_cold | pre12 extracted |
 | startup | at most 10 us | -0.10 us (settled before the ramp ends) | ss_hot | pre12 extracted |
+| model_delay | at most 25 % | 10.4 % | ss_hot | model against pre12 extracted |
+| model_hys11_tt (project row) | 40 to 80 mV | 63.0 mV | tt | model fitted to pre12 extracted |
+| outstage_loop (project row) | below 100 mV | 13.2 mV | ss_hot | output stage alone, schematic |
+| tester_model_offset (project row) | at most 0.1 mV | 0.0000 mV | tt | model with the controller's RTL |
 | stress_past_rail (project row) | at most 0.1 V past a rail | 0.080 V | ff_cold | pre12 extracted |
 | stress_over_supply (project row) | at most 0.1 V over vdda | 0.080 V | ff_cold | pre12 extracted |
 | trip11 (pre12 alone) | 25 to 130 mV | 68.9 to 82.4 mV | tt to ss_hot | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
-| flow_setup, flow_hold | slack at least 0 ns | 12.86 ns setup, 0.095 ns hold | slow and fast Liberty, `make flow` | routed controller |
-| flow_drc | 0 routing violations | 0 | `make flow` | routed controller |
+| flow_setup, flow_hold | slack at least 0 ns | 12.86 ns setup, 0.095 ns hold | slow and fast Liberty | routed controller |
+| flow_drc | 0 routing violations | 0 | | routed controller |
 
-The rows of the Verilog-A model (model_delay, outstage_loop and model_hys11_tt) came after
-that run. `doc/model.rst` gives their figures at every corner from the model bench's own run.
+Four planted faults are caught in the same run: pre2's cross pair x1 switched by c0 (hys00),
+pre1's rsil loads at half length (hys11_tt and model_hys11_tt), pre12 drawn without
+substrate ties (the kit's DRC), and the key compare without its lowest bit (logic_bench).
 
 The start-up figure is the time from the end of a 1 us vdda ramp to the last entry of every
 tail current into its 5% band, so a negative figure means that all of them settled during the
-ramp. The datasheet gives every corner.
+ramp.
 
 ## Layout of pre12
 
