@@ -35,3 +35,11 @@ The benches now guard against it, and the leads cover the lag:
 With these changes hyst_mid reads 62.85 mV at code 11 at tt (``signoff sim
 signoff/radial_trip.toml hyst_mid --corner tt``, pre12 extracted), and code 00 reads
 0.32 mV as before.
+
+The fine ramps still lag a little at code 11. hyst_mid reads 62.85 mV with its fine ramps at
+1.8 mV/us, and the model bench's codes deck reads 63.13 mV at 3.7 mV/us, on the same spans
+and leads at tt. If the lag grows in proportion to the ramp rate, that is about 0.14 mV on
+each edge at 1.8 mV/us, so code-11 widths read about 0.3 mV wide. A trip point read on a
+ramp should move by under 0.05 mV, and we have not slowed the code-11 fine ramps to get
+there, because it would add about 20 us to each hysteresis transient for a 0.5% change in
+the width.
