@@ -41,5 +41,5 @@ The fine ramps still lag a little at code 11. hyst_mid reads 62.85 mV with its f
 and leads at tt. If the lag grows in proportion to the ramp rate, that is about 0.14 mV on
 each edge at 1.8 mV/us, so code-11 widths read about 0.3 mV wide. A trip point read on a
 ramp should move by under 0.05 mV, and we have not slowed the code-11 fine ramps to get
-there, because it would add about 19 us to each code-11 case of the hysteresis benches for a 0.5% change in
-the width.
+there, because it would add about 19 us to each code-11 case of the hysteresis benches for a
+0.5% change in the width.
