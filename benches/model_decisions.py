@@ -62,9 +62,7 @@ def main():
     deck = [
         "Radial-trip model, random decisions at 10 MHz, code 00 at vdda/2",
         f".param vdd={args.vdd} vddl={args.vddl}",
-        "vdda vdda 0 {vdd}",
-        "vddl vddl 0 {vddl}",
-        "bref vdda ibias i = 10u*tanh((v(vdda)-v(ibias))/0.1)",
+        f".include {ROOT / 'benches' / 'supply.spice'}",
         "vh0 hyst0 0 0",
         "vh1 hyst1 0 0",
         "vsw swap 0 0",
