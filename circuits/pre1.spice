@@ -7,18 +7,44 @@ XMN1A fb vp tn vssa sg13_hv_nmos w=32u l=1u ng=4
 XMN1B fa vn tn vssa sg13_hv_nmos w=32u l=1u ng=4
 XMNT tn nbias vssa vssa sg13_hv_nmos w=8u l=1.2u ng=4
 
-* nmos current switch, halves to both fold nodes
-XMNSA fa nsw tn vssa sg13_hv_nmos w=32u l=1u ng=4
-XMNSB fb nsw tn vssa sg13_hv_nmos w=32u l=1u ng=4
+* nmos current switch, takes the tail below about 1 V
+XMNSA hn nsw tn vssa sg13_hv_nmos w=32u l=1u ng=4
+XMNSB hn nsw tn vssa sg13_hv_nmos w=32u l=1u ng=4
 
 * pmos pair, 40 uA tail
 XMP1A gb vp tp vdda sg13_hv_pmos w=64u l=1u ng=8
 XMP1B ga vn tp vdda sg13_hv_pmos w=64u l=1u ng=8
 XMPT tp pbias vdda vdda sg13_hv_pmos w=16u l=1.2u ng=4
 
-* pmos current switch
-XMPSA ga psw tp vdda sg13_hv_pmos w=64u l=1u ng=8
-XMPSB gb psw tp vdda sg13_hv_pmos w=64u l=1u ng=8
+* pmos current switch, takes the tail near vdda
+XMPSA hp psw tp vdda sg13_hv_pmos w=64u l=1u ng=8
+XMPSB hp psw tp vdda sg13_hv_pmos w=64u l=1u ng=8
+
+* hand-over near 0 V: the nmos tail, 2x, goes to the pmos pair
+* gm/Id falls with current, so the pmos pair needs 3x its tail to
+* make up the lost nmos gm (g_m(I) sweep at ss_cold and ff_hot)
+XMPH hn hn vdda vdda sg13_hv_pmos w=16u l=1.2u ng=4
+XMPK tp hn vdda vdda sg13_hv_pmos w=32u l=1.2u ng=8
+XMPX hx hn vdda vdda sg13_hv_pmos w=8u l=1.2u ng=2
+
+* the 80 uA added to the pmos drains is taken back by 80 uA sinks,
+* so the sinks (130 uA) still exceed the 120 uA tail
+XMNXD hx hx vssa vssa sg13_hv_nmos w=8u l=2.4u ng=2
+XMNXA ga hx vssa vssa sg13_hv_nmos w=32u l=2.4u ng=8
+XMNXB gb hx vssa vssa sg13_hv_nmos w=32u l=2.4u ng=8
+XMNXY hy hx vssa vssa sg13_hv_nmos w=8u l=2.4u ng=2
+
+* hand-over near vdda: the pmos tail, 1x, goes to the nmos pair
+XMNH hp hp vssa vssa sg13_hv_nmos w=16u l=2.4u ng=4
+XMNK tn hp vssa vssa sg13_hv_nmos w=16u l=2.4u ng=4
+XMNY hy hp vssa vssa sg13_hv_nmos w=16u l=2.4u ng=4
+
+* extra folding sources, 20 uA near 0 V and 40 uA near vdda, keep
+* each load at 50 uA across the whole input range
+* long, because their mismatch adds to the offset near both rails
+XMPYD hy hy vdda vdda sg13_hv_pmos w=16u l=2.4u ng=4
+XMPYA fa hy vdda vdda sg13_hv_pmos w=16u l=2.4u ng=4
+XMPYB fb hy vdda vdda sg13_hv_pmos w=16u l=2.4u ng=4
 
 * folding sources, 100 uA
 XMPFA fa pbias vdda vdda sg13_hv_pmos w=40u l=1.2u ng=10
