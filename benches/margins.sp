@@ -19,9 +19,16 @@ xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
 cload out 0 200f
 
 .control
-set devices = ( xbias.xmn0.nsg13_hv_nmos xbias.xmnc0.nsg13_hv_nmos xbias.xmn1.nsg13_hv_nmos xbias.xmnc1.nsg13_hv_nmos xbias.xmn2.nsg13_hv_nmos xbias.xmnc2.nsg13_hv_nmos xbias.xmp0.nsg13_hv_pmos xbias.xmpc0.nsg13_hv_pmos xbias.xmp2.nsg13_hv_pmos xbias.xmpc2.nsg13_hv_pmos xpre12.xpre1.xmnt.nsg13_hv_nmos xpre12.xpre1.xmpt.nsg13_hv_pmos xpre12.xpre1.xmpfa.nsg13_hv_pmos xpre12.xpre1.xmpfb.nsg13_hv_pmos xpre12.xpre1.xmpca.nsg13_hv_pmos xpre12.xpre1.xmpcb.nsg13_hv_pmos xpre12.xpre1.xmnfa.nsg13_hv_nmos xpre12.xpre1.xmnfb.nsg13_hv_nmos xpre12.xpre1.xmnca.nsg13_hv_nmos xpre12.xpre1.xmncb.nsg13_hv_nmos xpre12.xpre2.xmnt.nsg13_hv_nmos xpre3.xmnt.nsg13_hv_nmos xpre3.xmnc.nsg13_hv_nmos xout.xmnt.nsg13_hv_nmos )
+* The hand-over devices carry current only near one rail, so each is judged at that end.
+* The words both_ends, near_0v and near_vdda mark where each group starts.
+set devices = ( both_ends xbias.xmn0.nsg13_hv_nmos xbias.xmnc0.nsg13_hv_nmos xbias.xmn1.nsg13_hv_nmos xbias.xmnc1.nsg13_hv_nmos xbias.xmn2.nsg13_hv_nmos xbias.xmnc2.nsg13_hv_nmos xbias.xmp0.nsg13_hv_pmos xbias.xmpc0.nsg13_hv_pmos xbias.xmp2.nsg13_hv_pmos xbias.xmpc2.nsg13_hv_pmos xpre12.xpre1.xmnt.nsg13_hv_nmos xpre12.xpre1.xmpt.nsg13_hv_pmos xpre12.xpre1.xmpfa.nsg13_hv_pmos xpre12.xpre1.xmpfb.nsg13_hv_pmos xpre12.xpre1.xmpca.nsg13_hv_pmos xpre12.xpre1.xmpcb.nsg13_hv_pmos xpre12.xpre1.xmnfa.nsg13_hv_nmos xpre12.xpre1.xmnfb.nsg13_hv_nmos xpre12.xpre1.xmnca.nsg13_hv_nmos xpre12.xpre1.xmncb.nsg13_hv_nmos xpre12.xpre1.xmpya.nsg13_hv_pmos xpre12.xpre1.xmpyb.nsg13_hv_pmos xpre12.xpre2.xmnt.nsg13_hv_nmos xpre3.xmnt.nsg13_hv_nmos xpre3.xmnc.nsg13_hv_nmos xout.xmnt.nsg13_hv_nmos near_0v xpre12.xpre1.xmpk.nsg13_hv_pmos xpre12.xpre1.xmpx.nsg13_hv_pmos xpre12.xpre1.xmnxa.nsg13_hv_nmos xpre12.xpre1.xmnxb.nsg13_hv_nmos xpre12.xpre1.xmnxy.nsg13_hv_nmos near_vdda xpre12.xpre1.xmnk.nsg13_hv_nmos xpre12.xpre1.xmny.nsg13_hv_nmos )
 foreach dev $devices
-  save @n.xdut.{$dev}[vds] @n.xdut.{$dev}[vdss]
+  strcmp marker $dev both_ends
+  strcmp marker_low $dev near_0v
+  strcmp marker_high $dev near_vdda
+  if $marker ne 0 & $marker_low ne 0 & $marker_high ne 0
+    save @n.xdut.{$dev}[vds] @n.xdut.{$dev}[vdss]
+  end
 end
 save v(xdut.xpre12.o1p) v(xdut.xpre12.xpre2.t2)
 tran 10n 9u 0 10n
@@ -29,34 +36,42 @@ tran 10n 9u 0 10n
 * each state is sampled at its end
 let least = 10
 set worst = none
+let at_low = 1
+let at_high = 1
 foreach dev $devices
+  strcmp marker $dev both_ends
+  strcmp marker_low $dev near_0v
+  strcmp marker_high $dev near_vdda
+  if $marker eq 0
+    let at_low = 1
+    let at_high = 1
+    continue
+  end
+  if $marker_low eq 0
+    let at_low = 1
+    let at_high = 0
+    continue
+  end
+  if $marker_high eq 0
+    let at_low = 0
+    let at_high = 1
+    continue
+  end
   let margin = abs(@n.xdut.{$dev}[vds]) - abs(@n.xdut.{$dev}[vdss])
-  let low = 10
-  let high = 10
   meas tran m0 find margin at=1.9u
   meas tran m1 find margin at=3.9u
   meas tran m2 find margin at=6.9u
   meas tran m3 find margin at=8.9u
-  if m0 lt low
-    let low = m0
-  end
-  if m1 lt low
-    let low = m1
-  end
-  if m2 lt high
-    let high = m2
-  end
-  if m3 lt high
-    let high = m3
-  end
+  let low = min(m0, m1)
+  let high = min(m2, m3)
   let low_mv = low*1000
   let high_mv = high*1000
   echo "# $dev margin_cm0_mv $&low_mv margin_cmvdd_mv $&high_mv"
-  if low lt least
+  if at_low & low lt least
     let least = low
     set worst = $dev
   end
-  if high lt least
+  if at_high & high lt least
     let least = high
     set worst = $dev
   end

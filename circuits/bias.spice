@@ -14,7 +14,7 @@ XMN0 nn nbias vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
 * regenerates. A replica fed from the pmos side keeps those kicks off the ibias pin.
 XMP2 pp2 pbias vdda vdda sg13_hv_pmos w=4u l=1.2u ng=1
 XMPC2 ncas pcas pp2 vdda sg13_hv_pmos w=8u l=0.6u ng=1
-XRN3 ncas nsw2 vssa rppd w=0.5u l=29u
+XRN3 ncas nsw2 vssa rppd w=0.5u l=48u
 XRN4 nsw2 nbias2 vssa rppd w=0.5u l=57u
 XMNC2 nbias2 ncas nn2 vssa sg13_hv_nmos w=4u l=0.6u ng=1
 XMN2 nn2 nbias2 vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1

@@ -41,17 +41,16 @@ XMNY hy hp vssa vssa sg13_hv_nmos w=16u l=2.4u ng=4
 
 * extra folding sources, 20 uA near 0 V and 40 uA near vdda, keep
 * each load at 50 uA across the whole input range
-* long, because their mismatch adds to the offset near both rails
-XMPYD hy hy vdda vdda sg13_hv_pmos w=16u l=2.4u ng=4
-XMPYA fa hy vdda vdda sg13_hv_pmos w=16u l=2.4u ng=4
-XMPYB fb hy vdda vdda sg13_hv_pmos w=16u l=2.4u ng=4
+XMPYD hy hy vdda vdda sg13_hv_pmos w=16u l=1.2u ng=4
+XMPYA fa hy vdda vdda sg13_hv_pmos w=16u l=1.2u ng=4
+XMPYB fb hy vdda vdda sg13_hv_pmos w=16u l=1.2u ng=4
 
 * folding sources, 100 uA
 XMPFA fa pbias vdda vdda sg13_hv_pmos w=40u l=1.2u ng=10
 XMPFB fb pbias vdda vdda sg13_hv_pmos w=40u l=1.2u ng=10
 * narrow, to keep the drain capacitance on o1 small
-XMPCA o1p pcas fa vdda sg13_hv_pmos w=16u l=0.5u ng=4
-XMPCB o1n pcas fb vdda sg13_hv_pmos w=16u l=0.5u ng=4
+XMPCA o1p pcas fa vdda sg13_hv_pmos w=24u l=0.5u ng=6
+XMPCB o1n pcas fb vdda sg13_hv_pmos w=24u l=0.5u ng=6
 
 * folding sinks, 50 uA
 * their gm is near the input pairs' own, so they led the offset at 1.2u long
