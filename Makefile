@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds model layout-plot crossings stress offset-share flow delay-sweep plots clean model-decisions model-temperature
+.PHONY: all function test gds model layout-plot crossings stress offset-share flow delay-sweep input-sweep plots clean model-decisions model-temperature
 
 all: build/ctrl_cosim.vvp function
 
@@ -97,6 +97,22 @@ delay-sweep: gds
 	echo "made by make delay-sweep" > runs/delay-sweep/delay.txt
 	$(PYTHON) benches/delay_sweep_table.py build/signoff/delay-sweep >> runs/delay-sweep/delay.txt 2>&1; \
 	  echo "exit status $$?" >> runs/delay-sweep/delay.txt
+
+# supply current against input common mode, and the input pairs' g_m against tail current
+INPUT := sweeps/radial_trip_input.toml
+INPUT_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+input-sweep: gds build/ctrl_cosim.vvp
+	mkdir -p runs/input-sweep
+	$(SIGNOFF) sim $(INPUT) gm_pairs iq_cm --corner $(INPUT_CORNERS) -j $(JOBS) --out build/signoff/input-sweep \
+	  > runs/input-sweep/signoff.txt 2>&1; \
+	  echo "exit status $$?" >> runs/input-sweep/signoff.txt
+	echo "made by make input-sweep: supply current against input common mode, pre12 extracted" \
+	  > runs/input-sweep/iq.txt
+	for corner in $$(echo $(INPUT_CORNERS) | tr , ' '); do \
+	  echo "# $$corner" >> runs/input-sweep/iq.txt; \
+	  grep -a '^# cm_v' build/signoff/input-sweep/spec/iq_cm/$$corner/run.log >> runs/input-sweep/iq.txt; \
+	done
 
 clean:
 	rm -rf build
