@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds model layout-plot crossings stress offset-share flow delay-sweep plots clean model-decisions model-temperature
+.PHONY: all function test gds lvs-klayout model layout-plot crossings stress offset-share flow delay-sweep plots clean model-decisions model-temperature
 
 all: build/ctrl_cosim.vvp function
 
@@ -26,7 +26,7 @@ build/model/radial_trip.osdi: model/radial_trip.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-test: build/ctrl_cosim.vvp gds build/model/radial_trip.osdi
+test: build/ctrl_cosim.vvp gds build/model/radial_trip.osdi lvs-klayout
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
@@ -37,6 +37,15 @@ gds:
 	rm -f build/gds/pre12.gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) layout/pre12.py build/gds/pre12.gds; \
 	  status=$$?; rm -rf $$tmp; exit $$status
+
+# Drawn cells through the kit's own KLayout LVS. The schematic side is written from
+# circuits/ into build/lvs-klayout/<cell>.cdl, with the taps and tied-off dummies of the layout.
+CELLS ?= pre12
+
+lvs-klayout: gds
+	for cell in $(CELLS); do \
+	  $(LAYOUT_PYTHON) layout/lvs_klayout.py $$cell build/gds/$$cell.gds circuits/*.spice --out build/lvs-klayout || exit 1; \
+	done
 
 # Sweeps outside CI. Each run's output is kept under runs/, a failed one too, so
 # the recipes go on past a missed row and record its exit status.
