@@ -20,8 +20,10 @@ test or run that covers it now. Nothing in the specification was eased for any o
        the loads) and with rsil, so at ff_cold near vdda it falls below the second stage's
        floor and at ss_hot near 0.1 V it rises above the cascode ceiling.
      - serious
-     - Current switches in pre1 hand each pair's tail to the fold nodes when the pair turns
-       off, so each load carries 50 uA at every common mode and x1 a fixed 100 uA.
+     - Current switches in pre1 hand each pair's tail to the other pair when the pair turns
+       off, and extra sinks and fold sources driven from the same switch current take the
+       difference back, so each load carries 50 uA at every common mode and x1 a fixed
+       100 uA (design note "Gain of pre1 across the input range").
      - function and decide_cm_low/high rows at every corner, and the margins_crossing row of
        the crossings configuration (least V_DS - V_DSAT of every source, sink, cascode and tail
        at input common modes of 0 V and vdda, at least 100 mV), recorded device by device
@@ -98,6 +100,57 @@ test or run that covers it now. Nothing in the specification was eased for any o
      - Budget restated, about 116 uV at typical.
      - noise and noise_stretch rows at every corner (.noise estimate, source resistors made
        quiet, rsil checked to make thermal noise).
+   * - R12
+     - Code-11 hysteresis is held at vdda/2 only. A1 halves where one input pair is off, so
+       code 11 read 62.8 mV at vdda/2 but 145 mV at 0.1 V and 109 mV at vdda - 0.1 V at tt,
+       and the offset near the rails had never been simulated.
+     - serious
+     - pre1 hands the tail of the pair that turns off to the pair that stays on (3x near
+       0 V, 2x near vdda), so A1 holds across the input range.
+     - hys_spread row of the project configuration (code-11 hysteresis at the worst of 0.1 V,
+       vdda/2 and vdda - 0.1 V over the least, at most 1.5, hyst_codes bench, every corner),
+       and the offset_low and offset_high rows (abs(mean) + 3 sigma at most 15 mV at 0.1 V
+       and vdda - 0.1 V, tt and ss_cold, 30 samples, from the same offset deck as the
+       offset row). The pre1_handover_open fault fails hys_spread.
+   * - R17
+     - pre2's diode loads and cross pairs were drawn A then B, and pre1's folding sources and
+       sinks alternated ABAB, so a gradient across the row shifts the code-11 loop and the
+       offset.
+     - moderate
+     - All four groups drawn common-centroid (ABBA) when pre12 was redrawn for the
+       hand-over.
+     - The rows of layout/pre12.py, read from the script and the layout plot. A gradient is
+       not simulated, so no row measures this.
+   * - R18
+     - The pairs sit in moderate inversion, so a 1:1 hand-over restores only about 1.55
+       times the g_m of the pair that stays on, which leaves a spread near 1.5 at tt before
+       any corner, and taking back half the current at the fold nodes leaves the sinks under
+       the larger tail.
+     - serious
+     - Ratios from a g_m(I) sweep of each pair at the rail where it works alone: 3x near
+       0 V and 2x near vdda. The extra sinks make 130 uA a side against the 120 uA PMOS tail.
+     - hys_spread at every corner. make input-sweep records the sweep (handover_low and
+       handover_high rows of the input sweep configuration, at most 1.5, every corner) in
+       runs/input-sweep, and the margins_crossing row of make crossings holds every new
+       source and sink 0.1 V over saturation at the end where it conducts.
+   * - R22
+     - Offset at two more common modes, one more fault and the KLayout LVS would take CI past
+       30 minutes on 8 cores.
+     - serious
+     - One offset deck a sample covers the three common modes, each with one coarse loop and
+       one fine pass, and the KLayout LVS runs in about 10 s.
+     - The wall time of .ci/run, given in the README results.
+   * - R23
+     - pre12 had never been through the kit's KLayout LVS, which the specification names.
+       signoff's lvs is Magic and Netgen, and the kit's run_lvs.py read no schematic circuit
+       from the project's netlists and extracts ptap1, ntap1 and the substrate as devices and
+       a net of their own.
+     - serious
+     - make lvs-klayout writes the schematic in the form the kit's deck reads (layout/cdl.py),
+       with the taps and substrate that the deck extracts, and runs the kit's run_lvs.py.
+     - make lvs-klayout, run by make test before the signoff runs; it fails unless the kit's
+       LVS reports a match. signoff's own gap stays open as the tool row pre12_klayout_lvs in
+       signoff/pending.
    * - S1
      - In test mode the exit frame 8'hA9 followed by idle-high sdi leaves 10100111 in the
        shift register two clocks later, which is the key, so the controller re-enters test
@@ -142,6 +195,10 @@ it plants and the check that must fail on it.
        drawing, which halves A1 and about doubles the hysteresis of every code.
      - hys11_tt (whole circuit on the extracted pre12) and model_hys11_tt (the model fitted
        to that circuit), both in the project configuration
+   * - pre1_handover_open
+     - The link that hands the NMOS pair's tail to the PMOS pair near 0 V is left open, in
+       the schematic and the drawing, so the PMOS pair runs on its own 40 uA there.
+     - hys_spread (whole circuit on the extracted pre12)
    * - ctrl_key_lsb
      - The key compare ignores the lowest bit, so 8'hA6 opens test mode as well as 8'hA7.
      - logic_bench (its near-miss case sends 8'hA6)
