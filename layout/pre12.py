@@ -9,8 +9,9 @@ sys.path[:0] = [KLAYOUT + "/python", KLAYOUT + "/python/pycell4klayout-api/sourc
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # Device table, mirroring circuits/pre1.spice and circuits/pre2.spice. Widths are totals in um,
-# as in the schematics. Each device is drawn as `parts` PCells of ng/parts fingers (a one-finger
-# device splits by width). RLOAD_L is pre1's rload_l.
+# as in the schematics. Each device is drawn as `parts` PCells of ng/parts fingers, or as PCells
+# of the finger counts that `parts` lists (a one-finger device splits by width). RLOAD_L is
+# pre1's rload_l.
 PORTS = "vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas vdda vssa".split()
 SWITCH_GATE = {"x1": "c0b", "x2": "c1b"}
 RLOAD_L = 570.0
@@ -22,16 +23,31 @@ DEVICES = {
     "XMN1A": dict(type="n", w=32, l=1, ng=4, parts=2, d="fb", g="vp", s="tn"),
     "XMN1B": dict(type="n", w=32, l=1, ng=4, parts=2, d="fa", g="vn", s="tn"),
     "XMNT": dict(type="n", w=8, l=1.2, ng=4, parts=1, d="tn", g="nbias", s="vssa"),
-    "XMNSA": dict(type="n", w=32, l=1, ng=4, parts=2, d="fa", g="nsw", s="tn"),
-    "XMNSB": dict(type="n", w=32, l=1, ng=4, parts=2, d="fb", g="nsw", s="tn"),
+    "XMNSA": dict(type="n", w=32, l=1, ng=4, parts=2, d="hn", g="nsw", s="tn"),
+    "XMNSB": dict(type="n", w=32, l=1, ng=4, parts=2, d="hn", g="nsw", s="tn"),
     "XMP1A": dict(type="p", w=64, l=1, ng=8, parts=2, d="gb", g="vp", s="tp"),
     "XMP1B": dict(type="p", w=64, l=1, ng=8, parts=2, d="ga", g="vn", s="tp"),
     "XMPT": dict(type="p", w=16, l=1.2, ng=4, parts=1, d="tp", g="pbias", s="vdda"),
-    "XMPSA": dict(type="p", w=64, l=1, ng=8, parts=2, d="ga", g="psw", s="tp"),
-    "XMPSB": dict(type="p", w=64, l=1, ng=8, parts=2, d="gb", g="psw", s="tp"),
+    "XMPSA": dict(type="p", w=64, l=1, ng=8, parts=2, d="hp", g="psw", s="tp"),
+    "XMPSB": dict(type="p", w=64, l=1, ng=8, parts=2, d="hp", g="psw", s="tp"),
+    # pre1 tail hand-over near 0 V
+    "XMPH": dict(type="p", w=16, l=1.2, ng=4, parts=1, d="hn", g="hn", s="vdda"),
+    "XMPK": dict(type="p", w=32, l=1.2, ng=8, parts=1, d="tp", g="hn", s="vdda"),
+    "XMPX": dict(type="p", w=8, l=1.2, ng=2, parts=1, d="hx", g="hn", s="vdda"),
+    "XMNXD": dict(type="n", w=8, l=2.4, ng=2, parts=1, d="hx", g="hx", s="vssa"),
+    "XMNXA": dict(type="n", w=32, l=2.4, ng=8, parts=4, d="ga", g="hx", s="vssa"),
+    "XMNXB": dict(type="n", w=32, l=2.4, ng=8, parts=4, d="gb", g="hx", s="vssa"),
+    "XMNXY": dict(type="n", w=8, l=2.4, ng=2, parts=1, d="hy", g="hx", s="vssa"),
+    # pre1 tail hand-over near vdda
+    "XMNH": dict(type="n", w=16, l=2.4, ng=4, parts=1, d="hp", g="hp", s="vssa"),
+    "XMNK": dict(type="n", w=16, l=2.4, ng=4, parts=1, d="tn", g="hp", s="vssa"),
+    "XMNY": dict(type="n", w=16, l=2.4, ng=4, parts=1, d="hy", g="hp", s="vssa"),
+    "XMPYD": dict(type="p", w=16, l=2.4, ng=4, parts=1, d="hy", g="hy", s="vdda"),
+    "XMPYA": dict(type="p", w=16, l=2.4, ng=4, parts=2, d="fa", g="hy", s="vdda"),
+    "XMPYB": dict(type="p", w=16, l=2.4, ng=4, parts=2, d="fb", g="hy", s="vdda"),
     # pre1 folding sources, cascodes and sinks
-    "XMPFA": dict(type="p", w=40, l=1.2, ng=10, parts=5, d="fa", g="pbias", s="vdda"),
-    "XMPFB": dict(type="p", w=40, l=1.2, ng=10, parts=5, d="fb", g="pbias", s="vdda"),
+    "XMPFA": dict(type="p", w=40, l=1.2, ng=10, parts=2, d="fa", g="pbias", s="vdda"),
+    "XMPFB": dict(type="p", w=40, l=1.2, ng=10, parts=2, d="fb", g="pbias", s="vdda"),
     "XMPCA": dict(type="p", w=16, l=0.5, ng=4, parts=1, d="o1p", g="pcas", s="fa"),
     "XMPCB": dict(type="p", w=16, l=0.5, ng=4, parts=1, d="o1n", g="pcas", s="fb"),
     "XMNFA": dict(type="n", w=20, l=2.4, ng=5, parts=5, d="ga", g="nbias", s="vssa"),
@@ -44,14 +60,14 @@ DEVICES = {
     "XMNB": dict(type="n", w=5, l=1, ng=1, parts=2, d="o2p", g="o1n", s="t2"),
     "XMNT2": dict(type="n", w=8, l=1.2, ng=4, parts=1, d="t2", g="nbias", s="vssa"),
     # pre2 loads, unit fingers of 0.4u/0.5u
-    "XMDA": dict(type="p", w=5.2, l=0.5, ng=13, parts=1, d="o2p", g="o2p", s="vdda"),
-    "XMDB": dict(type="p", w=5.2, l=0.5, ng=13, parts=1, d="o2n", g="o2n", s="vdda"),
-    "XMBA": dict(type="p", w=0.8, l=0.5, ng=2, parts=1, d="o2p", g="o2n", s="vdda"),
-    "XMBB": dict(type="p", w=0.8, l=0.5, ng=2, parts=1, d="o2n", g="o2p", s="vdda"),
-    "XMX1A": dict(type="p", w=6, l=0.5, ng=15, parts=1, d="o2p", g="o2n", s="s1a"),
-    "XMX1B": dict(type="p", w=6, l=0.5, ng=15, parts=1, d="o2n", g="o2p", s="s1b"),
-    "XMX2A": dict(type="p", w=8.4, l=0.5, ng=21, parts=1, d="o2p", g="o2n", s="s2a"),
-    "XMX2B": dict(type="p", w=8.4, l=0.5, ng=21, parts=1, d="o2n", g="o2p", s="s2b"),
+    "XMDA": dict(type="p", w=5.2, l=0.5, ng=13, parts=[6, 7], d="o2p", g="o2p", s="vdda"),
+    "XMDB": dict(type="p", w=5.2, l=0.5, ng=13, parts=[7, 6], d="o2n", g="o2n", s="vdda"),
+    "XMBA": dict(type="p", w=0.8, l=0.5, ng=2, parts=2, d="o2p", g="o2n", s="vdda"),
+    "XMBB": dict(type="p", w=0.8, l=0.5, ng=2, parts=2, d="o2n", g="o2p", s="vdda"),
+    "XMX1A": dict(type="p", w=6, l=0.5, ng=15, parts=[7, 8], d="o2p", g="o2n", s="s1a"),
+    "XMX1B": dict(type="p", w=6, l=0.5, ng=15, parts=[8, 7], d="o2n", g="o2p", s="s1b"),
+    "XMX2A": dict(type="p", w=8.4, l=0.5, ng=21, parts=[10, 11], d="o2p", g="o2n", s="s2a"),
+    "XMX2B": dict(type="p", w=8.4, l=0.5, ng=21, parts=[12, 9], d="o2n", g="o2p", s="s2b"),
     # pre2 switches
     "XMS1A": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s1a", g=SWITCH_GATE["x1"], s="vdda"),
     "XMS1B": dict(type="p", w=10, l=0.5, ng=2, parts=1, d="s1b", g=SWITCH_GATE["x1"], s="vdda"),
@@ -64,22 +80,41 @@ DEVICES = {
     "XMR2B": dict(type="n", w=4, l=0.6, ng=1, parts=1, d="s2b", g=SWITCH_GATE["x2"], s="vssa"),
 }
 
-# Device rows, NMOS from the bottom up beside the rsil loads, then PMOS above them. A name stands
-# for the next part of that device, "dummy:NAME" for a one-finger dummy of its part's size on the
-# rail. Pairs are common-centroid (ABBA), the folding sources and sinks alternate, and the rsil
-# loads interleave ABBA with a dummy at each end. The switch node pull-downs, listed last, stand
-# on top of the other NMOS rows.
+# Device rows: the folding sinks under the rsil loads across the whole cell, the other NMOS rows
+# beside the loads from the bottom up, then PMOS above both. A name stands for the next part of
+# that device, "dummy:NAME" for a one-finger dummy of its part's size on the rail, "tap" for a
+# substrate or well tie, and "tap:NAME" for a tie that fills the slot of one part of NAME. Ties
+# are also added at the row ends and wherever devices run on past TAP_EVERY. The switch node
+# pull-downs, listed last, stand on top of the other NMOS rows.
+#
+# Matched pairs are common-centroid. Most are mirrored about the middle of their group, ties
+# included, and the rsil loads interleave ABBA with a dummy at each end. Odd finger counts need
+# more than a mirror. The folding sinks (five unit fingers each) take eleven equal slots with a
+# tie in the middle one, in the order ABBAB T AABAB, whose first moments balance. pre2's loads
+# and cross pairs are drawn ABBA in two parts of unequal size, with ties placed between the
+# parts so that the centroids agree within 0.05 um. The script prints every pair's residual.
 ROWS = [
-    ["dummy:XMN1A", "XMNSA", "XMN1A", "XMN1B", "XMNSB", "XMNSB", "XMN1B", "XMN1A", "XMNSA", "dummy:XMN1A"],
-    ["XMNT", "XMNT2", "dummy:XMNA", "XMNA", "XMNB", "XMNB", "XMNA", "dummy:XMNA",
-     "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB", "XMNFA", "XMNFB",
+    ["dummy:XMN1A", "XMNSA", "XMN1A", "XMN1B", "XMNSB", "tap", "XMNSB", "XMN1B", "XMN1A", "XMNSA", "dummy:XMN1A",
+     "tap", "XMNK", "XMNH", "XMNY"],
+    ["XMNT", "XMNT2", "tap", "dummy:XMNA", "XMNA", "XMNB", "XMNB", "XMNA", "dummy:XMNA", "tap",
      "XMNCA", "XMNCB", "XMX1"],
-    ["XMPT", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB", "XMPFA", "XMPFB",
-     "XMPCA", "XMPCB", "XMS1A", "XMS1B", "XMS2A", "XMS2B"],
-    ["dummy:XMP1A", "XMPSA", "XMP1A", "XMP1B", "XMPSB", "XMPSB", "XMP1B", "XMP1A", "XMPSA", "dummy:XMP1A"],
-    ["dummy:XMDA", "XMDA", "XMDB", "XMBA", "XMBB", "XMX1A", "XMX1B", "XMX2A", "XMX2B", "dummy:XMDA"],
+    ["dummy:XMNXA", "XMNXA", "XMNXB", "tap", "XMNXB", "XMNXA", "tap",
+     "XMNFA", "XMNFB", "XMNFB", "XMNFA", "XMNFB", "tap:XMNFA", "XMNFA", "XMNFA", "XMNFB", "XMNFA", "XMNFB",
+     "tap", "XMNXA", "XMNXB", "tap", "XMNXB", "XMNXA", "dummy:XMNXA", "tap", "XMNXD", "XMNXY"],
+    ["XMPT", "tap", "XMPYA", "XMPFA", "XMPFB", "tap", "XMPYB", "XMPYB", "tap", "XMPFB", "XMPFA", "XMPYA", "tap",
+     "XMPCA", "XMPCB", "XMS1A", "XMS1B", "XMS2A", "XMS2B", "XMPYD"],
+    ["dummy:XMP1A", "XMPSA", "XMP1A", "tap", "XMP1B", "XMPSB", "tap", "XMPSB", "XMP1B", "tap", "XMP1A", "XMPSA",
+     "dummy:XMP1A", "tap", "XMPK", "XMPH", "XMPX"],
+    ["dummy:XMDA", "XMDA", "tap", "XMDB", "tap", "XMDB", "XMDA", "tap", "XMBA", "XMBB", "XMBB", "XMBA",
+     "XMX1A", "tap", "XMX1B", "tap", "XMX1B", "XMX1A", "tap", "XMX2A", "tap", "XMX2B", "tap", "XMX2B", "XMX2A",
+     "dummy:XMDA"],
     ["XMR1A", "XMR1B", "XMR2A", "XMR2B"],
 ]
+# rows under the loads, and the pairs whose centroids are printed
+BELOW_LOADS = [2]
+MATCHED = [("XMN1A", "XMN1B"), ("XMNSA", "XMNSB"), ("XMP1A", "XMP1B"), ("XMPSA", "XMPSB"),
+           ("XMPFA", "XMPFB"), ("XMPYA", "XMPYB"), ("XMNFA", "XMNFB"), ("XMNXA", "XMNXB"),
+           ("XMNA", "XMNB"), ("XMDA", "XMDB"), ("XMBA", "XMBB"), ("XMX1A", "XMX1B"), ("XMX2A", "XMX2B")]
 RSIL_ORDER = "ABBA" * (RLOAD_SEGMENTS // 2)
 RSIL_ENDS = {"A": ("o1p", "x1"), "B": ("o1n", "x1")}
 
@@ -126,6 +161,11 @@ SHIELD = "vssa"
 # vdda and each other, o2p alone carried 46 fF to vdda.
 SIGNAL = {"o1p", "o1n", "o2p", "o2n"}
 
+# pre1's tail hand-over nets carry DC and follow only the input common mode. Their spines keep
+# HANDOVER_GAP from the signal spines all the same, so that they stay clear of o1 and o2.
+HANDOVER = {"hn", "hp", "hx", "hy"}
+HANDOVER_GAP = 5.0
+
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -158,9 +198,10 @@ def pcell(name, params, x, y):
 class Element:
     """A PCell of a row. Terminals are (side, net, x from the left edge, y from the baseline)."""
 
-    def __init__(self, kind, width, height, terminals, draw):
+    def __init__(self, kind, width, height, terminals, draw, gates=()):
         self.kind, self.width, self.height = kind, width, height
         self.terminals, self.draw = terminals, draw
+        self.gates, self.device = list(gates), None
 
 
 def mos(kind, finger_w, l, ng, d, g, s):
@@ -188,12 +229,13 @@ def mos(kind, finger_w, l, ng, d, g, s):
         if kind == "p":
             box("pSD", x - 0.18, y - 0.9, x + width + 0.18, y + finger_w + 0.4)
 
-    return Element(kind, width, finger_w, terminals, draw)
+    gates = [gate_left + index * pitch + l / 2 for index in range(ng)]
+    return Element(kind, width, finger_w, terminals, draw, gates)
 
 
-def tap(kind, height):
+def tap(kind, height, width=None):
     # ntap1 is 1 um wide, the least that its buried layer allows
-    width = 0.78 if kind == "n" else 1.0
+    width = width or (0.78 if kind == "n" else 1.0)
     height = max(height, 1.0)
     name, net = ("ptap1", "vssa") if kind == "n" else ("ntap1", "vdda")
 
@@ -212,41 +254,66 @@ def rsil(bottom, top_net, length):
 
 
 def split(name):
-    """Finger width and fingers of each part of a device. A one-finger device splits by width."""
+    """Finger width and the fingers of each part of a device. A one-finger device splits by width."""
     spec = DEVICES[name]
+    parts = spec["parts"]
     if spec["ng"] == 1:
-        return spec["w"] / spec["parts"], 1
-    if spec["ng"] % spec["parts"]:
-        raise SystemExit(f"{name}: ng={spec['ng']} does not split into {spec['parts']} parts")
-    return spec["w"] / spec["ng"], spec["ng"] // spec["parts"]
+        return spec["w"] / parts, [1] * parts
+    if isinstance(parts, list):
+        if sum(parts) != spec["ng"]:
+            raise SystemExit(f"{name}: parts {parts} do not add up to ng={spec['ng']}")
+        return spec["w"] / spec["ng"], parts
+    if spec["ng"] % parts:
+        raise SystemExit(f"{name}: ng={spec['ng']} does not split into {parts} parts")
+    return spec["w"] / spec["ng"], [spec["ng"] // parts] * parts
 
 
 def device_row(row):
+    """Elements of a row, with None for a tie of default width and a number for a wider one."""
     elements, used = [], {}
     for entry in row:
+        if entry == "tap":
+            elements.append(None)
+            continue
         name = entry.split(":")[-1]
         spec = DEVICES[name]
         finger_w, fingers = split(name)
+        if entry.startswith("tap:"):
+            # a tie as wide as one part, so that the slots either side keep their pitch
+            part = mos(spec["type"], finger_w, spec["l"], fingers[0], "", "", "")
+            elements.append(part.width + 2 * DEVICE_GAP - 2 * TAP_GAP)
+            continue
         if entry.startswith("dummy:"):
             rail = "vssa" if spec["type"] == "n" else "vdda"
             elements.append(mos(spec["type"], finger_w, spec["l"], 1, rail, rail, rail))
             continue
-        used[name] = used.get(name, 0) + 1
-        elements.append(mos(spec["type"], finger_w, spec["l"], fingers, spec["d"], spec["g"], spec["s"]))
+        index = used.get(name, 0)
+        used[name] = index + 1
+        if index >= len(fingers):
+            raise SystemExit(f"{name}: more parts in the rows than the {len(fingers)} in the table")
+        element = mos(spec["type"], finger_w, spec["l"], fingers[index], spec["d"], spec["g"], spec["s"])
+        element.device = name
+        elements.append(element)
     return elements, used
 
 
 def with_taps(elements, kind):
-    """A tap at each end of the row and at most TAP_EVERY of devices apart."""
-    height = max(element.height for element in elements)
+    """Ties from the row, one at each end, and more wherever devices run on past TAP_EVERY."""
+    height = max(element.height for element in elements if isinstance(element, Element))
     placed, run = [tap(kind, height)], 0.0
     for element in elements:
+        if not isinstance(element, Element):
+            if placed[-1].kind != "tap":
+                placed.append(tap(kind, height, element))
+            run = 0.0
+            continue
         if run + element.width > TAP_EVERY:
             placed.append(tap(kind, height))
             run = 0.0
         placed.append(element)
         run += element.width + DEVICE_GAP
-    placed.append(tap(kind, height))
+    if placed[-1].kind != "tap":
+        placed.append(tap(kind, height))
     return placed
 
 
@@ -272,17 +339,23 @@ for row in ROWS:
     elements, used = device_row(row)
     for name, count in used.items():
         placed_parts[name] = placed_parts.get(name, 0) + count
-    rows.append(with_taps(elements, elements[0].kind))
-    row_kinds.append(elements[0].kind)
-for name, spec in DEVICES.items():
-    if placed_parts.get(name, 0) != spec["parts"]:
-        raise SystemExit(f"{name}: {placed_parts.get(name, 0)} parts placed, {spec['parts']} in the table")
+    kind = DEVICES[next(entry for entry in row if entry != "tap").split(":")[-1]]["type"]
+    rows.append(with_taps(elements, kind))
+    row_kinds.append(kind)
+for name in DEVICES:
+    wanted = len(split(name)[1])
+    if placed_parts.get(name, 0) != wanted:
+        raise SystemExit(f"{name}: {placed_parts.get(name, 0)} parts placed, {wanted} in the table")
+
+below = [index + 1 for index in BELOW_LOADS]
+nmos = [index for index, kind in enumerate(row_kinds) if kind == "n" and index not in below]
+pmos = [index for index, kind in enumerate(row_kinds) if kind == "p"]
 
 # The NMOS rows stand to the right of the loads, the PMOS rows above both
 positions = []
-for elements, kind in zip(rows, row_kinds):
+for row, (elements, kind) in enumerate(zip(rows, row_kinds)):
     x, xs = 0.0, []
-    if kind == "n":
+    if row in nmos:
         x = len(rows[0]) * RSIL_PITCH + COLUMN_GAP
     for index, element in enumerate(elements):
         if index:
@@ -296,6 +369,17 @@ for elements, kind in zip(rows, row_kinds):
         xs.append(x)
         x += element.width
     positions.append(xs)
+
+
+def centroid(name):
+    """Mean gate position of a device; its fingers all have the same width."""
+    gates = [x + gate for elements, xs in zip(rows, positions) for element, x in zip(elements, xs)
+             if element.device == name for gate in element.gates]
+    return sum(gates) / len(gates)
+
+
+offsets = [f"{a}/{b[-1]} {centroid(a) - centroid(b):+.3f}" for a, b in MATCHED]
+print("centroid of A less that of B, um: " + ", ".join(offsets))
 
 # Channels: one below and one above each row, a track per net or per group of nets that
 # do not overlap. Nets in more than one channel, and ports, also get a Metal3 spine line.
@@ -321,10 +405,16 @@ for net in PORTS:
 # first drawing ran every spine down the left edge, and the long tracks put over 100 fF on
 # o1 and o2, which cost 5 ns of delay. Spines whose channels overlap in height keep
 # SPINE_PITCH apart, and NOISY_GAP more beside a noisy net.
-nmos_rows = [index for index, kind in enumerate(row_kinds) if kind == "n"]
-pmos_rows = [index for index, kind in enumerate(row_kinds) if kind == "p"]
-height_order = [0] + [2 * index + side for index in nmos_rows for side in (0, 1)] + [1]
-height_order += [2 * index + side for index in pmos_rows for side in (0, 1)]
+def spine_gap(net, other):
+    pair = {net, other}
+    if pair & SIGNAL and pair & HANDOVER:
+        return SPINE_PITCH + HANDOVER_GAP
+    return SPINE_PITCH + (NOISY_GAP if pair & (NOISY | SIGNAL) else 0.0)
+
+
+height_order = [2 * index + side for index in below for side in (0, 1)] + [0]
+height_order += [2 * index + side for index in nmos for side in (0, 1)] + [1]
+height_order += [2 * index + side for index in pmos for side in (0, 1)]
 rank = {channel: order for order, channel in enumerate(height_order)}
 
 terminal_x, ranks = {}, {}
@@ -344,7 +434,7 @@ for net in sorted(spine_nets, key=median_x):
     low, high = min(ranks.get(net, [0])) - 1, max(ranks.get(net, [0])) + 1
     for step in range(2000):
         x = wanted + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1)
-        if all(abs(x - other_x) >= SPINE_PITCH + (NOISY_GAP if {net, other} & (NOISY | SIGNAL) else 0.0)
+        if all(abs(x - other_x) >= spine_gap(net, other)
                or low > other_high or other_low > high
                for other, (other_x, other_low, other_high) in reach.items()):
             break
@@ -402,16 +492,17 @@ def place(index, y, up_from=None):
 
 
 baselines, track_y = [0.0] * len(rows), [None] * (2 * len(rows))
-nmos = [index for index, kind in enumerate(row_kinds) if kind == "n"]
-pmos = [index for index, kind in enumerate(row_kinds) if kind == "p"]
 
 # The NMOS rows' tracks cross the loads to reach the spine, so they must stay clear of the
 # loads' own channels. They start above the lower one, and the upper one waits above them.
-place(0, 0.0)
+loads_y = 0.0
+for index in below:
+    loads_y = place(index, loads_y)
+place(0, loads_y)
 y = baselines[0] - 0.7
 for index in nmos:
     y = place(index, y)
-y = place(0, 0.0, up_from=y) + WELL_GAP
+y = place(0, loads_y, up_from=y) + WELL_GAP
 for index in pmos:
     y = place(index, y)
 
