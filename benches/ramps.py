@@ -43,7 +43,7 @@ COARSE_TIME = {0: 1e-6}
 BELOW = {0: 5e-3, 1: 5e-3, 2: 6e-3, 3: 8e-3}
 
 # datasheet curves of delay against overdrive, one pair of steps each
-SWEEP_OVERDRIVES = (2e-3, 5e-3, 10e-3, 20e-3, 50e-3)
+SWEEP_OVERDRIVES = (2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3)
 
 
 @dataclass

@@ -71,7 +71,8 @@ def delay_overdrive(target, table=SWEEP):
     axes.axhline(12, color="0.5", linewidth=0.8, linestyle=":", label="12 ns limit (10 mV)")
     axes.set_ylim(top=axes.get_ylim()[1] + 3)
     axes.set_xscale("log")
-    axes.set_xticks([2, 5, 10, 20, 50], ["2", "5", "10", "20", "50"])
+    ticks = [round(overdrive * 1e3) for overdrive in ramps.SWEEP_OVERDRIVES]
+    axes.set_xticks(ticks, [str(tick) for tick in ticks])
     axes.set_xlabel("overdrive past the trip point (mV)")
     axes.set_ylabel("delay, worse edge (ns)")
     axes.set_title("Delay from 50 mV before the trip point, pre12 extracted,\n"

@@ -38,8 +38,8 @@ def write_offsets(folder, corner, offsets):
 # worse edge
 
 def test_overdrive_names():
-    assert [overdrive_name(value) for value in (2e-3, 5e-3, 10e-3, 20e-3, 50e-3)] == [
-        "2mv", "5mv", "10mv", "20mv", "50mv"]
+    assert [overdrive_name(value) for value in (2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3)] == [
+        "2mv", "5mv", "10mv", "20mv", "50mv", "100mv"]
 
 
 def test_worse_picks_the_slower_edge_in_either_order():

@@ -106,7 +106,8 @@ def test_sweep_post_fails_where_out_never_falls(tmp_path, monkeypatch):
     path.write_text("\n".join(kept) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    with pytest.raises(post_ramps.measure.MeasureError, match="does not fall after the 50mv"):
+    last = f"{ramps.SWEEP_OVERDRIVES[-1] * 1e3:g}mv"
+    with pytest.raises(post_ramps.measure.MeasureError, match=f"does not fall after the {last}"):
         post_ramps.main(bench)
 
 

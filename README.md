@@ -122,7 +122,7 @@ whose output goes under `runs/`:
 | `make stress` | every node past a rail and every hv device over 3.3 V at ff_cold and ff_hot |
 | `make offset-share` | each matched pair's share of the offset variance, on the schematic at tt |
 | `make flow` | the controller through the stock OpenROAD flow, recorded in `runs/flow` (CI runs the same script as the flow bench) |
-| `make delay-sweep` | delay against overdrive (2 to 50 mV) at three common modes, tt and ss_hot, pre12 extracted |
+| `make delay-sweep` | delay against overdrive (2 to 100 mV) at three common modes, tt and ss_hot, pre12 extracted |
 | `make model-decisions` | 10,000 random decisions at 10 MHz on the Verilog-A model fitted at tt |
 | `make model-temperature` | hysteresis of each code on the model, fitted at five temperatures from -40 to 105 C |
 
