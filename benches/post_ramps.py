@@ -185,6 +185,8 @@ def main(bench):
         rises = [widths[f"{place}_{code + 1:02b}"] - widths[f"{place}_{code:02b}"]
                  for place in ramps.COMMON_MODES for code in range(3)]
         print(f"rise_min_mv = {min(rises):.4f}")
+        code11 = [widths.get(f"{place}_11") for place in ramps.COMMON_MODES]
+        print(f"spread11 = {measure.spread(code11):.4f}")
 
 
 if __name__ == "__main__":

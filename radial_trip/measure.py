@@ -282,6 +282,17 @@ def loop(upper, lower):
     return upper - lower, (upper + lower) / 2
 
 
+def spread(widths):
+    """Largest over least of loop widths, such as one code's hysteresis at each common mode."""
+    widths = list(widths)
+    if len(widths) < 2:
+        raise MeasureError(f"{len(widths)} widths, at least 2 are needed for a spread")
+    for width in widths:
+        if not (isinstance(width, (int, float)) and math.isfinite(width) and width > 0):
+            raise MeasureError(f"width {width!r} is not a positive finite number")
+    return max(widths) / min(widths)
+
+
 def propagation_delay(t, vin, vout, in_level, out_level, start=0.0, edge="either"):
     """Time from the first vin crossing at or after start to the next vout crossing."""
     _check_direction(edge)

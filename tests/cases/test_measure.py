@@ -11,6 +11,7 @@ from radial_trip.measure import (
     read_figures,
     read_table,
     settling_time,
+    spread,
     trip_point,
     trip_points,
     window,
@@ -295,6 +296,31 @@ def test_loop_orders():
 def test_loop_refuses_swapped_pair():
     with pytest.raises(MeasureError, match="swapped pair"):
         loop(3.0 * MV, 7.0 * MV)
+
+
+# Spread of loop widths
+
+def test_spread_known_answer():
+    assert spread([62.8 * MV, 145.0 * MV, 109.0 * MV]) == pytest.approx(145.0 / 62.8)
+
+
+def test_spread_is_largest_over_least_in_either_order():
+    assert spread([20.0, 50.0]) == pytest.approx(2.5)
+    assert spread([50.0, 20.0]) == pytest.approx(2.5)
+    assert spread([30.0, 30.0, 30.0]) == 1.0
+
+
+@pytest.mark.parametrize("widths", [
+    [62.8, None, 109.0],
+    [62.8, 0.0, 109.0],
+    [62.8, -4.0, 109.0],
+    [62.8, float("nan"), 109.0],
+    [62.8],
+    [],
+])
+def test_spread_refuses_a_missing_or_non_positive_width(widths):
+    with pytest.raises(MeasureError):
+        spread(widths)
 
 
 # Waveform files
