@@ -25,7 +25,7 @@ def fine_trips(table, timing, threshold):
     lower = measure.trip_point(down["v(d)"], down["v(out)"], threshold, "fall")
 
     # A fine ramp that starts past the trip point flips out at once and reads its own
-    # start, which happens when the coarse trip point lags by more than ramps.BELOW.
+    # start, which happens when the coarse trip point lags by more than the fine lead.
     for what, lead in (("rising", upper - up["v(d)"][0]), ("falling", down["v(d)"][0] - lower)):
         if lead < GUARD:
             raise measure.MeasureError(
@@ -152,13 +152,17 @@ def main(bench):
         upper, lower = fine_trips(table, timing, threshold)
         width, centre = measure.loop(upper, lower)
         widths[case.tag] = width * 1e3
-        if bench in ("hyst_mid", "offset"):
+        if bench == "hyst_mid" or (bench == "offset" and case.place == "mid"):
             print(f"hys{case.code:02b}_mv = {width * 1e3:.4f}")
             print(f"centre{case.code:02b}_mv = {centre * 1e3:.4f}")
+        elif bench == "offset":
+            print(f"hys{case.code:02b}_{case.place}_mv = {width * 1e3:.4f}")
         elif bench == "hyst_codes":
             print(f"hys_{case.place}_{case.code:02b}_mv = {width * 1e3:.4f}")
         if bench == "offset":
-            print(f"offset_mv = {centre * 1e3:.4f}")
+            # the vdda/2 figure keeps its name, which the locked offset row reads
+            name = "offset_mv" if case.place == "mid" else f"offset_{case.place}_mv"
+            print(f"{name} = {centre * 1e3:.4f}")
         if case.extra == "steps" and bench == "delay":
             print(f"trip_up_mv = {upper * 1e3:.4f}")
             print(f"trip_down_mv = {lower * 1e3:.4f}")

@@ -81,7 +81,11 @@ DECKS = {
                  [Case("mid", 0), Case("mid", 3)], "2n"),
     "hyst_codes": ("hysteresis of the four codes at three common modes",
                    [Case(place, code) for place in COMMON_MODES for code in range(4)], "2n"),
-    "offset": ("untrimmed offset, code 00 loop centre at vdda/2", [Case("mid", 0)], "2n"),
+    # The offset deck powers on at vdda/2 as before, then reads 0.1 V and vdda - 0.1 V. Its
+    # slow fine ramps take steps of up to 100 ns, and its trip points move by under 1 uV
+    # against 10 ns steps, for a quarter less CPU time.
+    "offset": ("untrimmed offset, code 00 loop centre at three common modes",
+               [Case(place, 0) for place in ("mid", "low", "high")], "100n"),
     "delay": ("propagation delay, code 00 at vdda/2", [Case("mid", 0, "steps")], "1n"),
     "decide": ("decisions on a 10 MHz square wave of +-10 mV about the trip centre, code 00",
                [Case(place, 0, "square") for place in COMMON_MODES], "1n"),
@@ -115,12 +119,18 @@ POWER_ON = {"offset": 2e-6, "hyst_mid": 3e-6, "model_codes": 2e-6}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
-# Loops of their own: (coarse, fine) times, None for the usual ones. hyst_mid holds code
-# 00 to 3 mV, so its code-00 loop takes the full coarse time and still reads a slip that
-# leaves hysteresis at code 00. The model bench has a tight CPU budget, and the fine
-# ramps' own lag stays under 0.3 mV there. The offset bench reads only the loop centre,
-# where the lags of the up and down ramps cancel.
-PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "offset": (None, 1.5e-6)}
+# Loops of their own: (coarse, fine) times, None for the usual ones. The fine time is that
+# of a code-00 ramp at the bench's own lead, and the other codes ramp at the same rate.
+# hyst_mid holds code 00 to 3 mV, so its code-00 loop takes the full coarse time and still
+# reads a slip that leaves hysteresis at code 00. The model bench has a tight CPU budget,
+# and the fine ramps' own lag stays under 0.3 mV there. The offset bench ramps at
+# 0.58 mV/us, where each trip point lags by at most 0.043 mV at tt (design note "Fine
+# ramps that started past the trip point").
+PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "offset": (None, 6e-6)}
+
+# Fine leads of a bench's own, by code. The offset bench's code-00 coarse loops lag by 0.9
+# to 1.2 mV at tt, so 3 mV still starts each slow fine ramp 1.8 mV before its trip point.
+OWN_BELOW = {"offset": {0: 3e-3}}
 
 
 def coarse_time(case, coarse=None):
@@ -128,15 +138,21 @@ def coarse_time(case, coarse=None):
     return coarse or COARSE_TIME.get(case.code, COARSE)
 
 
-def schedule(cases, lead=0.0, coarse_time_given=None, fine_time=FINE):
+def fine_leads(bench):
+    """Fine lead of each code in a bench, its own where it has one."""
+    return {**BELOW, **OWN_BELOW.get(bench, {})}
+
+
+def schedule(cases, lead=0.0, coarse_time_given=None, fine_time=FINE, below=None):
     """Times of every piece of every case, the first starting at lead."""
+    below = below or BELOW
     timings = []
     t = lead
     for case in cases:
         start = t
         coarse = start + SETTLE
         loop = coarse_time(case, coarse_time_given)
-        fine = fine_time * (BELOW[case.code] + PAST) / (BELOW[0] + PAST)
+        fine = fine_time * (below[case.code] + PAST) / (below[0] + PAST)
         turn = coarse + loop / 2
         fine_up = coarse + loop + MOVE
         fine_down = fine_up + fine + MOVE
@@ -163,7 +179,7 @@ def schedule(cases, lead=0.0, coarse_time_given=None, fine_time=FINE):
 def bench_schedule(bench):
     """Times of a bench's cases, after its power-on lead if it has one."""
     coarse, fine = PACE.get(bench, (None, FINE))
-    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0), coarse, fine)
+    return schedule(DECKS[bench][1], POWER_ON.get(bench, 0.0), coarse, fine, fine_leads(bench))
 
 
 def _time(t):
@@ -196,6 +212,7 @@ def write_deck(bench):
     if controlled and any(case.code for case in cases):
         raise SystemExit(f"ramps: {bench} takes its code from the controller, which holds 00")
     timings = bench_schedule(bench)
+    below = fine_leads(bench)
     stop = timings[-1].end + MOVE
 
     common, bit0, bit1 = [], [], []
@@ -239,7 +256,7 @@ def write_deck(bench):
         for series in (up_select, down_select, fine_up_select, fine_down_select, centre_select):
             level(series, timing.start, 0)
             level(series, timing.fine_up - MOVE, 0)
-        level(plain, timing.fine_up, _volts(-BELOW[case.code]))
+        level(plain, timing.fine_up, _volts(-below[case.code]))
         level(up_select, timing.fine_up, 1)
         level(plain, timing.fine_down - MOVE, _volts(PAST))
         level(up_select, timing.fine_down - MOVE, 1)
@@ -247,7 +264,7 @@ def write_deck(bench):
         level(fine_up, timing.fine_up, 1)
         level(fine_up, timing.fine_down - MOVE, 1)
         level(fine_up, timing.fine_down - MOVE + 1e-9, 0)
-        level(plain, timing.fine_down, _volts(BELOW[case.code]))
+        level(plain, timing.fine_down, _volts(below[case.code]))
         level(up_select, timing.fine_down, 0)
         level(down_select, timing.fine_down - MOVE, 0)
         level(down_select, timing.fine_down, 1)

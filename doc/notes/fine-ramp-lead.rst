@@ -43,3 +43,55 @@ each edge at 1.8 mV/us, so code-11 widths read about 0.3 mV wide. A trip point r
 ramp should move by under 0.05 mV, and we have not slowed the code-11 fine ramps to get
 there, because it would add about 19 us to each code-11 case of the hysteresis benches for a
 0.5% change in the width.
+
+Fine-ramp lag at code 00
+------------------------
+
+The offset bench reads the code-00 loop at 0.1 V, vdda/2 and vdda - 0.1 V in one transient,
+and each trip point should sit within 0.05 mV of where a standing input would flip out. We ran
+its deck on mismatch sample 1 at tt (pre12 extracted) with the fine ramps at five rates. The
+lag does not grow in proportion to the rate. Every trip point fits a fixed point plus a term
+in the rate to the power 0.68 within 0.4 uV, close to the 2/3 power of a slow passage through
+a fold. Halving the rate therefore removes only 38% of the lag, and a lag worked out from two
+rates as if it were proportional comes out about 25% low. The worse edge at each common mode
+lags by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine ramp (mV/us)
+     - 0.1 V (mV)
+     - vdda/2 (mV)
+     - vdda - 0.1 V (mV)
+   * - 3.67
+     - 0.151
+     - 0.116
+     - 0.137
+   * - 1.83
+     - 0.094
+     - 0.072
+     - 0.086
+   * - 0.92
+     - 0.059
+     - 0.045
+     - 0.053
+   * - 0.58
+     - 0.043
+     - 0.033
+     - 0.039
+   * - 0.29
+     - 0.027
+     - 0.020
+     - 0.025
+
+The bench now ramps at 0.58 mV/us. Its coarse loops lag by 0.9 to 1.2 mV, so its fine ramps
+start 3 mV before the held point in place of 5 mV, which still leaves 1.8 mV for the guard.
+The loop centres do not move with the rate (0.6827 to 0.6830 mV at vdda/2 over the five
+rates), because the lags of the two edges cancel. The code-00 hysteresis at vdda/2 reads
+0.23 mV, where the old 3.67 mV/us ramps read 0.40 mV and a standing input would give about
+0.17 mV.
+
+The slow ramps are quiet between trips, so the deck allows time steps of up to 100 ns. The
+trip points move by under 1 uV against 10 ns steps. One sample of the three common modes takes
+32 s of CPU time, against 23 s for the old deck at vdda/2 alone. Code 11 has only been read
+at two rates, so the code-11 estimate above may be low for the same reason.

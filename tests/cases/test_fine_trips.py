@@ -16,8 +16,11 @@ measure = post_ramps.measure
 VDD = 3.3
 
 
-def fine_record(upper, lower, start=-5e-3, past=0.5e-3):
-    """Fine ramps of the offset deck's case with an ideal comparator tripping at upper and lower."""
+LEAD = ramps.fine_leads("offset")[0]
+
+
+def fine_record(upper, lower, start=-LEAD, past=ramps.PAST):
+    """Fine ramps of the offset deck's first case with an ideal comparator tripping at upper and lower."""
     timing = ramps.bench_schedule("offset")[0]
     time = np.linspace(timing.fine_up, timing.fine_end, 20001)
     rising = time < timing.fine_down
@@ -37,12 +40,12 @@ def test_known_trip_points():
 
 
 def test_rising_ramp_that_starts_at_its_trip_point_fails():
-    timing, table = fine_record(-4.6e-3, -0.2e-3)
+    timing, table = fine_record(-LEAD + 0.4e-3, -0.2e-3)
     with pytest.raises(measure.MeasureError, match="rising fine ramp starts only"):
         post_ramps.fine_trips(table, timing, VDD / 2)
 
 
 def test_falling_ramp_that_starts_at_its_trip_point_fails():
-    timing, table = fine_record(0.3e-3, 4.7e-3)
+    timing, table = fine_record(0.3e-3, LEAD - 0.3e-3)
     with pytest.raises(measure.MeasureError, match="falling fine ramp starts only"):
         post_ramps.fine_trips(table, timing, VDD / 2)

@@ -1,4 +1,4 @@
-"""Delay-sweep post on a record made from its own deck's sources and an ideal comparator."""
+"""Ramp-bench posts on records made from their own decks' sources and an ideal comparator."""
 
 import importlib.util
 import re
@@ -40,9 +40,9 @@ def delay_for(overdrive):
 
 def record(deck, folder):
     sources = deck_sources(deck)
-    timing = ramps.bench_schedule(deck.stem)[0]
-    moments = [moment for pair in timing.steps for moment in pair]
-    grid = [np.arange(0, timing.end + ramps.MOVE + 1e-9, 2e-9)]
+    timings = ramps.bench_schedule(deck.stem)
+    moments = [moment for timing in timings for pair in timing.steps for moment in pair]
+    grid = [np.arange(0, timings[-1].end + ramps.MOVE + 1e-9, 2e-9)]
     grid += [np.arange(moment - 2e-9, moment + 60e-9, 0.02e-9) for moment in moments]
     time = np.unique(np.round(np.concatenate(grid + [sources["plain"][0]]), 14))
 
@@ -125,3 +125,26 @@ def test_delay_post_keeps_its_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"trip_up_mv", "trip_down_mv", "tpd_rise_ns", "tpd_fall_ns", "tpd_ns"}
     assert float(printed["tpd_ns"]) == pytest.approx(delay_for(10e-3) * 1e9, abs=0.3)
+
+
+def test_offset_post_reads_each_common_mode(tmp_path, monkeypatch, capsys):
+    record(BENCHES / "offset.sp", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post_ramps.main("offset")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    assert set(printed) == {"hys00_mv", "centre00_mv", "offset_mv", "hys00_low_mv", "offset_low_mv",
+                            "hys00_high_mv", "offset_high_mv"}
+    for name in ("offset_mv", "offset_low_mv", "offset_high_mv"):
+        assert float(printed[name]) == pytest.approx((UPPER + LOWER) / 2 * 1e3, abs=0.01)
+    # the ideal comparator's own delay widens each loop a little
+    for name in ("hys00_mv", "hys00_low_mv", "hys00_high_mv"):
+        assert float(printed[name]) == pytest.approx((UPPER - LOWER) * 1e3, abs=0.05)
+
+
+def test_offset_deck_starts_at_vdda_half_and_visits_every_common_mode():
+    cases = ramps.DECKS["offset"][1]
+    assert [case.place for case in cases] == ["mid", "low", "high"]
+    assert all(case.code == 0 for case in cases)
+    assert ramps.bench_schedule("offset")[0].start == ramps.POWER_ON["offset"]
