@@ -10,7 +10,9 @@ xdut vp vn o2p o2n 0 0 nbias nsw ncas pbias psw pcas vdda 0 pre12
 xload o2p o2n o3p o3n cm3 cm3 nbias ncas vdda 0 pre3
 
 * differential input d about vdda/2, each side through 1 kohm
-vd d 0 pwl(0 -150m 300n -150m 3300n 150m 3600n 150m 6600n -150m)
+* The deck powers on from a supply step (tran uic), because the operating point at code 11
+* failed at ff_cold, and the ramps start 2 us later.
+vd d 0 pwl(0 -150m 2300n -150m 5300n 150m 5600n 150m 8600n -150m)
 ep srcp cmn d 0 0.5
 en srcn cmn d 0 -0.5
 vcm cmn 0 {vdd/2}
@@ -19,10 +21,10 @@ rsn srcn vn 1k
 
 .control
 save v(d) v(o2p) v(o2n)
-tran 1n 6600n 0 2n
+tran 1n 8600n 0 2n uic
 let dif = v(o2p) - v(o2n)
-meas tran d_up find v(d) when dif=0 cross=1 from=300n to=3600n
-meas tran d_down find v(d) when dif=0 cross=1 from=3600n to=6600n
+meas tran d_up find v(d) when dif=0 cross=1 from=2300n to=5600n
+meas tran d_down find v(d) when dif=0 cross=1 from=5600n to=8600n
 let trip11_mv = (d_up - d_down)*1e3
 let center_mv = (d_up + d_down)*0.5e3
 print trip11_mv
