@@ -118,15 +118,16 @@ input-sweep: gds build/ctrl_cosim.vvp
 	  echo "exit status $$?" >> runs/input-sweep/signoff.txt
 	echo "made by make input-sweep: supply current against input common mode, pre12 extracted" \
 	  > runs/input-sweep/iq.txt
-	for corner in $$(echo $(INPUT_CORNERS) | tr , ' '); do \
+	status=0; for corner in $$(echo $(INPUT_CORNERS) | tr , ' '); do \
 	  echo "# $$corner" >> runs/input-sweep/iq.txt; \
-	  grep -a '^# cm_v' build/signoff/input-sweep/spec/iq_cm/$$corner/run.log >> runs/input-sweep/iq.txt; \
-	done
+	  grep -a '^# cm_v' build/signoff/input-sweep/spec/iq_cm/$$corner/run.log >> runs/input-sweep/iq.txt \
+	    || status=1; \
+	done; echo "exit status $$status" >> runs/input-sweep/iq.txt
 
 clean:
 	rm -rf build
 
-# datasheet plots from the last make test, runs/delay-sweep and runs/model
+# datasheet plots from the last make test, runs/delay-sweep, runs/input-sweep and runs/model
 OFFSET_RUN ?= build/signoff/radial_trip/spec/offset
 
 plots:

@@ -1,4 +1,4 @@
-"""Datasheet plots from the last signoff run, runs/delay-sweep and the model's hysteresis record."""
+"""Datasheet plots from the last signoff run, runs/delay-sweep, runs/input-sweep and the model's hysteresis record."""
 import argparse
 import os
 import sys
@@ -19,6 +19,8 @@ RUN = ROOT / "build/signoff/radial_trip/spec"
 PLACES = (("low", "0.1 V"), ("mid", "vdda/2"), ("high", "vdda - 0.1 V"))
 SWEEP = ROOT / "runs/delay-sweep/delay.txt"
 MODEL_HYSTERESIS = ROOT / "runs/model/hysteresis_temperature.csv"
+IQ_SWEEP = ROOT / "runs/input-sweep/iq.txt"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 OFFSET_LIMIT = 15
 
 
@@ -131,6 +133,23 @@ def hysteresis_temperature(target, record=MODEL_HYSTERESIS):
     figure.savefig(target)
 
 
+def iq_common_mode(target, record=IQ_SWEEP):
+    points = curves.read_iq_sweep(record, CORNERS)
+    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
+    for corner in CORNERS:
+        modes, currents = zip(*points[corner])
+        axes.plot(modes, currents, marker="o", markersize=2.5, label=corner)
+    axes.axhline(500, color="0.5", linestyle=":", linewidth=0.8, label="500 uA limit (tt, vdda/2)")
+    axes.set_xlabel("input common mode (V)")
+    axes.set_ylabel("supply current (uA)")
+    source = os.path.relpath(Path(record).resolve(), ROOT)
+    axes.set_title(f"Supply current, code 00, pre12 extracted,\n{source}", fontsize=8)
+    axes.legend(fontsize=6, loc="upper center", ncol=3)
+    axes.set_ylim(top=axes.get_ylim()[1] + 60)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 PLOTS = {
     "hysteresis-codes": lambda args: hysteresis_codes(ROOT / "doc/hysteresis_codes.png"),
     "delay-steps": lambda args: delay_steps(ROOT / "doc/delay_steps.png"),
@@ -138,6 +157,7 @@ PLOTS = {
     "offset-histogram": lambda args: offset_histogram(ROOT / "doc/offset_histogram.png", args.offset_run),
     "hysteresis-temperature": lambda args: hysteresis_temperature(
         ROOT / "doc/hysteresis_temperature.png", args.model_record),
+    "iq-common-mode": lambda args: iq_common_mode(ROOT / "doc/iq_common_mode.png", args.iq_sweep),
 }
 DEFAULT = tuple(PLOTS)
 
@@ -149,6 +169,7 @@ if __name__ == "__main__":
                         help="folder holding <corner>_sample_<n>/post.log of an offset run")
     parser.add_argument("--sweep", type=Path, default=SWEEP)
     parser.add_argument("--model-record", type=Path, default=MODEL_HYSTERESIS)
+    parser.add_argument("--iq-sweep", type=Path, default=IQ_SWEEP)
     arguments = parser.parse_args()
     try:
         for name in arguments.only:

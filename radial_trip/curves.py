@@ -1,4 +1,5 @@
-"""Readers behind the datasheet curves: the delay sweep, per-sample offsets and hysteresis against temperature."""
+"""Readers behind the datasheet curves: the delay sweep, per-sample offsets, hysteresis against
+temperature and supply current against common mode."""
 
 import math
 import os
@@ -12,6 +13,8 @@ HYSTERESIS_COLUMNS = ("temp_c", "hys00_mv", "hys01_mv", "hys10_mv", "hys11_mv")
 COMMON_MODES = {"low": "0.1V", "mid": "vdda/2", "high": "vdda-0.1V"}
 
 _EXIT = re.compile(r"^exit status (\d+)$")
+_IQ_POINT = re.compile(r"^# cm_v (\S+) iq_ua (\S+)$")
+_IQ_CORNER = re.compile(r"^# (\w+)$")
 
 
 def overdrive_name(overdrive):
@@ -157,3 +160,62 @@ def read_hysteresis_temperature(path):
     if any(later <= earlier for earlier, later in zip(temperatures, temperatures[1:])):
         raise MeasureError(f"{path}: temp_c does not increase from row to row")
     return columns
+
+
+def read_iq_sweep(path, corners):
+    """Supply current against common mode from make input-sweep, as {corner: [(cm_v, iq_ua)]}.
+
+    The record holds a "# corner" line before each corner's "# cm_v X iq_ua Y" lines and
+    must end with exit status 0. Every corner asked for must be there, each with rising
+    common modes.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: supply-current sweep not found (run make input-sweep)")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        lines = [line.strip() for line in handle]
+
+    points = {}
+    corner = None
+    status = None
+    for number, line in enumerate(lines, 1):
+        if not line or line.startswith("made by"):
+            continue
+        exit_match = _EXIT.match(line)
+        if exit_match:
+            status = int(exit_match.group(1))
+            continue
+        if status is not None:
+            raise MeasureError(f"{path}, line {number}: text after the exit status")
+        point = _IQ_POINT.match(line)
+        if point:
+            if corner is None:
+                raise MeasureError(f"{path}, line {number}: a point before any corner line")
+            try:
+                values = (float(point.group(1)), float(point.group(2)))
+            except ValueError as error:
+                raise MeasureError(f"{path}, line {number}: {error} (garbled record)") from error
+            if not all(math.isfinite(value) for value in values) or values[1] <= 0:
+                raise MeasureError(f"{path}, line {number}: a figure is not finite or the current not positive")
+            points[corner].append(values)
+            continue
+        heading = _IQ_CORNER.match(line)
+        if heading:
+            corner = heading.group(1)
+            if corner in points:
+                raise MeasureError(f"{path}, line {number}: corner {corner} appears twice")
+            points[corner] = []
+            continue
+        raise MeasureError(f"{path}, line {number}: unreadable line (garbled record)")
+
+    if status is None:
+        raise MeasureError(f"{path}: no exit status line (unfinished run)")
+    if status != 0:
+        raise MeasureError(f"{path}: the run that made the record ended with exit status {status}")
+    for name in corners:
+        series = points.get(name)
+        if not series:
+            raise MeasureError(f"{path}: no points at {name}")
+        modes = [cm for cm, _ in series]
+        if any(later <= earlier for earlier, later in zip(modes, modes[1:])):
+            raise MeasureError(f"{path}: the common mode does not rise from point to point at {name}")
+    return {name: points[name] for name in corners}

@@ -29,3 +29,10 @@ first case starts 3 us later. The start-up bench shows the bias and every tail s
 within 1 us of a 1 us ramp at every corner, so 3 us is ample. All 60 offset samples then
 converged, and hyst_mid read the same hysteresis as before at all five corners (0.32 and
 64.09 mV at tt, ``signoff sim signoff/radial_trip.toml hyst_mid``, pre12 extracted).
+
+The pre12_hyst deck of the pre12 configuration met the same failure once pre1 had its
+hand-over and wider cascodes: its operating point at code 11 stopped with "timestep too
+small" at ff_cold. It now powers on from a supply step with uic as well, and its ramps start
+2 us later. It then read 68.8, 66.4 and 73.9 mV at tt, ss_hot and ff_cold, where the
+operating-point deck had read 68.9, 66.8 and 74.0 mV on the drawing just before the cascodes
+were widened.

@@ -8,6 +8,7 @@ from radial_trip.curves import (
     format_sweep,
     overdrive_name,
     read_hysteresis_temperature,
+    read_iq_sweep,
     read_sweep,
     sample_offsets,
     sweep_rows,
@@ -156,3 +157,50 @@ def test_hysteresis_temperature_refuses_a_garbled_record(tmp_path, lines, messag
 def test_hysteresis_temperature_needs_the_record(tmp_path):
     with pytest.raises(MeasureError, match="not found"):
         read_hysteresis_temperature(tmp_path / "hysteresis_temperature.csv")
+
+
+IQ_RECORD = """made by make input-sweep
+# tt
+# cm_v 0.1 iq_ua 655.1
+# cm_v 1.65 iq_ua 457.3
+# cm_v 3.2 iq_ua 576.2
+# ss_hot
+# cm_v 0.1 iq_ua 640.0
+# cm_v 2.9 iq_ua 560.0
+exit status 0
+"""
+
+
+def test_iq_sweep_points_by_corner(tmp_path):
+    record = tmp_path / "iq.txt"
+    record.write_text(IQ_RECORD)
+    points = read_iq_sweep(record, ["ss_hot", "tt"])
+    assert list(points) == ["ss_hot", "tt"]
+    assert points["tt"] == [(0.1, 655.1), (1.65, 457.3), (3.2, 576.2)]
+    assert points["ss_hot"][-1] == (2.9, 560.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (IQ_RECORD.replace("exit status 0", "exit status 1"), "exit status 1"),
+    (IQ_RECORD.replace("exit status 0\n", ""), "unfinished"),
+    (IQ_RECORD.replace("iq_ua 457.3", "iq_ua 457.3.1"), "garbled"),
+    (IQ_RECORD.replace("# cm_v 1.65 iq_ua 457.3", "# cm_v 1.65"), "unreadable"),
+    (IQ_RECORD.replace("iq_ua 457.3", "iq_ua -457.3"), "not positive"),
+    (IQ_RECORD.replace("# cm_v 1.65", "# cm_v 0.05"), "does not rise"),
+    (IQ_RECORD.replace("# ss_hot", "# tt"), "appears twice"),
+    (IQ_RECORD.replace("made by make input-sweep\n# tt\n", "made by make input-sweep\n"), "before any corner"),
+])
+def test_iq_sweep_refuses_a_failed_or_garbled_record(tmp_path, text, message):
+    record = tmp_path / "iq.txt"
+    record.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_iq_sweep(record, ["tt", "ss_hot"])
+
+
+def test_iq_sweep_needs_every_corner_and_the_record(tmp_path):
+    record = tmp_path / "iq.txt"
+    record.write_text(IQ_RECORD)
+    with pytest.raises(MeasureError, match="no points at ff_cold"):
+        read_iq_sweep(record, ["tt", "ff_cold"])
+    with pytest.raises(MeasureError, match="not found"):
+        read_iq_sweep(tmp_path / "missing.txt", ["tt"])

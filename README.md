@@ -12,6 +12,11 @@ microcontroller. After an 8-bit key on a serial pin it enters a test mode that f
 swaps the inputs, so a tester can take the offset as half the difference of the swapped trip
 points. Level shifters carry the three control bits into the analog domain.
 
+The first preamplifier has an NMOS and a PMOS input pair. Near either rail one pair turns off,
+and a current switch hands its tail to the pair that stays on (three times near 0 V, twice
+near vdda), so the first stage's gain, and with it the hysteresis, holds across the input
+range.
+
 ```
  vddl domain                                   vdda domain
  clk rst_n sdi hyst_in[1:0]
@@ -79,12 +84,16 @@ ramp.
 ![pre12](doc/pre12_layout.png)
 
 `layout/pre12.py` places the kit's PCells in rows and routes them on Metal1 to Metal3. The
-input pairs, the folding sources and sinks, pre2's pair and the rsil loads are common-centroid
-or interleaved. pre12 is 146.5 um by 116.7 um, 17092 um2. Its own DRC (the kit's KLayout
-deck) and LVS (Netgen) pass in `signoff run signoff/pre12.toml`, which also simulates its
-code-11 trip width on the extraction at tt and the two extreme corners. The script measures
-two kit rules on its own shapes and refuses a drawing that breaks them. Every N+ diffusion
-outside a well lies at most 13.2 um from a substrate tie (LU.b, at most 20 um), and the least
+input pairs, the folding sources and sinks, the extra sinks and sources of the hand-over,
+pre2's pair, its diode loads and cross pairs, and the rsil loads are common-centroid (ABBA)
+or interleaved, and the script prints each matched pair's centroid offset. pre2's loads and
+cross pairs have odd finger counts, so their centroids stand up to 0.05 um apart. pre12 is
+138.5 um by 130.4 um, 18060 um2. Its own DRC (the kit's KLayout deck) and LVS (Netgen) pass
+in `signoff run signoff/pre12.toml`, which also simulates its code-11 trip width on the
+extraction at tt and the two extreme corners. `make lvs-klayout` runs it through the kit's
+own KLayout LVS as well (see below). The script measures two kit rules on its own shapes and
+refuses a drawing that breaks them. Every N+ diffusion outside a well lies at most 12.6 um
+from a substrate tie (LU.b, at most 20 um), and the least
 space beside a Metal1 line wider than 0.3 um is 1.35 um (at least 0.22 um). No line on Metal2
 to Metal5 or TopMetal2 is wide enough for the wide-line rules. The picture is drawn by
 `make layout-plot`.
@@ -108,12 +117,20 @@ command only when bits [6:3] are 4'b0101 (bits [1:0] code, bit 2 swap, bit 7 exi
 
 ```
 make          # controller for d_cosim, then the function bench at typical
-make test     # pytest cases of the measurement code, then signoff run on each configuration
+make test     # pre12 through the kit's KLayout LVS, pytest cases, then signoff run on each configuration
 ```
 
 `.ci/run` installs what the checks need (NumPy and pytest from Debian), checks that the
 tools below are there, runs `make test` and prints `signoff/pending`. `make gds` draws pre12
-into `build/gds/pre12.gds`, and `make test` does that first. Longer sweeps are make targets
+into `build/gds/pre12.gds`, and `make test` does that first.
+
+signoff's own LVS is Magic and Netgen, while the specification names the kit's KLayout LVS.
+`make lvs-klayout` (run by `make test` before the signoff runs) stands in for it. It writes the
+schematic of each drawn cell from `circuits/` in the CDL form that the kit's deck reads
+(`layout/cdl.py`, into `build/lvs-klayout/`), with the ptap1 and ntap1 devices and the
+substrate net that the deck extracts from the layout, and fails unless the kit's `run_lvs.py`
+reports that the netlists match. The gap stays open in `signoff/pending` as a row whose
+reason starts with 'tool:'. Longer sweeps are make targets
 whose output goes under `runs/`:
 
 | Target | What it runs |
@@ -123,6 +140,7 @@ whose output goes under `runs/`:
 | `make offset-share` | each matched pair's share of the offset variance, on the schematic at tt |
 | `make flow` | the controller through the stock OpenROAD flow, recorded in `runs/flow` (CI runs the same script as the flow bench) |
 | `make delay-sweep` | delay against overdrive (2 to 100 mV) at three common modes, tt and ss_hot, pre12 extracted |
+| `make input-sweep` | supply current against input common mode at the five corners (pre12 extracted), and the input pairs' g_m against tail current, which set the hand-over ratios |
 | `make model-decisions` | 10,000 random decisions at 10 MHz on the Verilog-A model fitted at tt |
 | `make model-temperature` | hysteresis of each code on the model, fitted at five temperatures from -40 to 105 C |
 
@@ -147,7 +165,7 @@ what is open and why.
 |---|---|
 | `circuits/` | one block a file, and the top `radial_trip.spice` |
 | `model/` | Verilog-A model of the whole comparator |
-| `layout/` | layout script of pre12 |
+| `layout/` | layout script of pre12, and the CDL writer and runner of the kit's KLayout LVS |
 | `benches/` | ngspice decks and their Python posts; the trip-point decks are written by `ramps.py` |
 | `rtl/`, `tb/` | controller, its d_cosim wrapper, testbench and reset test |
 | `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
@@ -155,6 +173,6 @@ what is open and why.
 | `tests/cases/` | pytest cases of the measurement code, the model's fit, the stress post and the flow's report reader |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | locked limits, the configurations of the whole circuit and of pre12, and the pending list |
-| `crossings/`, `sweeps/` | configurations of the crossing runs, the model's temperature runs and the delay sweep (outside CI) |
+| `crossings/`, `sweeps/` | configurations of the crossing runs, the model's temperature runs, the delay sweep and the input sweeps (outside CI) |
 | `doc/` | datasheet, design review table, the controller's place and route, design notes, plots |
 | `runs/` | recorded results of the longer sweeps |
