@@ -82,10 +82,10 @@ DECKS = {
     "hyst_codes": ("hysteresis of the four codes at three common modes",
                    [Case(place, code) for place in COMMON_MODES for code in range(4)], "2n"),
     # The offset deck powers on at vdda/2 as before, then reads 0.1 V and vdda - 0.1 V. Its
-    # slow fine ramps take steps of up to 100 ns, and its trip points move by under 1 uV
-    # against 10 ns steps, for a quarter less CPU time.
+    # steps of up to 10 ns cost half the CPU time of 2 ns. Steps of 100 ns stopped 4 of 60
+    # samples at ss_cold with "timestep too small" at ibias.
     "offset": ("untrimmed offset, code 00 loop centre at three common modes",
-               [Case(place, 0) for place in ("mid", "low", "high")], "100n"),
+               [Case(place, 0) for place in ("mid", "low", "high")], "10n"),
     "delay": ("propagation delay, code 00 at vdda/2", [Case("mid", 0, "steps")], "1n"),
     "decide": ("decisions on a 10 MHz square wave of +-10 mV about the trip centre, code 00",
                [Case(place, 0, "square") for place in COMMON_MODES], "1n"),
@@ -122,14 +122,17 @@ CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 # Loops of their own: (coarse, fine) times, None for the usual ones. The fine time is that
 # of a code-00 ramp at the bench's own lead, and the other codes ramp at the same rate.
 # hyst_mid holds code 00 to 3 mV, so its code-00 loop takes the full coarse time and still
-# reads a slip that leaves hysteresis at code 00. The model bench has a tight CPU budget,
-# and the fine ramps' own lag stays under 0.3 mV there. The offset bench ramps at
-# 0.58 mV/us, where each trip point lags by at most 0.043 mV at tt (design note "Fine
-# ramps that started past the trip point").
-PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "offset": (None, 6e-6)}
+# reads a slip that leaves hysteresis at code 00. The model and hyst_codes benches ramp
+# twice as fast as the others to save CPU time, and each trip point then lags by up to
+# 0.15 mV at code 00 and about 0.3 mV at code 11, which widens a loop by twice that. The
+# rows that they feed (hys_rise, hys_spread and the model's fit) keep far more margin. The
+# offset and decide benches use only loop centres, where the lags of the two edges cancel
+# (design note "Fine ramps that started past the trip point").
+PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "hyst_codes": (None, 1.5e-6),
+        "offset": (None, 1.5e-6), "decide": (None, 1.5e-6)}
 
 # Fine leads of a bench's own, by code. The offset bench's code-00 coarse loops lag by 0.9
-# to 1.2 mV at tt, so 3 mV still starts each slow fine ramp 1.8 mV before its trip point.
+# to 1.2 mV at tt, so 3 mV still starts each fine ramp 1.8 mV before its trip point.
 OWN_BELOW = {"offset": {0: 3e-3}}
 
 

@@ -60,11 +60,11 @@ only.
    * - Propagation delay, worse edge (ns)
      - 12 (stretch 6)
      - extracted
-     - 8.95
-     - 8.54
-     - 10.60
-     - 7.85
-     - 9.70
+     - 9.16
+     - 8.62
+     - 10.67
+     - 8.02
+     - 9.89
    * - Wrong or late decisions, whole circuit with controller
      - 0
      - extracted
@@ -85,18 +85,18 @@ only.
      - below 3
      - extracted
      - 0.32
-     - 0.35
-     - 0.42
+     - 0.29
+     - 0.36
      - 0.30
      - 0.35
    * - Hysteresis at vdda/2, code 11 (mV)
      - 40 to 80 at tt, 25 to 130
      - extracted
-     - 62.8
-     - 71.3
-     - 75.8
-     - 67.8
-     - 74.1
+     - 62.4
+     - 56.2
+     - 59.9
+     - 67.6
+     - 73.7
    * - Least rise of hysteresis from one code to the next (mV)
      - at least 1
      - extracted
@@ -108,31 +108,31 @@ only.
    * - Input-referred noise, 1 kHz to 100 MHz, .noise estimate (uV rms)
      - 250 (stretch 120)
      - extracted
-     - 90.6
-     - 101
-     - 131
-     - 78.0
-     - 107
+     - 89.7
+     - 82.9
+     - 111
+     - 77.5
+     - 106
    * - Phase margin of pre3's common-mode loop (degrees)
      - at least 45
      - extracted
-     - 71.1
-     - 68.9
+     - 71.0
+     - 68.8
      - 72.4
-     - 70.2
+     - 70.1
      - 73.6
    * - Settling after the 1 us supply ramp, from its end (us)
      - 10
      - extracted
      - -0.20
-     - -0.14
      - -0.10
-     - -0.28
-     - -0.24
+     - -0.09
+     - -0.29
+     - -0.25
    * - Quiescent current, code 00, logic idle (uA)
      - 500 at tt
      - extracted
-     - 459
+     - 463
      -
      -
      -
@@ -140,7 +140,7 @@ only.
    * - Output stage's own loop at its input, block alone (mV)
      - below 100
      - schematic
-     - 10.7
+     - 10.8
      - 11.0
      - 13.2
      - 8.8
@@ -148,15 +148,15 @@ only.
    * - Model delay against the transistors' delay (%)
      - 25
      - model and extracted
-     - 10.4
-     - 8.28
-     - 10.4
-     - 7.47
-     - 9.12
+     - 11.4
+     - 12.7
+     - 14.5
+     - 7.87
+     - 10.3
    * - Model's own code-11 hysteresis at vdda/2 (mV)
      - 40 to 80 at tt
      - model
-     - 63.0
+     - 62.5
      -
      -
      -
@@ -225,10 +225,13 @@ note "Offset contributors and the larger folding sinks"). The sigma is still abo
 Hysteresis against code and common mode
 ---------------------------------------
 
-pre12 extracted, typical, signoff run (hyst_codes bench). The limits on hysteresis apply at
-vdda/2.
-Near either rail one input pair is off, the first stage's gain halves and the hysteresis
-roughly doubles.
+pre12 extracted, typical, signoff run (hyst_codes bench). The specification's limits on
+hysteresis apply at vdda/2, and the project holds the code-11 hysteresis at the widest of the
+three common modes to 1.5 times the narrowest (hys_spread) at every corner. Near either rail
+one input pair is off, and pre1 hands its tail to the other pair (three times near 0 V, twice
+near vdda), so the first stage keeps most of its gain. The hyst_codes bench ramps twice as
+fast as hyst_mid to save CPU time, so its loops read up to about 0.3 mV wider at code 00 and
+about 0.6 mV wider at code 11 (design note "Fine ramps that started past the trip point").
 
 .. image:: hysteresis_codes.png
 
@@ -408,10 +411,15 @@ Layout of pre12
 .. image:: pre12_layout.png
 
 pre1 and pre2 are drawn as one cell by ``layout/pre12.py`` (``make gds``), which places the
-kit's PCells in rows. The NMOS rows stand beside the rsil loads and the PMOS rows above them
-in one NWell. The input pairs and pre2's pair are common-centroid, the folding sources and
-sinks alternate, and the two rsil loads interleave in 16 segments with a dummy at each end.
-Each net's vertical Metal3 spine stands at the middle of its terminals. o1 and o2 run on
+kit's PCells in rows. The NMOS rows stand beside and under the rsil loads and the PMOS rows
+above them in one NWell. The input pairs, their current switches, pre2's pair, its diode
+loads and cross pairs, the folding sources and sinks, and the extra sources and sinks of the
+hand-over are common-centroid (ABBA), and the two rsil loads interleave in 16 segments with a
+dummy at each end. pre2's loads and cross pairs have odd finger counts (13, 15 and 21), so
+ties stand between their unequal parts and the centroids of A and B agree within 0.05 um.
+The script prints every matched pair's centroid offset. The mirrors of the hand-over carry
+DC only and stand at the ends of their rows, and their nets (hn, hp, hx, hy) keep 5 um from
+the o1 and o2 spines. Each net's vertical Metal3 spine stands at the middle of its terminals. o1 and o2 run on
 tracks with an empty track on either side, and the nets that swing rail to rail on a code
 change (c0b, c1b and the sources of the cross pairs) run between vssa shield tracks. The
 picture is drawn by ``make layout-plot``.
@@ -423,10 +431,10 @@ picture is drawn by ``make layout-plot``.
      - Value
      - Rule
    * - Size
-     - 146.5 um x 116.7 um, 17092 um2
+     - 138.5 um x 130.4 um, 18060 um2
      -
    * - Largest distance from N+ diffusion outside a well to a substrate tie (LU.b)
-     - 13.2 um
+     - 12.6 um
      - at most 20 um
    * - Least space beside a Metal1 line wider than 0.3 um, run above 1 um
      - 1.35 um
@@ -434,7 +442,7 @@ picture is drawn by ``make layout-plot``.
    * - Lines on Metal2 to Metal5 and TopMetal2 wide enough for the wide-line rules
      - none
      -
-   * - DRC (kit deck) and LVS
+   * - DRC (kit deck) and LVS (Netgen, and the kit's KLayout deck)
      - clean and matched
      -
    * - Code-11 trip width of pre12 alone, loaded by pre3, at vdda/2 (mV)
@@ -445,8 +453,13 @@ The trip width of pre12 alone is read on one triangle ramp of 100 mV/us at pre2'
 so it carries pre2's lag on both edges and reads wider than a slow ramp would. It
 is a check of the drawn cell on its own, and the whole-circuit hysteresis rows above use the
 slow fine ramps. The script measures LU.b and the wide-line spaces on its own shapes and
-refuses a drawing that breaks them. The kit's DRC, LVS, the extraction and the trip-width row are from
-``signoff run signoff/pre12.toml`` in the same CI run.
+refuses a drawing that breaks them. The kit's DRC, signoff's LVS (Magic and Netgen), the
+extraction and the trip-width row are from ``signoff run signoff/pre12.toml`` in the same CI
+run. The kit's own KLayout LVS matches pre12 in ``make lvs-klayout``, which ``make test`` runs
+first. Its schematic side is written by ``layout/cdl.py`` from the circuits, with the 19 ptap1,
+24 ntap1 and 12 tied-off dummies that the kit's deck extracts from the drawing. A missing or
+miswired device, or an extra one on a signal net, still fails there. An extra tied-off dummy
+passes, and so does a missing tap while one tap of each body remains.
 
 Verilog-A model
 ---------------
@@ -653,6 +666,9 @@ was caught by the check named.
    * - no_substrate_ties
      - pre12 drawn without substrate ties
      - the kit's DRC on pre12, and the layout script's own LU.b figure
+   * - pre1_handover_open
+     - pre1's hand-over from the NMOS tail to the PMOS pair left open (schematic and drawing)
+     - hys_spread
    * - ctrl_key_lsb
      - the key compare ignores its lowest bit
      - logic_bench
@@ -660,9 +676,14 @@ was caught by the check named.
 Open items
 ----------
 
-Two stretch rows of the specification are missed and gate nothing, so they stand in
-``signoff/pending`` with their best figures. The delay is 10.60 ns at ss_hot against the
-6 ns stretch (12 ns is met at every corner), and the noise is 131 uV at ss_hot against the
-120 uV stretch (250 uV is met at every corner), both with pre12 extracted. bias, swap, pre3,
-the output stage and the level shifters are not drawn, so their figures carry estimated wire
-loads.
+One stretch row of the specification is missed and gates nothing, so it stands in
+``signoff/pending`` with its best figure. The delay is 10.67 ns at ss_hot against the 6 ns
+stretch (12 ns is met at every corner), with pre12 extracted. The noise stretch row (120 uV)
+is now met at every corner, 111 uV at ss_hot.
+
+signoff's own LVS is Magic and Netgen, and the specification names the kit's KLayout LVS. That
+gap stands in ``signoff/pending`` as a row whose reason starts with 'tool:', and ``make
+lvs-klayout`` stands in for it (section "Layout of pre12").
+
+bias, swap, pre3, the output stage and the level shifters are not drawn, so their figures
+carry estimated wire loads.

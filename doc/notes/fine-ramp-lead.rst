@@ -84,14 +84,19 @@ lags by:
      - 0.020
      - 0.025
 
-The bench now ramps at 0.58 mV/us. Its coarse loops lag by 0.9 to 1.2 mV, so its fine ramps
-start 3 mV before the held point in place of 5 mV, which still leaves 1.8 mV for the guard.
 The loop centres do not move with the rate (0.6827 to 0.6830 mV at vdda/2 over the five
-rates), because the lags of the two edges cancel. The code-00 hysteresis at vdda/2 reads
-0.23 mV, where the old 3.67 mV/us ramps read 0.40 mV and a standing input would give about
-0.17 mV.
+rates), because the lags of the two edges cancel, and the offset rows read only centres. The
+code-00 hysteresis at vdda/2 reads 0.23 mV at 0.58 mV/us, where the 3.67 mV/us ramps read
+0.40 mV and a standing input would give about 0.17 mV.
 
-The slow ramps are quiet between trips, so the deck allows time steps of up to 100 ns. The
-trip points move by under 1 uV against 10 ns steps. One sample of the three common modes takes
-32 s of CPU time, against 23 s for the old deck at vdda/2 alone. Code 11 has only been read
-at two rates, so the code-11 estimate above may be low for the same reason.
+We first ran the three common modes at 0.58 mV/us with time steps of up to 100 ns, which took
+32 s of CPU time a sample against 23 s for the old deck at vdda/2 alone. Once pre1 had its
+hand-over, 4 of the 60 samples at ss_cold stopped with "timestep too small" at ibias, at
+different points of the schedule. Those four ran through with steps of up to 10 ns. CI could
+not afford the slow ramps at 10 ns for 60 samples, so the offset deck now ramps at 2.3 mV/us
+from its 3 mV lead (1.5 us a ramp) with steps of up to 10 ns. Its hysteresis figures then
+read about 0.2 mV wide, and its centres stay where the slow ramps put them.
+
+The hyst_codes bench ramps at 3.67 mV/us as well, for the same CPU reason, and its loops read
+up to about 0.3 mV wide at code 00 and about 0.6 mV wide at code 11. Code 11 has only been
+read at two rates, so the code-11 estimate above may be low for the same reason.

@@ -138,9 +138,14 @@ def test_offset_post_reads_each_common_mode(tmp_path, monkeypatch, capsys):
                             "hys00_high_mv", "offset_high_mv"}
     for name in ("offset_mv", "offset_low_mv", "offset_high_mv"):
         assert float(printed[name]) == pytest.approx((UPPER + LOWER) / 2 * 1e3, abs=0.01)
-    # the ideal comparator's own delay widens each loop a little
+    # the ideal comparator's own delay (up to 24 ns) widens each loop by twice that delay
+    # times the fine ramps' rate, at most 0.12 mV on this deck's 2.3 mV/us
+    timing = ramps.bench_schedule("offset")[0]
+    rate = (ramps.fine_leads("offset")[0] + ramps.PAST) / (timing.fine_down - ramps.MOVE - timing.fine_up)
+    widest = 2 * delay_for(1e-3) * rate
     for name in ("hys00_mv", "hys00_low_mv", "hys00_high_mv"):
-        assert float(printed[name]) == pytest.approx((UPPER - LOWER) * 1e3, abs=0.05)
+        widening = float(printed[name]) - (UPPER - LOWER) * 1e3
+        assert 0 <= widening <= widest * 1e3 + 0.01
 
 
 def test_offset_deck_starts_at_vdda_half_and_visits_every_common_mode():
