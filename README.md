@@ -46,34 +46,50 @@ small-signal `.noise` estimate. The datasheet (`doc/datasheet.rst`) gives every 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 wrong or late decisions | 0 | every corner | pre12 extracted |
-| delay | at most 12 ns | 10.6 ns | ss_hot | pre12 extracted |
-| delay_stretch | at most 6 ns (stretch) | 10.6 ns, missed | ss_hot | pre12 extracted |
+| delay | at most 12 ns | 10.67 ns | ss_hot | pre12 extracted |
+| delay_stretch | at most 6 ns (stretch) | 10.67 ns, missed | ss_hot | pre12 extracted |
 | decide_cm_low, _mid, _high | 0 wrong decisions | 0 | every corner | pre12 extracted |
-| hys00 | below 3 mV | 0.42 mV | ss_hot | pre12 extracted |
-| hys11_tt | 40 to 80 mV | 62.8 mV | tt | pre12 extracted |
-| hys11 | 25 to 130 mV | 62.8 to 75.8 mV | tt to ss_hot | pre12 extracted |
-| hys_rise | at least 1 mV | 8.30 mV | ss_hot | pre12 extracted |
-| offset | within +-15 mV (mean +- 3 sigma) | 9.79 mV | ss_cold, 30 samples | pre12 extracted |
-| noise | at most 250 uV | 131 uV | ss_hot | pre12 extracted |
-| noise_stretch | at most 120 uV (stretch) | 131 uV, missed | ss_hot | pre12 extracted |
-| iq | at most 500 uA | 459 uA | tt | pre12 extracted |
+| hys00 | below 3 mV | 0.36 mV | ss_hot | pre12 extracted |
+| hys11_tt | 40 to 80 mV | 62.4 mV | tt | pre12 extracted |
+| hys11 | 25 to 130 mV | 56.2 to 73.7 mV | ss_cold to ff_hot | pre12 extracted |
+| hys_rise | at least 1 mV | 7.08 mV | ss_hot | pre12 extracted |
+| hys_spread (project row) | at most 1.5 | 1.25 | ff_cold | pre12 extracted |
+| offset | within +-15 mV (mean +- 3 sigma) | 7.04 mV | ss_cold, 30 samples | pre12 extracted |
+| offset_low (project row, 0.1 V) | within +-15 mV (mean +- 3 sigma) | 8.83 mV | tt, 30 samples | pre12 extracted |
+| offset_high (project row, vdda - 0.1 V) | within +-15 mV (mean +- 3 sigma) | 8.47 mV | ss_cold, 30 samples | pre12 extracted |
+| noise | at most 250 uV | 111 uV | ss_hot | pre12 extracted |
+| noise_stretch | at most 120 uV (stretch) | 111 uV | ss_hot | pre12 extracted |
+| iq | at most 500 uA | 463 uA | tt | pre12 extracted |
 | testmode | at most 1 mV | 0.0002 mV | tt, 30 samples | pre12 extracted |
-| cm_loop | at least 45 degrees | 68.9 degrees | ss_cold | pre12 extracted |
-| startup | at most 10 us | -0.10 us (settled before the ramp ends) | ss_hot | pre12 extracted |
-| model_delay | at most 25 % | 10.4 % | ss_hot | model against pre12 extracted |
-| model_hys11_tt (project row) | 40 to 80 mV | 63.0 mV | tt | model fitted to pre12 extracted |
+| cm_loop | at least 45 degrees | 68.8 degrees | ss_cold | pre12 extracted |
+| startup | at most 10 us | -0.09 us (settled before the ramp ends) | ss_hot | pre12 extracted |
+| model_delay | at most 25 % | 14.5 % | ss_hot | model against pre12 extracted |
+| model_hys11_tt (project row) | 40 to 80 mV | 62.5 mV | tt | model fitted to pre12 extracted |
 | outstage_loop (project row) | below 100 mV | 13.2 mV | ss_hot | output stage alone, schematic |
 | tester_model_offset (project row) | at most 0.1 mV | 0.0000 mV | tt | model with the controller's RTL |
 | stress_past_rail (project row) | at most 0.1 V past a rail | 0.080 V | ff_cold | pre12 extracted |
 | stress_over_supply (project row) | at most 0.1 V over vdda | 0.080 V | ff_cold | pre12 extracted |
-| trip11 (pre12 alone) | 25 to 130 mV | 68.9 to 82.4 mV | tt to ss_hot | extracted |
+| trip11 (pre12 alone) | 25 to 130 mV | 66.4 to 73.9 mV | ss_hot to ff_cold | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
 | flow_setup, flow_hold | slack at least 0 ns | 12.86 ns setup, 0.095 ns hold | slow and fast Liberty | routed controller |
 | flow_drc | 0 routing violations | 0 | | routed controller |
+| KLayout LVS of pre12 (`make lvs-klayout`) | netlists match | match | | drawn pre12 |
 
-Four planted faults are caught in the same run: pre2's cross pair x1 switched by c0 (hys00),
-pre1's rsil loads at half length (hys11_tt and model_hys11_tt), pre12 drawn without
-substrate ties (the kit's DRC), and the key compare without its lowest bit (logic_bench).
+Five planted faults are caught in the same run: pre2's cross pair x1 switched by c0 (hys00),
+pre1's rsil loads at half length (hys11_tt and model_hys11_tt), pre1's hand-over from the NMOS
+tail to the PMOS pair left open (hys_spread), pre12 drawn without substrate ties (the kit's
+DRC), and the key compare without its lowest bit (logic_bench).
+
+The hand-over restores most of the first stage's gain near the rails. In the CI run before it,
+code 11 read 145 mV at 0.1 V and 109 mV at vdda - 0.1 V against 62.8 mV at vdda/2 (tt), a
+spread of 2.3, and the three-common-mode offset deck, run by `signoff sim` on that circuit,
+read 15.1 mV at 0.1 V (tt). The supply current rises near the
+rails, where the hand-over runs (section "Supply current against common mode" of the
+datasheet). A few margins moved the other way: delay at ss_hot went from 10.60 to 10.67 ns,
+the least code rise from 8.30 to 7.08 mV, and the least code-11 hysteresis from 62.8 to
+56.2 mV (ss_cold), because at 3.0 V the hand-over already runs at vdda/2. The worst
+whole-circuit delay with the controller went from 11.2 ns (ss_hot, 0.1 V) to 10.69 ns
+(ss_hot, vdda/2).
 
 The start-up figure is the time from the end of a 1 us vdda ramp to the last entry of every
 tail current into its 5% band, so a negative figure means that all of them settled during the
