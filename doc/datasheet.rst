@@ -100,11 +100,19 @@ only.
    * - Least rise of hysteresis from one code to the next (mV)
      - at least 1
      - extracted
-     - 9.06
-     - 8.74
-     - 8.30
-     - 11.1
-     - 10.5
+     - 9.38
+     - 7.37
+     - 7.08
+     - 11.4
+     - 10.8
+   * - Code-11 hysteresis, widest of 0.1 V, vdda/2 and vdda - 0.1 V over the narrowest
+     - at most 1.5 (project)
+     - extracted
+     - 1.22
+     - 1.19
+     - 1.21
+     - 1.25
+     - 1.21
    * - Input-referred noise, 1 kHz to 100 MHz, .noise estimate (uV rms)
      - 250 (stretch 120)
      - extracted
@@ -170,22 +178,25 @@ only.
      -
      -
 
-The common-mode step overshoots by 0.87% at most (ff_cold). The start-up bench ramps vdda
+The common-mode step overshoots by 1.44% at most (ff_cold). The start-up bench ramps vdda
 from 0 in 1 us and takes the time from the end of the ramp to the last entry of the bias
 current and of every tail current into its 5% band, without a clamp. Every one of them
-settles before the ramp ends at every corner, by 0.10 us at ss_hot and up to 0.28 us at
+settles before the ramp ends at every corner, by 0.09 us at ss_hot and up to 0.29 us at
 ff_cold, so the figures are negative. With vddl held at 0 for 20 us after vdda, every level
 shifter woke at 0 and out was right for a 50 mV input at every corner.
 
 The delay of the 50 mV to 10 mV steps in the whole-circuit bench, at the three common modes
-and with the controller running, is at most 11.2 ns (ss_hot, common mode 0.1 V). The design
-note "Delay of the extracted pre12" tells how the routing of o1 and o2 brought the
-extracted delay from 15.5 ns to this figure.
+and with the controller running, is at most 10.69 ns (ss_hot, vdda/2), and 10.57 ns at
+0.1 V, where it was 11.2 ns before the hand-over restored the first stage's gain there. The
+design note "Delay of the extracted pre12" tells how the routing of o1 and o2 brought the
+extracted delay from 15.5 ns to about these figures.
 
 Offset and test mode
 --------------------
 
-pre12 extracted, signoff run, 30 fixed-seed mismatch samples.
+pre12 extracted, signoff run, 30 fixed-seed mismatch samples. One deck a sample reads the
+code-00 loop centre at 0.1 V, vdda/2 and vdda - 0.1 V in turn. The specification bounds the
+offset at vdda/2, and the project holds the other two to the same 15 mV.
 
 .. list-table::
    :header-rows: 1
@@ -196,16 +207,32 @@ pre12 extracted, signoff run, 30 fixed-seed mismatch samples.
      - ss_cold
    * - Untrimmed offset at vdda/2, code 00, mean (mV)
      -
-     - 0.30
-     - 0.30
-   * - Offset sigma (mV)
+     - 0.45
+     - 0.43
+   * - Offset sigma at vdda/2 (mV)
      -
-     - 2.45
-     - 3.17
-   * - Mean -3 sigma and mean +3 sigma (mV)
+     - 2.07
+     - 2.20
+   * - Mean -3 sigma and mean +3 sigma at vdda/2 (mV)
      - within +-15
-     - -7.04 and 7.63
-     - -9.20 and 9.79
+     - -5.75 and 6.64
+     - -6.18 and 7.04
+   * - Mean and sigma at 0.1 V (mV)
+     -
+     - 0.44, 2.80
+     - 0.44, 2.78
+   * - Mean -3 sigma and mean +3 sigma at 0.1 V (mV)
+     - within +-15
+     - -7.95 and 8.83
+     - -7.90 and 8.77
+   * - Mean and sigma at vdda - 0.1 V (mV)
+     -
+     - 0.49, 2.65
+     - 0.49, 2.66
+   * - Mean -3 sigma and mean +3 sigma at vdda - 0.1 V (mV)
+     - within +-15
+     - -7.45 and 8.43
+     - -7.49 and 8.47
    * - Test-mode offset against a direct sweep, worst sample (mV)
      - 1
      - 0.0002
@@ -219,8 +246,11 @@ limit and mean +- 3 sigma marked, from the offset runs of the signoff run (pre12
 OFFSET_RUN.
 
 The folding sinks of pre1, the largest share of the offset variance, are 20u/2.4u (design
-note "Offset contributors and the larger folding sinks"). The sigma is still above the
-2.3 mV of the architecture's budget, and the row keeps about 5 mV of margin at ss_cold.
+note "Offset contributors and the larger folding sinks"). Near either rail one pair carries
+the input alone, on its boosted tail, and the extra sinks and fold sources of the hand-over
+add their own mismatch, so the sigma there is about 1.3 times that at vdda/2. Every figure
+keeps at least 6 mV of margin. The offset deck ramps at 2.3 mV/us, and its loop centres do
+not move with the ramp rate (design note "Fine ramps that started past the trip point").
 
 Hysteresis against code and common mode
 ---------------------------------------
@@ -243,21 +273,24 @@ about 0.6 mV wider at code 11 (design note "Fine ramps that started past the tri
      - vdda/2 (mV)
      - vdda - 0.1 V (mV)
    * - 00
-     - 0.59
-     - 0.32
-     - 0.47
+     - 0.46
+     - 0.41
+     - 0.44
    * - 01
-     - 20.6
-     - 9.38
-     - 15.7
+     - 11.8
+     - 9.78
+     - 11.1
    * - 10
-     - 63.3
-     - 28.0
-     - 47.8
+     - 34.3
+     - 28.1
+     - 32.2
    * - 11
-     - 145
-     - 62.8
-     - 109
+     - 76.3
+     - 62.7
+     - 71.7
+
+Before the hand-over, code 11 read 145, 62.8 and 109 mV at the three common modes (tt, CI
+run of the first release).
 
 The crossings that the signoff corners leave out were run by ``make crossings``
 (runs/crossings), with pre12 extracted. At ss, 105 C, 3.0 V with low rsil the code-11
