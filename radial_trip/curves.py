@@ -64,21 +64,21 @@ def format_sweep(rows):
     return "\n".join(lines)
 
 
-def read_sweep(path):
-    """Rows of a recorded delay-sweep table, which must end with exit status 0.
+def _record_body(path, what, comments):
+    """Numbered lines of a recorded sweep up to its exit status, which must read 0.
 
-    Lines starting with # and the "made by" line are comments.
+    Blank lines and the "made by" line are skipped, and so are lines starting with #
+    where comments is true.
     """
     if not os.path.isfile(path):
-        raise MeasureError(f"{path}: delay-sweep table not found (run make delay-sweep)")
+        raise MeasureError(f"{path}: {what}")
     with open(path, encoding="utf-8", errors="replace") as handle:
         lines = [line.strip() for line in handle]
 
-    rows = []
-    header = False
+    body = []
     status = None
     for number, line in enumerate(lines, 1):
-        if not line or line.startswith("#") or line.startswith("made by"):
+        if not line or line.startswith("made by") or (comments and line.startswith("#")):
             continue
         exit_match = _EXIT.match(line)
         if exit_match:
@@ -86,6 +86,22 @@ def read_sweep(path):
             continue
         if status is not None:
             raise MeasureError(f"{path}, line {number}: text after the exit status")
+        body.append((number, line))
+    if status is None:
+        raise MeasureError(f"{path}: no exit status line (unfinished run)")
+    if status != 0:
+        raise MeasureError(f"{path}: the run that made the record ended with exit status {status}")
+    return body
+
+
+def read_sweep(path):
+    """Rows of a recorded delay-sweep table, which must end with exit status 0.
+
+    Lines starting with # and the "made by" line are comments.
+    """
+    rows = []
+    header = False
+    for number, line in _record_body(path, "delay-sweep table not found (run make delay-sweep)", True):
         fields = line.split()
         if not header:
             if tuple(fields) != SWEEP_COLUMNS:
@@ -104,10 +120,6 @@ def read_sweep(path):
             raise MeasureError(f"{path}, line {number}: a figure is not a positive finite number")
         rows.append((fields[0], fields[1], *values))
 
-    if status is None:
-        raise MeasureError(f"{path}: no exit status line (unfinished run)")
-    if status != 0:
-        raise MeasureError(f"{path}: the run that made the table ended with exit status {status}")
     if not rows:
         raise MeasureError(f"{path}: the table holds no rows")
     return rows
@@ -169,23 +181,9 @@ def read_iq_sweep(path, corners):
     must end with exit status 0. Every corner asked for must be there, each with rising
     common modes.
     """
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: supply-current sweep not found (run make input-sweep)")
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        lines = [line.strip() for line in handle]
-
     points = {}
     corner = None
-    status = None
-    for number, line in enumerate(lines, 1):
-        if not line or line.startswith("made by"):
-            continue
-        exit_match = _EXIT.match(line)
-        if exit_match:
-            status = int(exit_match.group(1))
-            continue
-        if status is not None:
-            raise MeasureError(f"{path}, line {number}: text after the exit status")
+    for number, line in _record_body(path, "supply-current sweep not found (run make input-sweep)", False):
         point = _IQ_POINT.match(line)
         if point:
             if corner is None:
@@ -207,10 +205,6 @@ def read_iq_sweep(path, corners):
             continue
         raise MeasureError(f"{path}, line {number}: unreadable line (garbled record)")
 
-    if status is None:
-        raise MeasureError(f"{path}: no exit status line (unfinished run)")
-    if status != 0:
-        raise MeasureError(f"{path}: the run that made the record ended with exit status {status}")
     for name in corners:
         series = points.get(name)
         if not series:
