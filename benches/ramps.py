@@ -129,7 +129,7 @@ CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 # offset and decide benches use only loop centres, where the lags of the two edges cancel
 # (design note "Fine ramps that started past the trip point").
 PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "hyst_codes": (None, 1.5e-6),
-        "offset": (None, 1.5e-6), "decide": (None, 1.5e-6)}
+        "offset": (None, 1e-6), "decide": (None, 1.5e-6)}
 
 # Fine leads of a bench's own, by code. The offset bench's code-00 coarse loops lag by 0.9
 # to 1.2 mV at tt, so 3 mV still starts each fine ramp 1.8 mV before its trip point.

@@ -270,7 +270,8 @@ stage from the 50 mV pre-state, which the model's one saturation leaves out.
 
 The model is a small-signal chain with one saturation, so it has no common-mode dependence,
 no supply rejection and no noise. Its hysteresis does not change with the input common mode,
-while the transistors' doubles at either end of the input range.
+while the transistors' code-11 hysteresis is up to 1.25 times wider near either rail than at
+vdda/2 (hys_spread).
 
 Long records
 ------------

@@ -138,11 +138,11 @@ def test_offset_post_reads_each_common_mode(tmp_path, monkeypatch, capsys):
                             "hys00_high_mv", "offset_high_mv"}
     for name in ("offset_mv", "offset_low_mv", "offset_high_mv"):
         assert float(printed[name]) == pytest.approx((UPPER + LOWER) / 2 * 1e3, abs=0.01)
-    # the ideal comparator's own delay (up to 24 ns) widens each loop by twice that delay
-    # times the fine ramps' rate, at most 0.12 mV on this deck's 2.3 mV/us
+    # the ideal comparator's own delay (up to 24 ns, and up to one 2 ns step of the record
+    # before it sees the crossing) widens each loop by twice that time at the fine ramps' rate
     timing = ramps.bench_schedule("offset")[0]
     rate = (ramps.fine_leads("offset")[0] + ramps.PAST) / (timing.fine_down - ramps.MOVE - timing.fine_up)
-    widest = 2 * delay_for(1e-3) * rate
+    widest = 2 * (delay_for(1e-3) + 2e-9) * rate
     for name in ("hys00_mv", "hys00_low_mv", "hys00_high_mv"):
         widening = float(printed[name]) - (UPPER - LOWER) * 1e3
         assert 0 <= widening <= widest * 1e3 + 0.01
