@@ -123,12 +123,12 @@ fails when one differs from the card.
 Fitted values
 -------------
 
-These are from ``signoff sim signoff/radial_trip.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/signoff/model``, with pre12 extracted. The
+These are from the model bench of the ``.ci/run`` of 2026-12-25 (``signoff run
+signoff/radial_trip.toml``), with pre12 extracted. The
 fit puts both poles at one frequency at every corner, because the chain's response falls
 faster past its corner than one pole allows and two equal poles match it best down to a tenth
-of the gain. The CPU time counts the bench's own simulations and fit, measured while three corners ran
-at once.
+of the gain. The CPU time counts the bench's own simulations and fit, measured while the
+run's other benches shared the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -140,39 +140,39 @@ at once.
      - ff_cold
      - ff_hot
    * - gain (V/V)
-     - 43.6
-     - 40.1
-     - 38.7
-     - 36.4
-     - 33.7
+     - 44.1
+     - 50.9
+     - 49.1
+     - 36.6
+     - 34.0
    * - pole1 (MHz)
-     - 73.0
-     - 77.7
-     - 62.1
-     - 84.8
-     - 68.4
+     - 71.5
+     - 77.5
+     - 61.7
+     - 82.8
+     - 67.6
    * - pole2 (MHz)
-     - 73.0
-     - 77.7
-     - 62.1
-     - 84.8
-     - 68.4
+     - 71.5
+     - 77.5
+     - 61.7
+     - 82.8
+     - 67.6
    * - slew (V/ns)
-     - 1.21
-     - 1.33
-     - 0.92
-     - 1.32
-     - 0.91
+     - 1.17
+     - 1.37
+     - 0.96
+     - 1.28
+     - 0.88
    * - swing (V)
      - 1.25
-     - 1.35
-     - 1.20
+     - 1.37
+     - 1.21
      - 1.23
      - 1.10
    * - tout (ns)
      - 2.29
      - 2.19
-     - 2.60
+     - 2.59
      - 2.09
      - 2.46
    * - offset (mV)
@@ -183,76 +183,76 @@ at once.
      - -0.001
    * - hys00 (mV)
      - 0.32
-     - 0.35
-     - 0.42
-     - 0.31
+     - 0.29
+     - 0.36
+     - 0.30
      - 0.35
    * - hys01 (mV)
-     - 9.80
-     - 9.53
-     - 9.22
-     - 11.77
+     - 9.78
+     - 7.74
+     - 7.53
+     - 11.80
      - 11.27
    * - hys10 (mV)
-     - 28.33
-     - 30.46
-     - 31.55
-     - 31.72
-     - 33.15
+     - 28.15
+     - 24.25
+     - 25.16
+     - 31.69
+     - 33.01
    * - hys11 (mV)
-     - 63.13
-     - 71.65
-     - 76.10
-     - 68.03
-     - 74.36
+     - 62.66
+     - 56.52
+     - 60.24
+     - 67.90
+     - 73.98
    * - model's own code-11 hysteresis (mV)
-     - 63.01
-     - 71.49
-     - 75.97
-     - 67.85
-     - 74.19
+     - 62.53
+     - 56.41
+     - 60.16
+     - 67.73
+     - 73.81
    * - transistor delay, rise (ns)
-     - 8.94
-     - 8.52
-     - 10.59
-     - 7.82
-     - 9.62
+     - 9.16
+     - 8.62
+     - 10.67
+     - 8.02
+     - 9.84
    * - transistor delay, fall (ns)
-     - 8.92
-     - 8.44
+     - 9.09
+     - 8.48
      - 10.55
-     - 7.85
-     - 9.70
+     - 8.02
+     - 9.89
    * - model delay, rise (ns)
-     - 8.02
-     - 7.83
-     - 9.50
-     - 7.26
-     - 8.81
+     - 8.11
+     - 7.52
+     - 9.12
+     - 7.39
+     - 8.87
    * - model delay, fall (ns)
-     - 8.02
-     - 7.84
-     - 9.50
-     - 7.27
-     - 8.81
+     - 8.11
+     - 7.52
+     - 9.12
+     - 7.39
+     - 8.87
    * - delay error (%)
+     - 11.4
+     - 12.7
+     - 14.5
+     - 7.9
      - 10.3
-     - 8.1
-     - 10.3
-     - 7.5
-     - 9.1
    * - output stage's own loop (mV)
-     - 10.7
+     - 10.8
      - 11.0
      - 13.2
      - 8.8
      - 9.7
    * - bench CPU time (s)
-     - 165
-     - 172
      - 161
-     - 192
-     - 177
+     - 168
+     - 159
+     - 167
+     - 161
 
 How well the model holds
 ------------------------
@@ -264,9 +264,11 @@ It also runs the code ramps on the model. The model's own code-11 hysteresis at 
 held to 40 to 80 mV by the row model_hys11_tt, so a circuit slip that moves the fit shows up
 through the model.
 
-In the run above the model is faster than the transistors at every corner, by 7.5% at ff_cold
-to 10.3% at ss_hot, on both edges alike. We take this to be the recovery of each transistor
-stage from the 50 mV pre-state, which the model's one saturation leaves out.
+In the run above the model is faster than the transistors at every corner, by 7.9% at ff_cold
+to 14.5% at ss_hot. We take this to be the recovery of each transistor stage from the 50 mV
+pre-state, which the model's one saturation leaves out. The error grew by about 4 points at
+the slow corners with pre1's hand-over, which at 3.0 V already runs at vdda/2 and adds the
+hand-over's own mirrors to the path that recovers.
 
 The model is a small-signal chain with one saturation, so it has no common-mode dependence,
 no supply rejection and no noise. Its hysteresis does not change with the input common mode,
