@@ -267,8 +267,8 @@ through the model.
 In the run above the model is faster than the transistors at every corner, by 7.9% at ff_cold
 to 14.5% at ss_hot. We take this to be the recovery of each transistor stage from the 50 mV
 pre-state, which the model's one saturation leaves out. The error grew by about 4 points at
-the slow corners with pre1's hand-over, which at 3.0 V already runs at vdda/2 and adds the
-hand-over's own mirrors to the path that recovers.
+the slow corners with pre1's hand-over, which at 3.0 V already runs at vdda/2. We have not
+traced where the extra lag comes from.
 
 The model is a small-signal chain with one saturation, so it has no common-mode dependence,
 no supply rejection and no noise. Its hysteresis does not change with the input common mode,
