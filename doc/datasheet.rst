@@ -701,7 +701,7 @@ was caught by the check named.
      - the kit's DRC on pre12, and the layout script's own LU.b figure
    * - pre1_handover_open
      - pre1's hand-over from the NMOS tail to the PMOS pair left open (schematic and drawing)
-     - hys_spread
+     - hys_spread_tt, the code-11 spread at typical
    * - ctrl_key_lsb
      - the key compare ignores its lowest bit
      - logic_bench

@@ -111,7 +111,8 @@ test or run that covers it now. Nothing in the specification was eased for any o
        vdda/2 and vdda - 0.1 V over the least, at most 1.5, hyst_codes bench, every corner),
        and the offset_low and offset_high rows (abs(mean) + 3 sigma at most 15 mV at 0.1 V
        and vdda - 0.1 V, tt and ss_cold, 30 samples, from the same offset deck as the
-       offset row). The pre1_handover_open fault fails hys_spread.
+       offset row). The pre1_handover_open fault fails hys_spread_tt, the same figure at
+       typical.
    * - R17
      - pre2's diode loads and cross pairs were drawn A then B, and pre1's folding sources and
        sinks alternated ABAB, so a gradient across the row shifts the code-11 loop and the
@@ -198,7 +199,7 @@ it plants and the check that must fail on it.
    * - pre1_handover_open
      - The link that hands the NMOS pair's tail to the PMOS pair near 0 V is left open, in
        the schematic and the drawing, so the PMOS pair runs on its own 40 uA there.
-     - hys_spread (whole circuit on the extracted pre12)
+     - hys_spread_tt, the spread at typical (whole circuit on the extracted pre12)
    * - ctrl_key_lsb
      - The key compare ignores the lowest bit, so 8'hA6 opens test mode as well as 8'hA7.
      - logic_bench (its near-miss case sends 8'hA6)

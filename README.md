@@ -53,7 +53,7 @@ small-signal `.noise` estimate. The datasheet (`doc/datasheet.rst`) gives every 
 | hys11_tt | 40 to 80 mV | 62.4 mV | tt | pre12 extracted |
 | hys11 | 25 to 130 mV | 56.2 to 73.7 mV | ss_cold to ff_hot | pre12 extracted |
 | hys_rise | at least 1 mV | 7.08 mV | ss_hot | pre12 extracted |
-| hys_spread (project row) | at most 1.5 | 1.25 | ff_cold | pre12 extracted |
+| hys_spread, hys_spread_tt (project rows) | at most 1.5 | 1.25 (1.22 at tt) | ff_cold | pre12 extracted |
 | offset | within +-15 mV (mean +- 3 sigma) | 7.04 mV | ss_cold, 30 samples | pre12 extracted |
 | offset_low (project row, 0.1 V) | within +-15 mV (mean +- 3 sigma) | 8.83 mV | tt, 30 samples | pre12 extracted |
 | offset_high (project row, vdda - 0.1 V) | within +-15 mV (mean +- 3 sigma) | 8.47 mV | ss_cold, 30 samples | pre12 extracted |
@@ -77,7 +77,7 @@ small-signal `.noise` estimate. The datasheet (`doc/datasheet.rst`) gives every 
 
 Five planted faults are caught in the same run: pre2's cross pair x1 switched by c0 (hys00),
 pre1's rsil loads at half length (hys11_tt and model_hys11_tt), pre1's hand-over from the NMOS
-tail to the PMOS pair left open (hys_spread), pre12 drawn without substrate ties (the kit's
+tail to the PMOS pair left open (hys_spread_tt, the spread at typical), pre12 drawn without substrate ties (the kit's
 DRC), and the key compare without its lowest bit (logic_bench).
 
 The hand-over restores most of the first stage's gain near the rails. In the CI run before it,
