@@ -316,8 +316,8 @@ Delay against overdrive and common mode
 
 pre12 extracted, ``make delay-sweep`` (runs/delay-sweep), at tt and at ss_hot, the slowest
 corner for delay. Each step starts 50 mV before the trip point that it crosses and ends 2 to
-50 mV past it, through 1 kohm into 200 fF at code 00. One transient at each common mode finds
-both trip points by ramp and then steps through the five overdrives in turn, each after
+100 mV past it, through 1 kohm into 200 fF at code 00. One transient at each common mode finds
+both trip points by ramp and then steps through the six overdrives in turn, each after
 0.3 us at the 50 mV pre-state. The figures are the worse edge, 50% of the input step to
 vdda/2 at out. The two edges differ by 0.3 ns at most.
 
@@ -332,45 +332,54 @@ vdda/2 at out. The two edges differ by 0.3 ns at most.
      - ss_hot, vdda/2 (ns)
      - ss_hot, vdda - 0.1 V (ns)
    * - 2
-     - 15.0
-     - 13.6
-     - 14.2
-     - 17.3
+     - 13.8
+     - 13.9
+     - 13.7
      - 16.0
-     - 16.5
+     - 15.9
+     - 15.8
    * - 5
-     - 11.6
+     - 10.8
+     - 11.0
      - 10.7
-     - 11.1
-     - 13.5
+     - 12.6
      - 12.7
-     - 12.9
+     - 12.5
    * - 10
-     - 9.55
-     - 8.93
-     - 9.08
-     - 11.1
-     - 10.6
-     - 10.7
-   * - 20
-     - 7.84
-     - 7.52
-     - 7.49
-     - 9.21
+     - 8.95
+     - 9.14
      - 8.86
-     - 8.85
+     - 10.5
+     - 10.7
+     - 10.4
+   * - 20
+     - 7.43
+     - 7.66
+     - 7.36
+     - 8.75
+     - 8.92
+     - 8.66
    * - 50
-     - 6.23
-     - 6.12
-     - 5.99
-     - 7.28
-     - 7.13
-     - 7.02
+     - 5.97
+     - 6.2
+     - 5.9
+     - 6.99
+     - 7.16
+     - 6.91
+   * - 100
+     - 5.2
+     - 5.43
+     - 5.14
+     - 6.04
+     - 6.22
+     - 5.97
 
-The 10 mV row agrees with the delay bench (8.95 ns at tt and 10.60 ns at ss_hot, vdda/2)
-and with the function bench's 11.2 ns at ss_hot and 0.1 V. The 12 ns of the specification
-holds from 10 mV at both corners and from 5 mV at tt. A common mode of 0.1 V is the slowest
-at every overdrive, by 0.2 ns at 50 mV up to 1.5 ns at 2 mV.
+The 10 mV row agrees with the delay bench (9.16 ns at tt and 10.67 ns at ss_hot, vdda/2)
+and with the function bench's 10.69 ns at ss_hot. The 12 ns of the specification holds from
+10 mV at both corners and from 5 mV at tt. At 100 mV, the overdrive that microcontroller
+datasheets quote, the delay is 5.4 ns at tt and 6.2 ns at ss_hot. With the hand-over the three
+common modes lie within 0.3 ns of each other at every overdrive, and vdda/2 is the slowest at
+all but 2 mV at ss_hot. Before it, 0.1 V was the slowest at every overdrive, by up to 1.5 ns.
 
 Voltage stress at the fast corners
 ----------------------------------
