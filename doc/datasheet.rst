@@ -294,12 +294,58 @@ run of the first release).
 
 The crossings that the signoff corners leave out were run by ``make crossings``
 (runs/crossings), with pre12 extracted. At ss, 105 C, 3.0 V with low rsil the code-11
-hysteresis is 90.9 mV, and at ff, -40 C, 3.6 V with high rsil it is 51.6 mV, both inside
-25 to 130 mV. Code 00 reads 0.53 mV at most. The delay is 10.2 ns at most (ss, 105 C, low
-rsil). Every device that must stay saturated keeps at least 116 mV of V_DS - V_DSAT at input
-common modes of 0 V and vdda (pre12 on its schematic there, because the bench reads each
-device by name). A level shifter alone at sf, -40 C, 3.6 V with vddl at 1.08 V follows its
-input with full levels.
+hysteresis at vdda/2 is 80.0 mV, and at ff, -40 C, 3.6 V with high rsil it is 51.5 mV, both
+inside 25 to 130 mV. The code-11 spread over the three common modes is 1.20 to 1.25 at the
+four crossings. Code 00 reads 0.48 mV at most. The delay is 10.3 ns at most (ss, 105 C, low
+rsil). Every device that must stay saturated keeps at least 101 mV of V_DS - V_DSAT at input
+common modes of 0 V and vdda, the hand-over's sources and sinks at the end where they conduct
+(pre12 on its schematic there, because the bench reads each device by name). The least is a
+folding sink at ss, 105 C, low rsil, common mode 0 V, where it was 116 mV before the
+hand-over. A level shifter alone at sf, -40 C, 3.6 V with vddl at 1.08 V follows its input
+with full levels.
+
+Supply current against common mode
+----------------------------------
+
+.. image:: iq_common_mode.png
+
+pre12 extracted, ``make input-sweep`` (runs/input-sweep), code 00, logic idle, the input
+50 mV past the trip point, the common mode held at 17 levels from 0.1 V to vdda - 0.1 V for
+1 us each. The figure is the mean current from vdda and vddl over the last half of each level,
+the bench's 10 uA included. The specification bounds the current at vdda/2 and tt only (iq
+row, 463 uA). Near either rail the hand-over draws more, because the boosted tail, the extra
+sinks and fold sources and their mirrors carry current only there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode
+     - tt (uA)
+     - ss_cold (uA)
+     - ss_hot (uA)
+     - ff_cold (uA)
+     - ff_hot (uA)
+   * - 0.1 V
+     - 660
+     - 656
+     - 656
+     - 666
+     - 665
+   * - vdda/2
+     - 463
+     - 542
+     - 546
+     - 465
+     - 464
+   * - vdda - 0.1 V
+     - 583
+     - 579
+     - 578
+     - 590
+     - 587
+
+At 3.0 V (ss_cold and ss_hot) the PMOS pair already hands part of its tail over at vdda/2, so
+the current there is higher than at tt.
 
 Propagation delay
 -----------------
@@ -406,10 +452,10 @@ with pre12 extracted, so each drawn finger of pre12 counts as a device.
      - 0.1
      - 0.080
      - 0.066
-   * - Devices over 3.3 V, of 319
+   * - Devices over 3.3 V, of 383
      -
      - 134
-     - 134
+     - 136
 
 Both worst cases are the output stage's translator node nq and XMNT2 at the first input edge.
 The devices over 3.3 V are those that switch from rail to rail and so see the full 3.6 V,

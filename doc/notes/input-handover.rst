@@ -20,8 +20,8 @@ The ratios come from a g_m(I) sweep of each pair at the rail where it works alon
 (``benches/gm_pairs.sp``, run by ``make input-sweep``, record in runs/input-sweep). The
 pairs sit in moderate inversion, so a 1:1 hand-over near 0 V leaves the PMOS pair 1.50 times
 short of both pairs at 40 uA. With 3x it is 1.19 short, and the NMOS pair with 2x near vdda
-is 1.15 short. The figures hardly move from ss_cold to ff_hot (1.19 to 1.20 and 1.15 to
-1.18), because the hand-over is a current ratio.
+is 1.15 short (tt). Over the five corners these read 1.18 to 1.22 and 1.15 to 1.18, because
+the hand-over is a current ratio.
 
 Level plan
 ----------
@@ -39,11 +39,11 @@ loads stay at 50 uA through the transition as well. In a DC sweep of the common 
 pre12 alone at the five corners, run while sizing, each load carried 48 to 57 uA and o1
 moved by under 0.06 V.
 
-All of this current flows only near the rails. The supply current is 457 uA at vdda/2 and
-655 uA at 0.1 V at tt (schematic, make input-sweep gives the extracted figures). At the
+All of this current flows only near the rails. The supply current is 463 uA at vdda/2,
+660 uA at 0.1 V and 583 uA at vdda - 0.1 V at tt (make input-sweep, pre12 extracted). At the
 slow corners, where the supply is 3.0 V, the PMOS switch already takes part of the tail at
-vdda/2, so the hand-over runs there too and the iq bench reads 542 uA at ss_hot. The iq row
-is held at tt only.
+vdda/2, so the hand-over runs there too and the current is 546 uA at ss_hot. The iq row is
+held at tt only.
 
 Saturation margins
 ------------------
