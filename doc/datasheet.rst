@@ -675,32 +675,32 @@ and reads the hysteresis of each code by ramps on each fitted model
      - Code 10 (mV)
      - Code 11 (mV)
    * - -40
-     - 0.26
-     - 9.75
-     - 27.7
-     - 61.2
+     - 0.25
+     - 9.77
+     - 27.6
+     - 61.0
    * - 0
      - 0.27
      - 9.68
-     - 27.8
-     - 61.8
+     - 27.7
+     - 61.4
    * - 27
      - 0.28
-     - 9.72
-     - 28.2
-     - 63.0
+     - 9.71
+     - 28.0
+     - 62.5
    * - 65
      - 0.30
-     - 9.79
-     - 29.0
-     - 65.4
+     - 9.75
+     - 28.8
+     - 64.8
    * - 105
      - 0.32
-     - 9.74
-     - 29.8
-     - 68.2
+     - 9.69
+     - 29.5
+     - 67.4
 
-Code-11 hysteresis rises by 11% from -40 to 105 C at tt, where the specification's limits
+Code-11 hysteresis rises by 10% from -40 to 105 C at tt, where the specification's limits
 allow for about a doubling.
 
 Controller
