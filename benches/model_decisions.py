@@ -86,7 +86,9 @@ def main():
         ".end",
     ]
     (args.out / "decisions.sp").write_text("\n".join(deck) + "\n")
-    (args.out / ".spiceinit").write_text("set num_threads=1\n")
+    # 12 digits, because a 1 ms record with sub-picosecond steps at its edges prints two
+    # equal times at ngspice's default precision, which the reader refuses
+    (args.out / ".spiceinit").write_text("set num_threads=1\nset numdgt=12\n")
     result = subprocess.run(["ngspice", "-b", "decisions.sp"], cwd=args.out, capture_output=True,
                             text=True)
     (args.out / "decisions.log").write_text(result.stdout + result.stderr)
