@@ -245,8 +245,8 @@ limit and mean +- 3 sigma marked, from the offset runs of the signoff run (pre12
 ``make plots`` draws it from the last ``make test``, or from another offset run given as
 OFFSET_RUN.
 
-The folding sinks of pre1, the largest share of the offset variance, are 20u/2.4u (design
-note "Offset contributors and the larger folding sinks"). Near either rail one pair carries
+The folding sinks of pre1 are 20u/2.4u, and the pre2 pair now holds the largest share of the
+offset variance at vdda/2 (design note "Offset contributors and the larger folding sinks"). Near either rail one pair carries
 the input alone, on its boosted tail, and the extra sinks and fold sources of the hand-over
 add their own mismatch, so the sigma there is about 1.3 times that at vdda/2. Every figure
 keeps at least 6 mV of margin. The offset deck ramps at 2.3 mV/us, and its loop centres do

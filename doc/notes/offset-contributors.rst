@@ -158,3 +158,12 @@ final routing, reads 9.79 mV at ss_cold, with a sigma of 2.45 mV at tt and 3.17 
 ss_cold (pre12 extracted). That meets our design target of 10 mV with little to spare. The pre2
 pair, next in the table, is the one left to enlarge, and it costs delay through its gates
 on o1.
+
+With pre1's hand-over (design note "Gain of pre1 across the input range"), ``make
+offset-share`` was run again on the present circuit (runs/offset-share/tt.txt). The sinks
+now hold 12.7 % of the variance at vdda/2 (sigma 0.74 mV), and the pre2 pair leads with
+27.4 %, then the folding sources with 16.9 % and pre2's diode loads with 15.8 %. Every device
+mismatched reads 2.10 mV. The hand-over's own mirrors, sinks and sources carry no current at
+vdda/2 at tt, so the script leaves them out of its groups. The offset rows of the CI run with
+the hand-over read 7.04 mV at vdda/2, 8.83 mV at 0.1 V and 8.47 mV at vdda - 0.1 V (worst of
+tt and ss_cold, pre12 extracted), with a sigma of 2.07 mV at tt at vdda/2.
