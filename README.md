@@ -163,8 +163,8 @@ whose output goes under `runs/`:
 `make model` compiles the Verilog-A model into `build/model/radial_trip.osdi` with OpenVAF, and
 `make test` does that too.
 
-`make plots` redraws the datasheet plots from the last `make test`, `runs/delay-sweep` and
-`runs/model/hysteresis_temperature.csv` (`OFFSET_RUN=folder` takes the offset histogram from
+`make plots` redraws the datasheet plots from the last `make test`, `runs/delay-sweep`,
+`runs/input-sweep` and `runs/model/hysteresis_temperature.csv` (`OFFSET_RUN=folder` takes the offset histogram from
 another offset run).
 
 The checks need these tools on the machine: `signoff` (the project's sign-off command), ngspice
