@@ -164,8 +164,9 @@ whose output goes under `runs/`:
 `make test` does that too.
 
 `make plots` redraws the datasheet plots from the last `make test`, `runs/delay-sweep`,
-`runs/input-sweep` and `runs/model/hysteresis_temperature.csv` (`OFFSET_RUN=folder` takes the offset histogram from
-another offset run). It needs Matplotlib (Debian's python3-matplotlib), which CI does not install because no check draws a plot.
+`runs/input-sweep` and `runs/model/hysteresis_temperature.csv` (`OFFSET_RUN=folder` takes
+the offset histogram from another offset run). It needs Matplotlib (Debian's
+python3-matplotlib), which CI does not install because no check draws a plot.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off command), ngspice
 45 with d_cosim, Icarus Verilog 13, Verilator, OpenVAF, KLayout with its Python module (named by
