@@ -2,7 +2,7 @@
 .subckt bias ibias nbias nsw ncas pbias psw pcas vdda vssa
 
 * nmos reference
-* 45 kohm sets ibias, and so ncas, about 0.45 V above nbias, so the sources keep 0.15 V over saturation
+* 45 kohm sets ibias about 0.45 V above nbias, so the sources keep 0.15 V over saturation
 * the tap nsw, two thirds up, steers pre1's nmos current switch
 XRN1 ibias nsw vssa rppd w=0.5u l=29u
 XRN2 nsw nbias vssa rppd w=0.5u l=57u
@@ -14,6 +14,8 @@ XMN0 nn nbias vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
 * regenerates. A replica fed from the pmos side keeps those kicks off the ibias pin.
 XMP2 pp2 pbias vdda vdda sg13_hv_pmos w=4u l=1.2u ng=1
 XMPC2 ncas pcas pp2 vdda sg13_hv_pmos w=8u l=0.6u ng=1
+* XRN3 is 19u longer than XRN1, which puts ncas about 0.55 V above nbias, so pre1's sinks
+* stay saturated under their cascodes' 70 uA near 0 V
 XRN3 ncas nsw2 vssa rppd w=0.5u l=48u
 XRN4 nsw2 nbias2 vssa rppd w=0.5u l=57u
 XMNC2 nbias2 ncas nn2 vssa sg13_hv_nmos w=4u l=0.6u ng=1

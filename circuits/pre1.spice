@@ -27,8 +27,9 @@ XMPH hn hn vdda vdda sg13_hv_pmos w=16u l=1.2u ng=4
 XMPK tp hn vdda vdda sg13_hv_pmos w=32u l=1.2u ng=8
 XMPX hx hn vdda vdda sg13_hv_pmos w=8u l=1.2u ng=2
 
-* the 80 uA added to the pmos drains is taken back by 80 uA sinks,
-* so the sinks (130 uA) still exceed the 120 uA tail
+* extra sinks, 80 uA a side near 0 V: with the extra sources below they cancel the
+* 40 uA gained by each pmos drain and the 20 uA lost by each nmos drain, and the
+* sinks (130 uA) still exceed the 120 uA tail
 XMNXD hx hx vssa vssa sg13_hv_nmos w=8u l=2.4u ng=2
 XMNXA ga hx vssa vssa sg13_hv_nmos w=32u l=2.4u ng=8
 XMNXB gb hx vssa vssa sg13_hv_nmos w=32u l=2.4u ng=8
@@ -48,7 +49,7 @@ XMPYB fb hy vdda vdda sg13_hv_pmos w=16u l=1.2u ng=4
 * folding sources, 100 uA
 XMPFA fa pbias vdda vdda sg13_hv_pmos w=40u l=1.2u ng=10
 XMPFB fb pbias vdda vdda sg13_hv_pmos w=40u l=1.2u ng=10
-* narrow, to keep the drain capacitance on o1 small
+* 24u keeps the sources saturated with 120 uA near 0 V, and no wider for o1's capacitance
 XMPCA o1p pcas fa vdda sg13_hv_pmos w=24u l=0.5u ng=6
 XMPCB o1n pcas fb vdda sg13_hv_pmos w=24u l=0.5u ng=6
 
