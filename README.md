@@ -41,7 +41,9 @@ Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which runs
 `signoff run signoff/radial_trip.toml` and `signoff run signoff/pre12.toml`. The whole circuit
 runs with pre12 extracted (with wire capacitance) and the other blocks on their schematics.
 Offset and test-mode agreement are over 30 fixed-seed mismatch samples. The noise figure is a
-small-signal `.noise` estimate. The datasheet (`doc/datasheet.rst`) gives every corner.
+small-signal `.noise` estimate. The datasheet (`doc/datasheet.rst`) gives every corner. Both
+configurations ended in SIGNOFF PASS, and the whole `.ci/run` took 29.0 minutes of wall time
+and 180 CPU-minutes on this 8-core machine, which is about 90 minutes on 2 cores.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
