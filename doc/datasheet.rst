@@ -249,7 +249,7 @@ The folding sinks of pre1 are 20u/2.4u, and the pre2 pair now holds the largest 
 offset variance at vdda/2 (design note "Offset contributors and the larger folding sinks"). Near either rail one pair carries
 the input alone, on its boosted tail, and the extra sinks and fold sources of the hand-over
 add their own mismatch, so the sigma there is about 1.3 times that at vdda/2. Every figure
-keeps at least 6 mV of margin. The offset deck ramps at 2.3 mV/us, and its loop centres do
+keeps at least 6 mV of margin. The offset deck ramps at 3.5 mV/us, and its loop centres do
 not move with the ramp rate (design note "Fine ramps that started past the trip point").
 
 Hysteresis against code and common mode

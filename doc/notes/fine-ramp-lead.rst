@@ -93,10 +93,12 @@ We first ran the three common modes at 0.58 mV/us with time steps of up to 100 n
 32 s of CPU time a sample against 23 s for the old deck at vdda/2 alone. Once pre1 had its
 hand-over, 4 of the 60 samples at ss_cold stopped with "timestep too small" at ibias, at
 different points of the schedule. Those four ran through with steps of up to 10 ns. CI could
-not afford the slow ramps at 10 ns for 60 samples, so the offset deck now ramps at 2.3 mV/us
-from its 3 mV lead (1.5 us a ramp) with steps of up to 10 ns. Its hysteresis figures then
-read about 0.2 mV wide, and its centres stay where the slow ramps put them.
+not afford the slow ramps at 10 ns for 60 samples, so the offset deck now ramps at 3.5 mV/us
+from its 3 mV lead (1 us a ramp) with steps of up to 10 ns. Its code-00 hysteresis then reads
+0.40 mV on average at tt at vdda/2, and its three offset figures (mean +- 3 sigma) agreed with
+those of 1.5 us ramps within 0.001 mV at tt and ss_cold.
 
-The hyst_codes bench ramps at 3.67 mV/us as well, for the same CPU reason, and its loops read
-up to about 0.3 mV wide at code 00 and about 0.6 mV wide at code 11. Code 11 has only been
-read at two rates, so the code-11 estimate above may be low for the same reason.
+The hyst_codes and decide benches ramp at 3.67 mV/us, for the same CPU reason. decide uses
+only loop centres. The hyst_codes loops read up to about 0.3 mV wide at code 00 and about
+0.6 mV wide at code 11. Code 11 has only been read at two rates, so the code-11 estimate
+above may be low for the same reason.
