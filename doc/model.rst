@@ -284,7 +284,9 @@ model bench for its fit and keeps that output in its record under ``runs/model/`
 - ``make model-decisions`` gives 10,000 decisions at 10 MHz, code 00 at vdda/2, on the model
   fitted at tt. Each period holds a level drawn from a seeded generator, on either side of the
   loop centre with equal odds and 2 to 50 mV past it, and out is read 5 ns before the next
-  edge. The record counts wrong decisions.
+  edge. The record counts wrong decisions. Its deck prints 12 digits, because at ngspice's
+  default precision a sub-picosecond step at an edge printed two equal times in the 1 ms
+  record, and the reader refused it.
 - ``make model-temperature`` fits the model at tt process and 3.3 V at -40, 0, 27, 65 and
   105 C (configuration ``crossings/radial_trip_temperature.toml``) and writes each code's
   hysteresis on the model to ``runs/model/hysteresis_temperature.csv``.
