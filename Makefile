@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds lvs-klayout model layout-plot crossings stress offset-share flow delay-sweep input-sweep plots clean model-decisions model-temperature
+.PHONY: all function test gds merged lvs-klayout model layout-plot crossings stress offset-share flow delay-sweep input-sweep plots clean model-decisions model-temperature
 
 all: build/ctrl_cosim.vvp function
 
@@ -26,7 +26,7 @@ build/model/radial_trip.osdi: model/radial_trip.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-test: build/ctrl_cosim.vvp gds build/model/radial_trip.osdi lvs-klayout
+test: build/ctrl_cosim.vvp merged build/model/radial_trip.osdi lvs-klayout
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
@@ -37,6 +37,13 @@ gds:
 	rm -f build/gds/pre12.gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) layout/pre12.py build/gds/pre12.gds; \
 	  status=$$?; rm -rf $$tmp; exit $$status
+
+# pre12 as the whole-circuit benches simulate it: Magic's extraction with the fingers of
+# each device merged into one multi-finger device, every capacitor kept
+merged: gds
+	rm -f build/extracted/pre12.spice build/merged/pre12.spice
+	$(SIGNOFF) extract signoff/pre12.toml pre12
+	$(PYTHON) layout/merge_fingers.py build/extracted/pre12.spice build/merged/pre12.spice
 
 # Drawn cells through the kit's own KLayout LVS. The schematic side is written from
 # circuits/ into build/lvs-klayout/<cell>.cdl, with the taps and tied-off dummies of the layout.

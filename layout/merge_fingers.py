@@ -1,0 +1,178 @@
+"""Merge the one-finger MOS of a Magic extraction into multi-finger devices.
+
+Magic writes one MOS instance a finger, and every bench pays for each of them. Fingers
+that share all four nets, the model, the length and the finger width become one device
+with the summed width, ng the finger count and the summed junction areas and perimeters,
+which is the form of the schematic. Each merged device then takes one mismatch draw for
+its whole area, as the schematic's own device does; merging with m would give every copy
+the same draw. Devices with all four terminals on one net carry no current and no charge,
+so they are dropped. Capacitors, resistors and every other line pass unchanged.
+
+python3 layout/merge_fingers.py EXTRACTED MERGED
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+JUNCTION = ("ad", "as", "pd", "ps")
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+
+
+class MergeError(Exception):
+    pass
+
+
+def number(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"{where}: {text!r} is no number")
+    value, suffix = match.groups()
+    return float(value) * SCALE.get((suffix or "").lower(), 1.0)
+
+
+def mos_line(words, where):
+    """Nets (d, g, s, b), model and parameters of one MOS instance line."""
+    if len(words) < 6:
+        raise MergeError(f"{where}: a MOS line needs four nets and a model")
+    name, drain, gate, source, bulk, model = words[:6]
+    params = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise MergeError(f"{where}: {word!r} follows the model and is no parameter")
+        key, value = word.split("=", 1)
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise MergeError(f"{where}: {name} has no {key}")
+    if params.get("ng", "1") not in ("1", "1.0"):
+        raise MergeError(f"{where}: {name} has ng={params['ng']}, and only single fingers are merged")
+    if params.get("m", "1") not in ("1", "1.0"):
+        raise MergeError(f"{where}: {name} has m={params['m']}")
+    return name, (drain, gate, source, bulk), model.lower(), params
+
+
+def fmt(value):
+    return f"{value:.6g}"
+
+
+def merge(text, source_name="netlist"):
+    """Text of the merged netlist, and (fingers read, devices written, dummies dropped)."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise MergeError(f"{source_name}: a continuation opens the file")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+
+    groups = {}
+    order = []
+    kept = []
+    fingers = dropped = 0
+    inside = False
+    for number_, line in enumerate(lines, 1):
+        where = f"{source_name} line {number_}"
+        words = line.split()
+        if not words:
+            kept.append(("line", line))
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside:
+                raise MergeError(f"{where}: nested .subckt")
+            inside = True
+        elif head == ".ends":
+            kept.append(("devices", None))
+            inside = False
+        if head.startswith("x") and len(words) > 5 and words[5].lower() in MOS_MODELS:
+            name, nets, model, params = mos_line(words, where)
+            fingers += 1
+            drain, gate, source, bulk = nets
+            if drain == gate == source == bulk:
+                dropped += 1
+                continue
+            width = number(params["w"], where)
+            key = (model, params["l"], round(width * 1e12), gate, bulk, frozenset((drain, source)))
+            if key not in groups:
+                groups[key] = {"model": model, "l": params["l"], "gate": gate, "bulk": bulk,
+                               "first": (drain, source), "width": 0.0, "count": 0,
+                               "area": {}, "perimeter": {}, "rest": {}}
+                order.append(key)
+            group = groups[key]
+            group["width"] += width
+            group["count"] += 1
+            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                group["area"][net] = group["area"].get(net, 0.0) + number(params.get(area, "0"), where)
+                group["perimeter"][net] = (group["perimeter"].get(net, 0.0)
+                                           + number(params.get(perimeter, "0"), where))
+            for key_, value in params.items():
+                if key_ in ("w", "l", "ng", "m", *JUNCTION):
+                    continue
+                if group["rest"].setdefault(key_, value) != value:
+                    raise MergeError(f"{where}: {name} has {key_}={value}, its group {group['rest'][key_]}")
+            continue
+        kept.append(("line", line))
+
+    if inside:
+        raise MergeError(f"{source_name}: .subckt is never closed")
+    if not any(kind == "devices" for kind, _ in kept):
+        raise MergeError(f"{source_name}: no .ends to write the devices before")
+
+    devices = []
+    for index, key in enumerate(order):
+        group = groups[key]
+        drain, source = group["first"]
+        # the bulk's own net is the source where a finger touches it
+        if drain == group["bulk"] and source != group["bulk"]:
+            drain, source = source, drain
+        if drain == source:
+            area = {drain: group["area"][drain] / 2}
+            perimeter = {drain: group["perimeter"][drain] / 2}
+        else:
+            area, perimeter = group["area"], group["perimeter"]
+        rest = "".join(f" {key_}={value}" for key_, value in group["rest"].items())
+        devices.append(
+            f"XM{index} {drain} {group['gate']} {source} {group['bulk']} {group['model']}"
+            f" w={fmt(group['width'])} l={group['l']} ng={group['count']}"
+            f" ad={fmt(area[drain])} pd={fmt(perimeter[drain])}"
+            f" as={fmt(area[source])} ps={fmt(perimeter[source])}{rest}")
+
+    out = []
+    for kind, line in kept:
+        if kind == "devices":
+            out.extend(devices)
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n", (fingers, len(devices), dropped)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="merge the fingers of a Magic extraction")
+    parser.add_argument("extracted")
+    parser.add_argument("merged")
+    args = parser.parse_args(argv)
+    try:
+        text, (fingers, devices, dropped) = merge(
+            Path(args.extracted).read_text(encoding="utf-8"), args.extracted)
+    except (OSError, MergeError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    if not devices:
+        print(f"merge_fingers: {args.extracted} holds no MOS", file=sys.stderr)
+        return 1
+    header = (f"* Generated by layout/merge_fingers.py from {args.extracted}: {fingers} fingers"
+              f" into {devices} devices, {dropped} shorted dummies dropped\n")
+    Path(args.merged).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.merged).write_text(header + text, encoding="utf-8")
+    print(f"merge_fingers: {fingers} fingers into {devices} devices, {dropped} shorted dummies dropped")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
