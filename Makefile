@@ -6,7 +6,7 @@ LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with th
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test gds merged lvs-klayout model layout-plot crossings stress offset-share flow delay-sweep input-sweep plots clean model-decisions model-temperature
+.PHONY: all function test gds merged lvs-klayout ci-cost model layout-plot crossings stress offset-share flow delay-sweep input-sweep plots clean model-decisions model-temperature
 
 all: build/ctrl_cosim.vvp function
 
@@ -44,6 +44,13 @@ merged: gds
 	rm -f build/extracted/pre12.spice build/merged/pre12.spice
 	$(SIGNOFF) extract signoff/pre12.toml pre12
 	$(PYTHON) layout/merge_fingers.py build/extracted/pre12.spice build/merged/pre12.spice
+
+# CPU time of the last signoff runs, bench by bench; AGAINST=folders adds an older run's
+# cost, the ratio and every row's figures side by side
+CI_COST_RUNS ?= build/signoff/pre12 build/signoff/radial_trip
+
+ci-cost:
+	$(PYTHON) radial_trip/ci_cost.py $(CI_COST_RUNS) $(if $(AGAINST),--against $(AGAINST))
 
 # Drawn cells through the kit's own KLayout LVS. The schematic side is written from
 # circuits/ into build/lvs-klayout/<cell>.cdl, with the taps and tied-off dummies of the layout.
