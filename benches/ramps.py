@@ -107,6 +107,14 @@ SWEEPS = tuple(name for name in DECKS if name.startswith("delay_sweep_"))
 # benches whose code comes from the controller in d_cosim, in normal mode with hyst_in at 00
 CONTROLLED = ("function",)
 
+# The controller's clock runs at its 20 ns period through reset and every delay step, and at
+# SLOW_CLOCK over the coarse loops and fine ramps. Each clock edge cuts the time step, and a
+# clock of 20 ns over the ramps took half the function bench's CPU time.
+CLOCK = 20e-9
+SLOW_CLOCK = 1e-6
+CLOCK_HIGH = 10e-9
+CLOCK_EDGE = 0.5e-9
+
 # decks that start from a supply step instead of an operating point, and the time they
 # allow for power-on. A few mismatch samples of the offset deck find no operating point
 # (gmin and source stepping both stall at ibias), and a nodeset there only moved the
@@ -129,7 +137,7 @@ CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 # offset and decide benches use only loop centres, where the lags of the two edges cancel
 # (design note "Fine ramps that started past the trip point").
 PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "hyst_codes": (None, 1.5e-6),
-        "offset": (None, 1e-6), "decide": (None, 1.5e-6)}
+        "offset": (None, 1e-6), "decide": (None, 1.5e-6), "function": (None, 1.5e-6)}
 
 # Fine leads of a bench's own, by code. The offset bench's code-00 coarse loops lag by 0.9
 # to 1.2 mV at tt, so 3 mV still starts each fine ramp 1.8 mV before its trip point.
@@ -203,6 +211,32 @@ def _pwl(name, nodes, points):
         line += item
     text.append("+ " + line.rstrip() + ")")
     return "\n".join(text)
+
+
+def clock_edges(timings, stop):
+    """Rising clock edges: the 20 ns clock from time zero to the first coarse loop and over
+    every case's steps, the slow clock elsewhere."""
+    fast = [(0.0, timings[0].coarse)] + [(timing.fine_end, timing.end) for timing in timings]
+    edges = []
+    t = CLOCK / 2
+    while t < stop:
+        edges.append(t)
+        inside = any(begin <= t < end for begin, end in fast)
+        step = CLOCK if inside else SLOW_CLOCK
+        # a slow period that would run into a fast window ends at its start
+        following = [begin for begin, _ in fast if t < begin < t + step]
+        t = following[0] + CLOCK / 2 if following and not inside else t + step
+    return edges
+
+
+def clock_pwl(timings, stop):
+    points = [(0.0, "0")]
+    for edge in clock_edges(timings, stop):
+        for moment, level in ((edge, "0"), (edge + CLOCK_EDGE, "{vddl}"),
+                              (edge + CLOCK_HIGH, "{vddl}"), (edge + CLOCK_HIGH + CLOCK_EDGE, "0")):
+            if moment < stop and moment > points[-1][0]:
+                points.append((moment, level))
+    return _pwl("vclk", "clk 0", points)
 
 
 def _volts(value):
@@ -325,10 +359,11 @@ def write_deck(bench):
 
     if controlled:
         control = [
-            "* controller in normal mode with hyst_in at 00, 50 MHz clock",
+            "* controller in normal mode with hyst_in at 00, 50 MHz clock through reset and",
+            "* the steps, 1 MHz over the ramps",
             "* The controller allows one analysis a deck, which is why every bench of this",
             "* script runs as one transient.",
-            "vclk clk 0 pulse(0 {vddl} 10n 0.5n 0.5n 9.5n 20n)",
+            clock_pwl(timings, stop),
             "vrst rst_n 0 pwl(0 0 95n 0 95.5n {vddl})",
             "vsdi sdi 0 0",
             "vhi0 hyst_in0 0 0",
