@@ -135,7 +135,9 @@ CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 # 0.15 mV at code 00 and about 0.3 mV at code 11, which widens a loop by twice that. The
 # rows that they feed (hys_rise, hys_spread and the model's fit) keep far more margin. The
 # offset and decide benches use only loop centres, where the lags of the two edges cancel
-# (design note "Fine ramps that started past the trip point").
+# (design note "Fine ramps that started past the trip point"). The function bench builds its
+# steps on trip points that lag by about 0.045 mV more at this pace, which shortens its
+# delays by about 0.02 ns (tt).
 PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "hyst_codes": (None, 1.5e-6),
         "offset": (None, 1e-6), "decide": (None, 1.5e-6), "function": (None, 1.5e-6)}
 
