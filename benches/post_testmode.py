@@ -9,10 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from radial_trip import measure, tester  # noqa: E402
 
 # windows of benches/tester_sequence.spice
-SWAP0 = (0.5e-6, 2.0e-6)
-SWAP1 = (2.5e-6, 4.0e-6)
-UP = (4.5e-6, 6.0e-6)
-DOWN = (6.0e-6, 7.5e-6)
+SWAP0 = (0.25e-6, 1.75e-6)
+SWAP1 = (2.05e-6, 3.55e-6)
+DOWN = (3.85e-6, 5.35e-6)
+UP = (5.35e-6, 6.85e-6)
+
+# rising clock edges of one whole frame, which the sequence gives each ramp of test mode
+FRAME = 8
 
 # record, and the swap and code nets with the supply they swing to: the shifter outputs
 # on the transistors, the controller's buffered outputs on the model
@@ -28,6 +31,18 @@ def expect(record, node, level, high, what):
         raise measure.MeasureError(f"{node} is not {'high' if high else 'low'} {what}")
 
 
+def expect_idle_frame(record, level, what):
+    clk = record["v(clk)"] > level / 2
+    rises = int(np.count_nonzero(clk[1:] & ~clk[:-1]))
+    if rises < FRAME:
+        raise measure.MeasureError(
+            f"clk rises {rises} times on the {what} ramp, fewer than the {FRAME} of one frame"
+        )
+    sdi = record["v(sdi)"] > level / 2
+    if np.any(sdi != sdi[0]):
+        raise measure.MeasureError(f"sdi changes on the {what} ramp, where it should idle")
+
+
 def main(bench):
     if bench not in BENCHES:
         raise SystemExit(f"post_testmode: no bench {bench!r}, only {', '.join(BENCHES)}")
@@ -37,12 +52,14 @@ def main(bench):
     vddl = float(os.environ["SIGNOFF_VDDL"])
     level = float(os.environ[supply])
     threshold = vdd / 2
-    columns = ["time", "v(d)", "v(out)", swap_net, code0_net, code1_net, "v(test_mode)"]
+    columns = ["time", "v(d)", "v(out)", swap_net, code0_net, code1_net, "v(test_mode)",
+               "v(clk)", "v(sdi)"]
     if bench == "model":
         columns.append("v(known)")
     table = measure.read_table(folder / record_name, columns)
 
-    # the controller must hold each forced state for the whole ramp
+    # the controller must hold each forced state for the whole ramp, and in test mode it
+    # must do so with clk running through a whole frame of an idle sdi
     records = {name: measure.window(table, *span) for name, span in
                (("swap0", SWAP0), ("swap1", SWAP1), ("up", UP), ("down", DOWN))}
     for name, mode, swap in (("swap0", True, False), ("swap1", True, True),
@@ -51,6 +68,8 @@ def main(bench):
         expect(records[name], swap_net, level, swap, f"on the {name} ramp")
         expect(records[name], code0_net, level, False, f"on the {name} ramp")
         expect(records[name], code1_net, level, False, f"on the {name} ramp")
+        if mode:
+            expect_idle_frame(records[name], vddl, name)
 
     offset = tester.tester_offset_from_records(
         (records["swap0"]["v(d)"], records["swap0"]["v(out)"]),

@@ -14,11 +14,13 @@ cload out 0 200f
 * the known offset as a node of the record
 vknown known 0 {known_offset}
 
+* Steps of up to 20 ns are 0.4 mV of a 20 mV/us ramp; the time-step control cuts far finer
+* steps wherever out or a controller output moves.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(d) v(out) v(hyst0) v(hyst1) v(swap) v(test_mode) v(known)
-tran 1n 7.6u 0 5n
-wrdata tester_model.txt v(d) v(out) v(hyst0) v(hyst1) v(swap) v(test_mode) v(known)
+save v(d) v(out) v(hyst0) v(hyst1) v(swap) v(test_mode) v(clk) v(sdi) v(known)
+tran 1n 6.9u 0 20n
+wrdata tester_model.txt v(d) v(out) v(hyst0) v(hyst1) v(swap) v(test_mode) v(clk) v(sdi) v(known)
 .endc
 .end

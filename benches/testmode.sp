@@ -8,11 +8,13 @@ Radial-trip test-mode offset against a direct trip-point sweep
 xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
 cload out 0 200f
 
+* Steps of up to 20 ns are 0.4 mV of a 20 mV/us ramp; the time-step control cuts far finer
+* steps wherever out or a controller output moves.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(d) v(out) v(xdut.s) v(xdut.c0) v(xdut.c1) v(test_mode)
-tran 1n 7.6u 0 5n
-wrdata testmode.txt v(d) v(out) v(xdut.s) v(xdut.c0) v(xdut.c1) v(test_mode)
+save v(d) v(out) v(xdut.s) v(xdut.c0) v(xdut.c1) v(test_mode) v(clk) v(sdi)
+tran 1n 6.9u 0 20n
+wrdata testmode.txt v(d) v(out) v(xdut.s) v(xdut.c0) v(xdut.c1) v(test_mode) v(clk) v(sdi)
 .endc
 .end
