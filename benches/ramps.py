@@ -86,11 +86,15 @@ DECKS = {
     # samples at ss_cold with "timestep too small" at ibias.
     "offset": ("untrimmed offset, code 00 loop centre at three common modes",
                [Case(place, 0) for place in ("mid", "low", "high")], "10n"),
-    "delay": ("propagation delay, code 00 at vdda/2", [Case("mid", 0, "steps")], "1n"),
+    # Code 00 with steps or a square wave: every input edge is a breakpoint, after which the
+    # time-step control resolves the response by itself, so the largest step only sets the
+    # pace over flat stretches and ramps. 10 ns read the same delays within 0.001 ns and the
+    # same decisions as 1 and 2 ns at all five corners, at half the CPU time or less.
+    "delay": ("propagation delay, code 00 at vdda/2", [Case("mid", 0, "steps")], "10n"),
     "decide": ("decisions on a 10 MHz square wave of +-10 mV about the trip centre, code 00",
-               [Case(place, 0, "square") for place in COMMON_MODES], "1n"),
+               [Case(place, 0, "square") for place in COMMON_MODES], "10n"),
     "function": ("whole circuit with the controller, trip points and decisions at three common modes",
-                 [Case(place, 0, "steps") for place in COMMON_MODES], "2n"),
+                 [Case(place, 0, "steps") for place in COMMON_MODES], "10n"),
     "model_codes": ("hysteresis of codes 01, 10 and 11 at vdda/2, for the model's fit",
                     [Case("mid", code) for code in (1, 2, 3)], "2n"),
 }

@@ -65,8 +65,9 @@ def read_cost(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise CostError(f"{folder}: no run folder")
-    if not (folder / "report.json").is_file():
-        raise CostError(f"{folder}: no report.json, so the run did not finish")
+    # signoff run ends with report.json, signoff sim with the table of values
+    if not ((folder / "report.json").is_file() or (folder / "spec" / "values.csv").is_file()):
+        raise CostError(f"{folder}: no report.json or spec/values.csv, so the run did not finish")
     cost = Cost(folder)
     commands = sorted(folder.rglob(f"*{COMMAND_SUFFIX}"))
     if not commands:
