@@ -77,10 +77,15 @@ class Timing:
 
 # bench: title, cases, largest time step
 DECKS = {
+    # The hysteresis decks take steps of up to 3 ns, where hyst_codes needs a quarter fewer
+    # time points than at 2 ns and reads the same loops within 0.003 mV at the five corners.
+    # Longer steps stopped with "timestep too small" at the onset of a code-11 flip, never
+    # at another code: 4.5 ns at ss_cold in both decks, 5 and 6 ns in hyst_codes at up to
+    # three corners. 3.5 and 4 ns ran through at all five, so 3 ns keeps some room.
     "hyst_mid": ("hysteresis at vdda/2, codes 00 and 11",
-                 [Case("mid", 0), Case("mid", 3)], "2n"),
+                 [Case("mid", 0), Case("mid", 3)], "3n"),
     "hyst_codes": ("hysteresis of the four codes at three common modes",
-                   [Case(place, code) for place in COMMON_MODES for code in range(4)], "2n"),
+                   [Case(place, code) for place in COMMON_MODES for code in range(4)], "3n"),
     # The offset deck powers on at vdda/2 as before, then reads 0.1 V and vdda - 0.1 V. Its
     # steps of up to 10 ns cost half the CPU time of 2 ns. Steps of 100 ns stopped 4 of 60
     # samples at ss_cold with "timestep too small" at ibias.
@@ -119,17 +124,23 @@ POWER_ON = {"offset": 2e-6, "hyst_mid": 3e-6, "model_codes": 2e-6}
 CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 
 
-# Loops of their own: (coarse, fine) times, None for the usual ones. The fine time is that
-# of a code-00 ramp at the bench's own lead, and the other codes ramp at the same rate.
-# hyst_mid holds code 00 to 3 mV, so its code-00 loop takes the full coarse time and still
-# reads a slip that leaves hysteresis at code 00. The model and hyst_codes benches ramp
-# twice as fast as the others to save CPU time, and each trip point then lags by up to
-# 0.15 mV at code 00 and about 0.3 mV at code 11, which widens a loop by twice that. The
-# rows that they feed (hys_rise, hys_spread and the model's fit) keep far more margin. The
-# offset and decide benches use only loop centres, where the lags of the two edges cancel
-# (design note "Fine ramps that started past the trip point").
-PACE = {"hyst_mid": (COARSE, FINE), "model_codes": (None, 1.5e-6), "hyst_codes": (None, 1.5e-6),
-        "offset": (None, 1e-6), "decide": (None, 1.5e-6)}
+# Loops of their own: (coarse, fine) times, None for the usual ones. A coarse time is one
+# for every code or a dictionary by code, where the codes that it leaves out keep the usual
+# time. The fine time is that of a code-00 ramp at the bench's own lead, and the other codes
+# ramp at the same rate.
+# hyst_mid holds code 00 to 3 mV, so its code-00 loop takes 2.5 us, the rate of a code-01
+# loop, and still reads a slip that leaves hysteresis at code 00. With x1's switches on c0
+# (schematic, 7.5 to 12.5 mV at the five corners, and 12 to 18 mV with x1 made wider) the
+# coarse trip points lagged by 1.3 to 1.5 mV, so each fine ramp started at least 3.5 mV
+# before its trip point. A 1 us loop lagged past the guard there.
+# The model, hyst_codes and hyst_mid benches ramp twice as fast as the others to save CPU
+# time, and each trip point then lags by up to 0.15 mV at code 00 and about 0.3 mV at code
+# 11, which widens a loop by twice that. The rows that they feed (hys_rise, hys_spread,
+# hys00, hys11 and the model's fit) keep far more margin. The offset and decide benches use
+# only loop centres, where the lags of the two edges cancel (design note "Fine ramps that
+# started past the trip point").
+PACE = {"hyst_mid": ({0: 2.5e-6}, 1.5e-6), "model_codes": (None, 1.5e-6),
+        "hyst_codes": (None, 1.5e-6), "offset": (None, 1e-6), "decide": (None, 1.5e-6)}
 
 # Fine leads of a bench's own, by code. The offset bench's code-00 coarse loops lag by 0.9
 # to 1.2 mV at tt, so 3 mV still starts each fine ramp 1.8 mV before its trip point.
@@ -137,7 +148,9 @@ OWN_BELOW = {"offset": {0: 3e-3}}
 
 
 def coarse_time(case, coarse=None):
-    """Coarse loop time of a case, the bench's own if it has one."""
+    """Coarse loop time of a case, the bench's own if it has one for its code."""
+    if isinstance(coarse, dict):
+        coarse = coarse.get(case.code)
     return coarse or COARSE_TIME.get(case.code, COARSE)
 
 

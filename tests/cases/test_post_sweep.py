@@ -153,3 +153,27 @@ def test_offset_deck_starts_at_vdda_half_and_visits_every_common_mode():
     assert [case.place for case in cases] == ["mid", "low", "high"]
     assert all(case.code == 0 for case in cases)
     assert ramps.bench_schedule("offset")[0].start == ramps.POWER_ON["offset"]
+
+
+def test_hyst_mid_post_reads_both_codes(tmp_path, monkeypatch, capsys):
+    record(BENCHES / "hyst_mid.sp", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post_ramps.main("hyst_mid")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    assert set(printed) == {"hys00_mv", "centre00_mv", "hys11_mv", "centre11_mv"}
+    for code in ("00", "11"):
+        assert float(printed[f"centre{code}_mv"]) == pytest.approx((UPPER + LOWER) / 2 * 1e3, abs=0.01)
+        assert float(printed[f"hys{code}_mv"]) == pytest.approx((UPPER - LOWER) * 1e3, abs=0.2)
+
+
+def test_hyst_mid_code_00_loop_keeps_its_own_time():
+    zero, eleven = ramps.bench_schedule("hyst_mid")
+    assert (zero.fine_up - ramps.MOVE - zero.coarse) == pytest.approx(ramps.PACE["hyst_mid"][0][0])
+    assert (eleven.fine_up - ramps.MOVE - eleven.coarse) == pytest.approx(ramps.COARSE)
+    # a single coarse time still applies to every code
+    case = ramps.Case("mid", 0)
+    assert ramps.coarse_time(case, 3e-6) == 3e-6
+    assert ramps.coarse_time(case) == ramps.COARSE_TIME[0]
+    assert ramps.coarse_time(ramps.Case("mid", 2), {0: 2e-6}) == ramps.COARSE
