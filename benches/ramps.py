@@ -101,7 +101,7 @@ DECKS = {
     "function": ("whole circuit with the controller, trip points and decisions at three common modes",
                  [Case(place, 0, "steps") for place in COMMON_MODES], "10n"),
     "model_codes": ("hysteresis of codes 01, 10 and 11 at vdda/2, for the model's fit",
-                    [Case("mid", code) for code in (1, 2, 3)], "2n"),
+                    [Case("mid", code) for code in (1, 2, 3)], "3n"),
 }
 
 # delay against overdrive, one deck for each common mode; run by make delay-sweep
