@@ -77,8 +77,9 @@ class Timing:
 
 # bench: title, cases, largest time step
 DECKS = {
-    # The hysteresis decks take steps of up to 3 ns, where hyst_codes needs a quarter fewer
-    # time points than at 2 ns and reads the same loops within 0.003 mV at the five corners.
+    # The hysteresis decks and the model's codes deck take steps of up to 3 ns, where
+    # hyst_codes needs a quarter fewer time points than at 2 ns and reads the same loops
+    # within 0.003 mV at the five corners.
     # Longer steps stopped with "timestep too small" at the onset of a code-11 flip, never
     # at another code: 4.5 ns at ss_cold in both decks, 5 and 6 ns in hyst_codes at up to
     # three corners. 3.5 and 4 ns ran through at all five, so 3 ns keeps some room.
