@@ -259,9 +259,10 @@ pre12 extracted, typical, signoff run (hyst_codes bench). The specification's li
 hysteresis apply at vdda/2, and the project holds the code-11 hysteresis at the widest of the
 three common modes to 1.5 times the narrowest (hys_spread) at every corner. Near either rail
 one input pair is off, and pre1 hands its tail to the other pair (three times near 0 V, twice
-near vdda), so the first stage keeps most of its gain. The hyst_codes bench ramps twice as
-fast as hyst_mid to save CPU time, so its loops read up to about 0.3 mV wider at code 00 and
-about 0.6 mV wider at code 11 (design note "Fine ramps that started past the trip point").
+near vdda), so the first stage keeps most of its gain. The hyst_codes and hyst_mid benches
+ramp at 3.7 mV/us to save CPU time, so their loops read up to about 0.3 mV wider at code 00
+and about 0.6 mV wider at code 11 than a standing input would give (design note "Fine ramps
+that started past the trip point").
 
 .. image:: hysteresis_codes.png
 

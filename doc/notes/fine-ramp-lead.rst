@@ -28,9 +28,12 @@ The benches now guard against it, and the leads cover the lag:
   at the corners that were checked.
 - Code 00 decides within a few nanoseconds, so its coarse loop takes 1 us in place of
   5 us. That saves about a quarter of the offset, delay, decide and function transients.
-  hyst_mid keeps 5 us at code 00. It holds code 00 to 3 mV, and a slip that leaves about
-  10 mV of hysteresis at code 00 lags like code 01 on a 1 us loop, so the guard refused it
-  (the planted fault pre2_x1_switch_on_c0 at ss_cold) where hys00 must read and fail it.
+  hyst_mid takes 2.5 us at code 00, the rate of a code-01 loop. It holds code 00 to 3 mV,
+  and a slip that leaves about 10 mV of hysteresis at code 00 lags like code 01 on a 1 us
+  loop, so the guard refused it (the planted fault pre2_x1_switch_on_c0 at ss_cold) where
+  hys00 must read and fail it. On 2.5 us loops that slip, 7.5 to 12.5 mV at the five
+  corners on the schematic, lagged by 1.3 to 1.5 mV, so its fine ramps still started
+  3.5 mV or more before the trip point.
 
 With these changes hyst_mid reads 62.85 mV at code 11 at tt (``signoff sim
 signoff/radial_trip.toml hyst_mid --corner tt``, pre12 extracted), and code 00 reads
@@ -102,3 +105,9 @@ The hyst_codes and decide benches ramp at 3.67 mV/us, for the same CPU reason. d
 only loop centres. The hyst_codes loops read up to about 0.3 mV wide at code 00 and about
 0.6 mV wide at code 11. Code 11 has only been read at two rates, so the code-11 estimate
 above may be low for the same reason.
+
+hyst_mid now ramps at the pace of hyst_codes as well, to save CPU time. Its loops read
+0.08 to 0.10 mV wider at code 00 and about 0.3 mV wider at code 11 than on the 3 us ramps,
+and agree with the vdda/2 loops of hyst_codes within 0.0005 mV (``signoff sim
+signoff/radial_trip.toml hyst_mid hyst_codes``, five corners, pre12 extracted with its
+fingers merged).

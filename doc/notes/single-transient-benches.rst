@@ -36,3 +36,11 @@ small" at ff_cold. It now powers on from a supply step with uic as well, and its
 2 us later. It then read 68.8, 66.4 and 73.9 mV at tt, ss_hot and ff_cold, where the
 operating-point deck had read 68.9, 66.8 and 74.0 mV on the drawing just before the cascodes
 were widened.
+
+Steps were later lengthened to save CPU time, bench by bench, comparing every figure at the
+five corners. The hysteresis decks and the model's codes deck take up to 3 ns. At 4.5 ns and
+longer a code-11 flip stopped with "timestep too small" again at one to three corners, and
+3.5 and 4 ns ran through, so 3 ns keeps some room. The delay, decide and function decks work
+at code 00 with steps and a square wave, whose every input edge is a breakpoint, and they take
+up to 10 ns. They read the same delays within 0.001 ns and the same decisions as at 1 and
+2 ns at all five corners.
