@@ -89,7 +89,7 @@ DECKS = {
                    [Case(place, code) for place in COMMON_MODES for code in range(4)], "3n"),
     # The offset deck powers on at vdda/2 as before, then reads 0.1 V and vdda - 0.1 V. Its
     # steps of up to 10 ns cost half the CPU time of 2 ns. Steps of 100 ns stopped 4 of 60
-    # samples at ss_cold with "timestep too small" at ibias.
+    # samples at ss_cold with "timestep too small" (named at ibias, the third unknown).
     "offset": ("untrimmed offset, code 00 loop centre at three common modes",
                [Case(place, 0) for place in ("mid", "low", "high")], "10n"),
     # Code 00 with steps or a square wave: every input edge is a breakpoint, after which the

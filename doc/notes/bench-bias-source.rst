@@ -27,3 +27,7 @@ nan, starting at ibias. A ``.nodeset`` of ibias at vdd - 1.4 V let both converge
 stopped pre12's own trip bench at node o2n, and once pre12's routing changed it stopped three
 other offset samples. The offset deck now starts from a supply step with no operating point
 (design note "Trip-point benches as one transient").
+
+ngspice names the first unknown whose Newton update failed, and ibias is unknown 3 of every
+deck, so "at ibias" in the messages above says where the list starts, not where the trouble
+was (design note "Bench supply at power-on").

@@ -44,3 +44,7 @@ longer a code-11 flip stopped with "timestep too small" again at one to three co
 at code 00 with steps and a square wave, whose every input edge is a breakpoint, and they take
 up to 10 ns. They read the same delays within 0.001 ns and the same decisions as at 1 and
 2 ns at all five corners.
+
+The stops reported "at ibias" in this note had gone to NaN everywhere. ibias comes early in
+ngspice's list of unknowns, so it is named first whatever node ran away (design note "Bench
+supply at power-on").
