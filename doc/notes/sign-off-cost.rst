@@ -1,0 +1,88 @@
+What the sign-off costs, and the levers that cut it
+===================================================
+
+CI must run on a machine with two cores that is half as fast as this one, inside its
+120 minutes, and the enable and the whole macro will add about half again. So the same
+sign-off had to fall to at most 0.4 of the CPU time that it took before (aim 0.3), with
+every row, corner, mismatch sample and planted fault kept. Each lever below was judged bench
+by bench, old against new on the same corners and samples, and kept only where every figure
+that a row judges moved by at most a tenth of its margin, or by no more than the bench's own
+resolution where that is larger. ``make ci-cost`` reads the CPU time of each bench from a
+finished run, and ``runs/ci-cost`` holds the run before these levers and the run after them,
+both on this machine, with every row's figures side by side.
+
+Levers kept
+-----------
+
+pre12 is simulated from its extraction with the fingers merged (``make merged``,
+``layout/merge_fingers.py``). Magic writes one MOS instance a finger, 296 of them where the
+schematic has 51 lines. The merge joins fingers that share all four nets, model, length and
+finger width into one device with the summed width, ng the finger count and the summed
+junction areas and perimeters, which is the schematic's own form. Each merged device draws
+its mismatch once for its whole area, as the schematic's device does, and every capacitor of
+the extraction is kept. The 10 shorted dummies are dropped, which leaves 49 devices. The
+offset deck at tt ran 2.4 times faster. At tt without mismatch the delay moved from 9.156 to
+9.183 ns and the code-11 hysteresis from 62.36 to 62.16 mV. Each merged device takes other
+mismatch draws than its fingers did, so a sample's offset is not comparable one to one. Over
+the 30 samples at tt the spread agrees within sampling error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode
+     - Sigma, fingers (mV)
+     - Sigma, merged (mV)
+     - Mean + 3 sigma, fingers (mV)
+     - Mean + 3 sigma, merged (mV)
+   * - vdda/2
+     - 2.07
+     - 2.16
+     - 6.64
+     - 6.97
+   * - 0.1 V
+     - 2.80
+     - 2.66
+     - 8.83
+     - 8.46
+   * - vdda - 0.1 V
+     - 2.65
+     - 2.94
+     - 8.43
+     - 9.67
+
+A sigma from 30 samples is known to about 13%, and the ratio of the two variances lies
+between 0.91 and 1.23, inside the 95% bounds of 0.48 and 2.1.
+
+The merged netlist stopped 5 of the 30 offset samples at ss_cold at power-on. The bench
+supplies now have 0.1 ohm and 100 nF at the pin, which mends that (design note "Bench supply
+at power-on").
+
+The function bench ramps at the pace of hyst_codes and decide, and the controller's clock
+runs at 50 MHz through reset and every step and at 1 MHz over the ramps. The clock's edges
+had cut the time step and took half the bench's CPU time. The testmode sequence runs its
+clock at 50 MHz only while the key and the two commands are shifted, and over each ramp at
+5 MHz for one whole idle frame, so the controller is still seen holding its forced state with
+the clock running. Its largest step went from 5 to 20 ns, and its agree_mv figure moved by
+0.0002 mV at most over samples 1 to 8.
+
+The delay, decide and function decks take steps of up to 10 ns, and the hysteresis decks and
+the model's codes deck up to 3 ns (design note "Trip-point benches as one transient"). hyst_mid
+ramps at the pace of hyst_codes, with a code-00 coarse loop of 2.5 us, which widens its loops
+by 0.08 to 0.10 mV at code 00 and about 0.3 mV at code 11. The margins of hys00 and hys11_tt
+are 2.6 and 17 mV.
+
+The planted fault on x1's switch is judged by hys00_tt, the code-00 row at typical, so it
+costs one hyst_mid run where hys00 reran all five corners. hys00 still holds every corner.
+
+Levers dropped
+--------------
+
+- ngspice's default tolerances (reltol 1e-3, vntol 1e-6, chgtol 1e-14) stopped 6 of 16
+  offset runs, read the delay 0.25 ns short at tt, where a tenth of the delay's margin is
+  0.13 ns, and saved only a fifth on the other benches (design note "Bench supply at
+  power-on").
+- Steps over 4 ns in the hysteresis decks stopped a code-11 flip at one to three corners.
+- Fine ramps of 1 us in hyst_codes saved 9% of its time points and moved its least code
+  rise by 0.29 mV, toward passing.
+- Faster ramps in the testmode sequence saved 3% and doubled the code-00 loop that it reads
+  beside the tester's offset.

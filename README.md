@@ -77,7 +77,7 @@ and 180 CPU-minutes on this 8-core machine, which is about 90 minutes on 2 cores
 | flow_drc | 0 routing violations | 0 | | routed controller |
 | KLayout LVS of pre12 (`make lvs-klayout`) | netlists match | match | | drawn pre12 |
 
-Five planted faults are caught in the same run: pre2's cross pair x1 switched by c0 (hys00),
+Five planted faults are caught in the same run: pre2's cross pair x1 switched by c0 (hys00_tt),
 pre1's rsil loads at half length (hys11_tt and model_hys11_tt), pre1's hand-over from the NMOS
 tail to the PMOS pair left open (hys_spread_tt, the spread at typical), pre12 drawn without substrate ties (the kit's
 DRC), and the key compare without its lowest bit (logic_bench).
@@ -139,8 +139,20 @@ make test     # pre12 through the kit's KLayout LVS, pytest cases, then signoff 
 ```
 
 `.ci/run` installs what the checks need (NumPy and pytest from Debian), checks that the
-tools below are there, runs `make test` and prints `signoff/pending`. `make gds` draws pre12
-into `build/gds/pre12.gds`, and `make test` does that first.
+tools below are there, runs `make test`, prints its own wall time, CPU time and the machine's
+cores, and prints `signoff/pending`. `make gds` draws pre12 into `build/gds/pre12.gds`, and
+`make merged` writes the netlist of pre12 that the whole-circuit benches simulate: Magic's
+extraction (`signoff extract`) with the fingers of each device merged into one multi-finger
+device and every capacitor kept (`layout/merge_fingers.py`, into `build/merged/`). `make test`
+does both first.
+
+CI's cost is held in CPU time on one machine, because machines differ by more than two times
+in speed and CI may get two cores. `make ci-cost` reads the last signoff runs' folders and
+prints each bench's, fault's and check's runs and CPU time, the total and the cores;
+`AGAINST="folders"` adds an older run's cost, the ratio and every row's figures side by side.
+A run's CPU time is read as the span from each tool's command file to the end of its log, which
+is its CPU time only when each run has a core to itself, so the machine must run nothing else.
+`runs/ci-cost` keeps the record.
 
 signoff's own LVS is Magic and Netgen, while the specification names the kit's KLayout LVS.
 `make lvs-klayout` (run by `make test` before the signoff runs) stands in for it. It writes the
@@ -162,8 +174,9 @@ whose output goes under `runs/`:
 | `make model-decisions` | 10,000 random decisions at 10 MHz on the Verilog-A model fitted at tt |
 | `make model-temperature` | hysteresis of each code on the model, fitted at five temperatures from -40 to 105 C |
 
-`make model` compiles the Verilog-A model into `build/model/radial_trip.osdi` with OpenVAF, and
-`make test` does that too.
+These sweeps simulate Magic's extraction of pre12 finger by finger, as their records under
+`runs/` did. `make model` compiles the Verilog-A model into `build/model/radial_trip.osdi` with
+OpenVAF, and `make test` does that too.
 
 `make plots` redraws the datasheet plots from the last `make test`, `runs/delay-sweep`,
 `runs/input-sweep` and `runs/model/hysteresis_temperature.csv` (`OFFSET_RUN=folder` takes
@@ -184,14 +197,14 @@ what is open and why.
 |---|---|
 | `circuits/` | one block a file, and the top `radial_trip.spice` |
 | `model/` | Verilog-A model of the whole comparator |
-| `layout/` | layout script of pre12, and the CDL writer and runner of the kit's KLayout LVS |
+| `layout/` | layout script of pre12, the finger merge of its extraction, and the CDL writer and runner of the kit's KLayout LVS |
 | `benches/` | ngspice decks and their Python posts; the trip-point decks are written by `ramps.py` |
 | `rtl/`, `tb/` | controller, its d_cosim wrapper, testbench and reset test |
 | `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
-| `radial_trip/` | measurement code: trip points, delay, the tester's offset, the model's fit, the netlist reading of the start-up bench and the stress post, and the flow's report reader |
-| `tests/cases/` | pytest cases of the measurement code, the model's fit, the stress post and the flow's report reader |
+| `radial_trip/` | measurement code: trip points, delay, the tester's offset, the model's fit, the netlist reading of the start-up bench and the stress post, the flow's report reader, and the CPU cost reader of signoff runs |
+| `tests/cases/` | pytest cases of the measurement code, the model's fit, the stress post, the flow's report reader, the finger merge and the cost reader |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | locked limits, the configurations of the whole circuit and of pre12, and the pending list |
 | `crossings/`, `sweeps/` | configurations of the crossing runs, the model's temperature runs, the delay sweep and the input sweeps (outside CI) |
 | `doc/` | datasheet, design review table, the controller's place and route, design notes, plots |
-| `runs/` | recorded results of the longer sweeps |
+| `runs/` | recorded results of the longer sweeps, and the CPU cost of CI (`runs/ci-cost`) |
