@@ -71,13 +71,18 @@ def record(deck, folder):
     (folder / "ramps.txt").write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("bench", ["delay_sweep_mid", "delay_sweep_low"])
-def test_sweep_post_finds_each_delay(tmp_path, monkeypatch, capsys, bench):
-    record(BENCHES / f"{bench}.sp", tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run_post(bench, folder, monkeypatch, capsys):
+    """Figures that the post prints for an ideal comparator's record of the bench's deck."""
+    record(BENCHES / f"{bench}.sp", folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     post_ramps.main(bench)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("bench", ["delay_sweep_mid", "delay_sweep_low"])
+def test_sweep_post_finds_each_delay(tmp_path, monkeypatch, capsys, bench):
+    printed = run_post(bench, tmp_path, monkeypatch, capsys)
 
     assert float(printed["trip_up_mv"]) == pytest.approx(UPPER * 1e3, abs=0.06)
     assert float(printed["trip_down_mv"]) == pytest.approx(LOWER * 1e3, abs=0.06)
@@ -118,21 +123,13 @@ def test_delay_deck_keeps_its_single_step():
 
 
 def test_delay_post_keeps_its_figures(tmp_path, monkeypatch, capsys):
-    record(BENCHES / "delay.sp", tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    post_ramps.main("delay")
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_post("delay", tmp_path, monkeypatch, capsys)
     assert set(printed) == {"trip_up_mv", "trip_down_mv", "tpd_rise_ns", "tpd_fall_ns", "tpd_ns"}
     assert float(printed["tpd_ns"]) == pytest.approx(delay_for(10e-3) * 1e9, abs=0.3)
 
 
 def test_offset_post_reads_each_common_mode(tmp_path, monkeypatch, capsys):
-    record(BENCHES / "offset.sp", tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    post_ramps.main("offset")
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_post("offset", tmp_path, monkeypatch, capsys)
 
     assert set(printed) == {"hys00_mv", "centre00_mv", "offset_mv", "hys00_low_mv", "offset_low_mv",
                             "hys00_high_mv", "offset_high_mv"}
@@ -156,11 +153,7 @@ def test_offset_deck_starts_at_vdda_half_and_visits_every_common_mode():
 
 
 def test_hyst_mid_post_reads_both_codes(tmp_path, monkeypatch, capsys):
-    record(BENCHES / "hyst_mid.sp", tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    post_ramps.main("hyst_mid")
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_post("hyst_mid", tmp_path, monkeypatch, capsys)
 
     assert set(printed) == {"hys00_mv", "centre00_mv", "hys11_mv", "centre11_mv"}
     for code in ("00", "11"):
