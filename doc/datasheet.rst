@@ -748,7 +748,7 @@ was caught by the check named.
      - Caught by
    * - pre2_x1_switch_on_c0
      - pre2's cross pair x1 switched by c0 instead of c0b (schematic and drawing)
-     - hys00
+     - hys00_tt, the code-00 hysteresis at typical
    * - pre1_rsil_half_length
      - pre1's rsil loads at half length (schematic and drawing)
      - hys11_tt, and the model's own code-11 hysteresis (model_hys11_tt)

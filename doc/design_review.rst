@@ -186,7 +186,8 @@ it plants and the check that must fail on it.
    * - pre2_x1_switch_on_c0
      - The switches of pre2's cross pair x1 are driven by c0 instead of c0b, in the schematic
        and the drawing, which gives M = 1.3 at code 00.
-     - hys00 (project configuration, whole circuit on the extracted pre12)
+     - hys00_tt, code 00 at typical (project configuration, whole circuit on the extracted
+       pre12)
    * - no_substrate_ties
      - The layout script draws pre12 without its substrate ties.
      - drc (pre12 configuration). The script's own LU.b figure refuses the same drawing
