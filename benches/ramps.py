@@ -389,6 +389,11 @@ def write_deck(bench):
             "vhi0 hyst_in0 0 0",
             "vhi1 hyst_in1 0 0",
             "xctrl clk rst_n sdi hyst_in0 hyst_in1 hyst0 hyst1 swap test_mode vddl 0 ctrl_digital",
+            "",
+            "* The controller's XSPICE devices make ngspice cut trtol from its default of 7 to 1.",
+            "* At 7 the delays read up to 0.025 ns shorter at the five corners, for a quarter less",
+            "* CPU time.",
+            ".option xtrtol=7",
         ]
     else:
         control = [
