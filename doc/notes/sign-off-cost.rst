@@ -71,6 +71,12 @@ ramps at the pace of hyst_codes, with a code-00 coarse loop of 2.5 us, which wid
 by 0.08 to 0.10 mV at code 00 and about 0.3 mV at code 11. The margins of hys00 and hys11_tt
 are 2.6 and 17 mV.
 
+ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which the controller's
+d_cosim brings. The function and testmode decks set it back to 7 (``.option xtrtol=7``),
+which saved about a quarter of their CPU time. The function delays read up to 0.025 ns
+shorter at the five corners, against a tenth of margin of 0.13 ns at ss_hot, and the testmode
+figures moved by 0.0007 mV at most over samples 1 to 8.
+
 The planted fault on x1's switch is judged by hys00_tt, the code-00 row at typical, so it
 costs one hyst_mid run where hys00 reran all five corners. hys00 still holds every corner.
 
@@ -86,3 +92,5 @@ Levers dropped
   rise by 0.29 mV, toward passing.
 - Faster ramps in the testmode sequence saved 3% and doubled the code-00 loop that it reads
   beside the tester's offset.
+- trtol of 7 in the tester_model deck moved the tester's offset on the model from 0.0000 to
+  0.0548 mV, against a limit of 0.1 mV, so that deck keeps ngspice's 1.
