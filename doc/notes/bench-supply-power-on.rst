@@ -41,7 +41,9 @@ NaN) for 100 iterations at every shorter step. Whether a sample stops here depen
 details: rshunt 1e8, 1e9 or 1e10 stopped sample 3, while 1e7, 1e12 and no rshunt ran. A
 1 ns ramp on vdda removed the stop in all 3 samples tried.
 
-Each bench supply is now a source with 0.1 ohm of output resistance and 100 nF at the pin.
+Each bench supply of a deck that powers on from uic (offset, hyst_mid and the model's codes
+deck, ``benches/supply_power_on.spice``) is now a source with 0.1 ohm of output resistance
+and 100 nF at the pin.
 In an operating point it is the plain source, less under 50 uV at iq. Under uic the pins
 start at 0 V with everything else and come up in about 10 ns, long before the 2 us power-on
 lead of the offset deck. The bias source still feeds ibias from the vdda pin. The start-up
@@ -77,3 +79,13 @@ offset run takes 7.0 s against 14.7 s, but delay, decide, hyst_mid and function 
 187 s against 229 s. The defaults also read the delay 0.25 ns short (8.93 against 9.18 ns
 at tt). Using the defaults would need a step ceiling near each regeneration in the decks,
 or a model with voltage limiting.
+
+The decks that start from an operating point keep the ideal sources of
+``benches/supply.spice``. With the pins' network in every deck, the model bench's chain read
+its two poles at 57.6 MHz in place of 67.6 MHz at ff_hot and 65.0 in place of 82.8 MHz at
+ff_cold, and the model's delay error moved from 10.3 to 1.0% and from 7.9 to 9.7% there. The
+chain's small-signal response is taken at d = 0, where the output stage sits at its own
+decision point, and at the fast corners it moved with any small change of the supplies (a
+capacitor on vddl alone moved it, 0.1 ohm alone did not). With the ideal sources back in
+that deck the poles read 67.4 and 82.6 MHz and the delay error 10.4 and 8.0%
+(``signoff sim signoff/radial_trip.toml model --corner ff_hot,ff_cold``).
