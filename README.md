@@ -37,40 +37,42 @@ each corner.
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which runs
-`signoff run signoff/radial_trip.toml` and `signoff run signoff/pre12.toml`. The whole circuit
-runs with pre12 extracted (with wire capacitance) and the other blocks on their schematics.
-Offset and test-mode agreement are over 30 fixed-seed mismatch samples. The noise figure is a
-small-signal `.noise` estimate. The datasheet (`doc/datasheet.rst`) gives every corner. Both
-configurations ended in SIGNOFF PASS, and the whole `.ci/run` took 29.0 minutes of wall time
-and 180 CPU-minutes on this 8-core machine, which is about 90 minutes on 2 cores.
+Figures from the `.ci/run` of 924bc69 on a fresh clone (2026-12-26), which runs
+`signoff run signoff/pre12.toml` and `signoff run signoff/radial_trip.toml`. The whole circuit
+runs with pre12 extracted (with wire capacitance, its fingers merged into multi-finger
+devices) and the other blocks on their schematics. Offset and test-mode agreement are over 30
+fixed-seed mismatch samples. The noise figure is a small-signal `.noise` estimate. The
+datasheet (`doc/datasheet.rst`) gives every corner. Both configurations ended in SIGNOFF PASS.
+The whole `.ci/run` took 7.5 minutes of wall time and 45.4 CPU-minutes on this 8-core machine,
+0.24 of the 192.3 CPU-minutes that the same run of c085684 took here just before
+(`runs/ci-cost`). At half this machine's speed that is about 45 minutes on 2 cores.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 wrong or late decisions | 0 | every corner | pre12 extracted |
-| delay | at most 12 ns | 10.67 ns | ss_hot | pre12 extracted |
-| delay_stretch | at most 6 ns (stretch) | 10.67 ns, missed | ss_hot | pre12 extracted |
+| delay | at most 12 ns | 10.69 ns | ss_hot | pre12 extracted |
+| delay_stretch | at most 6 ns (stretch) | 10.69 ns, missed | ss_hot | pre12 extracted |
 | decide_cm_low, _mid, _high | 0 wrong decisions | 0 | every corner | pre12 extracted |
-| hys00 | below 3 mV | 0.36 mV | ss_hot | pre12 extracted |
-| hys11_tt | 40 to 80 mV | 62.4 mV | tt | pre12 extracted |
-| hys11 | 25 to 130 mV | 56.2 to 73.7 mV | ss_cold to ff_hot | pre12 extracted |
-| hys_rise | at least 1 mV | 7.08 mV | ss_hot | pre12 extracted |
+| hys00, hys00_tt (project row) | below 3 mV | 0.45 mV (0.40 at tt) | ff_hot | pre12 extracted |
+| hys11_tt | 40 to 80 mV | 62.5 mV | tt | pre12 extracted |
+| hys11 | 25 to 130 mV | 56.3 to 73.7 mV | ss_cold to ff_hot | pre12 extracted |
+| hys_rise | at least 1 mV | 7.13 mV | ss_hot | pre12 extracted |
 | hys_spread, hys_spread_tt (project rows) | at most 1.5 | 1.25 (1.22 at tt) | ff_cold | pre12 extracted |
-| offset | within +-15 mV (mean +- 3 sigma) | 7.04 mV | ss_cold, 30 samples | pre12 extracted |
-| offset_low (project row, 0.1 V) | within +-15 mV (mean +- 3 sigma) | 8.83 mV | tt, 30 samples | pre12 extracted |
-| offset_high (project row, vdda - 0.1 V) | within +-15 mV (mean +- 3 sigma) | 8.47 mV | ss_cold, 30 samples | pre12 extracted |
-| noise | at most 250 uV | 111 uV | ss_hot | pre12 extracted |
-| noise_stretch | at most 120 uV (stretch) | 111 uV | ss_hot | pre12 extracted |
-| iq | at most 500 uA | 463 uA | tt | pre12 extracted |
-| testmode | at most 1 mV | 0.0002 mV | tt, 30 samples | pre12 extracted |
+| offset | within +-15 mV (mean +- 3 sigma) | -7.69 mV | ss_cold, 30 samples | pre12 extracted |
+| offset_low (project row, 0.1 V) | within +-15 mV (mean +- 3 sigma) | -8.46 mV | tt, 30 samples | pre12 extracted |
+| offset_high (project row, vdda - 0.1 V) | within +-15 mV (mean +- 3 sigma) | -9.67 mV | tt, 30 samples | pre12 extracted |
+| noise | at most 250 uV | 112 uV | ss_hot | pre12 extracted |
+| noise_stretch | at most 120 uV (stretch) | 112 uV | ss_hot | pre12 extracted |
+| iq | at most 500 uA | 458 uA | tt | pre12 extracted |
+| testmode | at most 1 mV | 0.0004 mV | tt, 30 samples | pre12 extracted |
 | cm_loop | at least 45 degrees | 68.8 degrees | ss_cold | pre12 extracted |
 | startup | at most 10 us | -0.09 us (settled before the ramp ends) | ss_hot | pre12 extracted |
-| model_delay | at most 25 % | 14.5 % | ss_hot | model against pre12 extracted |
-| model_hys11_tt (project row) | 40 to 80 mV | 62.5 mV | tt | model fitted to pre12 extracted |
+| model_delay | at most 25 % | 14.7 % | ss_hot | model against pre12 extracted |
+| model_hys11_tt (project row) | 40 to 80 mV | 62.3 mV | tt | model fitted to pre12 extracted |
 | outstage_loop (project row) | below 100 mV | 13.2 mV | ss_hot | output stage alone, schematic |
 | tester_model_offset (project row) | at most 0.1 mV | 0.0000 mV | tt | model with the controller's RTL |
-| stress_past_rail (project row) | at most 0.1 V past a rail | 0.080 V | ff_cold | pre12 extracted |
-| stress_over_supply (project row) | at most 0.1 V over vdda | 0.080 V | ff_cold | pre12 extracted |
+| stress_past_rail (project row) | at most 0.1 V past a rail | 0.079 V | ff_cold | pre12 extracted |
+| stress_over_supply (project row) | at most 0.1 V over vdda | 0.079 V | ff_cold | pre12 extracted |
 | trip11 (pre12 alone) | 25 to 130 mV | 66.4 to 73.9 mV | ss_hot to ff_cold | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
 | flow_setup, flow_hold | slack at least 0 ns | 12.86 ns setup, 0.095 ns hold | slow and fast Liberty | routed controller |
@@ -81,6 +83,18 @@ Five planted faults are caught in the same run: pre2's cross pair x1 switched by
 pre1's rsil loads at half length (hys11_tt and model_hys11_tt), pre1's hand-over from the NMOS
 tail to the PMOS pair left open (hys_spread_tt, the spread at typical), pre12 drawn without substrate ties (the kit's
 DRC), and the key compare without its lowest bit (logic_bench).
+
+The sign-off costs a quarter of its CPU time of before with every row, corner, sample and
+fault kept. The whole-circuit benches simulate pre12's extraction with the fingers of each
+device merged into one multi-finger device, the controller's clock runs at 50 MHz only where
+it shifts a frame or the comparator decides, the decks take the longest steps that read the
+same figures, and the x1 fault is judged at typical. `runs/ci-cost` has each bench's CPU time
+before and after and every row's figure side by side, and the design note "What the sign-off
+costs, and the levers that cut it" gives each lever and what it moved. Most figures moved by
+under a tenth of their margin. hys00 reads 0.08 to 0.10 mV wider on faster ramps. iq reads
+4.4 uA lower and noise 1.6 to 4.2 uV higher on the merged netlist, more than a tenth of
+their margins (3.7 uA and 0.9 uV for the noise stretch row at ss_hot). The schematic reads
+iq as the merged netlist does (458.1 uA at tt), and the note gives what was traced.
 
 The hand-over restores most of the first stage's gain near the rails. In the CI run before it,
 code 11 read 145 mV at 0.1 V and 109 mV at vdda - 0.1 V against 62.8 mV at vdda/2 (tt), a
