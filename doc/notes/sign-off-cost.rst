@@ -9,7 +9,8 @@ by bench, old against new on the same corners and samples, and kept only where e
 that a row judges moved by at most a tenth of its margin, or by no more than the bench's own
 resolution where that is larger. ``make ci-cost`` reads the CPU time of each bench from a
 finished run, and ``runs/ci-cost`` holds the run before these levers and the run after them,
-both on this machine, with every row's figures side by side.
+both on this machine, with every row's figures side by side. The ``.ci/run`` of c085684 took
+192.3 CPU-minutes here, and the one of 924bc69 45.4, a ratio of 0.24.
 
 Levers kept
 -----------
@@ -52,6 +53,21 @@ the 30 samples at tt the spread agrees within sampling error:
 
 A sigma from 30 samples is known to about 13%, and the ratio of the two variances lies
 between 0.91 and 1.23, inside the 95% bounds of 0.48 and 2.1.
+
+Two figures moved by more than a tenth of their margin on the merged netlist. iq reads
+458.2 uA at tt where the fingers read 462.6 uA, 4.4 uA against a tenth of 3.7 uA. The noise
+reads 1.6 to 4.2 uV higher, 1.8 uV at ss_hot against a tenth of 0.9 uV for the stretch row
+there (the specification's 250 uV row keeps 138 uV of margin). The shorted dummies play no
+part, since a merge that keeps them reads the same. Merging only the PMOS moves iq by
+-5.5 uA and only the NMOS by +1.1 uA, and the PMOS share spreads over every gate net of pre12
+by 0.3 to 1.6 uA each. The largest node moves at tt are the hand-over nodes hn (51 mV) and
+hx (39 mV), which carry no more than leakage at vdda/2, and o1p and o1n (13 mV). A lone hv
+PMOS of ten fingers reads the same current as its fingers apart from 0.3 to 1.1 V of
+gate drive, and 4% less when off (0.371 against 0.387 pA). That alone does not make a 51 mV
+move, and the cause is not traced further. The schematic, which has the same multi-finger
+devices without the wiring, reads 458.1 uA. We kept the merge, because without it the
+sign-off would need about half its old CPU time, and because the schematic reads iq as the
+merged netlist does. The datasheet gives the new figures.
 
 The merged netlist stopped 5 of the 30 offset samples at ss_cold at power-on. The bench
 supplies now have 0.1 ohm and 100 nF at the pin, which mends that (design note "Bench supply
