@@ -13,7 +13,10 @@ model"), and the controller is placed and routed by the stock OpenROAD flow. Eac
 marked as extracted (pre12 extracted, the rest on schematics), schematic (a block alone on
 its schematic), model, RTL or routed, and the run that made it is named beside it. "signoff
 run" means ``signoff run signoff/radial_trip.toml`` in the ``.ci/run`` of 2026-12-25 on a
-fresh clone (the run that ``make test`` makes).
+fresh clone (the run that ``make test`` makes). The main figures and the offset section are
+from the ``.ci/run`` of 924bc69 (2026-12-26), which simulates pre12's extraction with the
+fingers of each device merged (design note "What the sign-off costs, and the levers that cut
+it"); the other sections name their own runs.
 
 Operating conditions
 --------------------
@@ -60,11 +63,11 @@ only.
    * - Propagation delay, worse edge (ns)
      - 12 (stretch 6)
      - extracted
-     - 9.16
-     - 8.62
-     - 10.67
-     - 8.02
-     - 9.89
+     - 9.18
+     - 8.65
+     - 10.69
+     - 8.04
+     - 9.92
    * - Wrong or late decisions, whole circuit with controller
      - 0
      - extracted
@@ -84,27 +87,27 @@ only.
    * - Hysteresis at vdda/2, code 00 (mV)
      - below 3
      - extracted
-     - 0.32
-     - 0.29
-     - 0.36
-     - 0.30
-     - 0.35
+     - 0.40
+     - 0.37
+     - 0.45
+     - 0.38
+     - 0.45
    * - Hysteresis at vdda/2, code 11 (mV)
      - 40 to 80 at tt, 25 to 130
      - extracted
-     - 62.4
-     - 56.2
-     - 59.9
+     - 62.5
+     - 56.3
+     - 60.1
      - 67.6
      - 73.7
    * - Least rise of hysteresis from one code to the next (mV)
      - at least 1
      - extracted
-     - 9.38
-     - 7.37
-     - 7.08
+     - 9.42
+     - 7.41
+     - 7.13
      - 11.4
-     - 10.8
+     - 10.9
    * - Code-11 hysteresis, widest of 0.1 V, vdda/2 and vdda - 0.1 V over the narrowest
      - at most 1.5 (project)
      - extracted
@@ -116,11 +119,11 @@ only.
    * - Input-referred noise, 1 kHz to 100 MHz, .noise estimate (uV rms)
      - 250 (stretch 120)
      - extracted
-     - 89.7
-     - 82.9
-     - 111
-     - 77.5
-     - 106
+     - 91.4
+     - 84.5
+     - 112
+     - 81.6
+     - 107
    * - Phase margin of pre3's common-mode loop (degrees)
      - at least 45
      - extracted
@@ -128,7 +131,7 @@ only.
      - 68.8
      - 72.4
      - 70.1
-     - 73.6
+     - 73.5
    * - Settling after the 1 us supply ramp, from its end (us)
      - 10
      - extracted
@@ -140,7 +143,7 @@ only.
    * - Quiescent current, code 00, logic idle (uA)
      - 500 at tt
      - extracted
-     - 463
+     - 458
      -
      -
      -
@@ -156,15 +159,15 @@ only.
    * - Model delay against the transistors' delay (%)
      - 25
      - model and extracted
-     - 11.4
-     - 12.7
-     - 14.5
-     - 7.87
-     - 10.3
+     - 11.5
+     - 12.9
+     - 14.7
+     - 7.99
+     - 10.4
    * - Model's own code-11 hysteresis at vdda/2 (mV)
      - 40 to 80 at tt
      - model
-     - 62.5
+     - 62.3
      -
      -
      -
@@ -186,7 +189,7 @@ ff_cold, so the figures are negative. With vddl held at 0 for 20 us after vdda, 
 shifter woke at 0 and out was right for a 50 mV input at every corner.
 
 The delay of the 50 mV to 10 mV steps in the whole-circuit bench, at the three common modes
-and with the controller running, is at most 10.69 ns (ss_hot, vdda/2), and 10.57 ns at
+and with the controller running, is at most 10.67 ns (ss_hot, vdda/2), and 10.54 ns at
 0.1 V, where it was 11.2 ns before the hand-over restored the first stage's gain there. The
 design note "Delay of the extracted pre12" tells how the routing of o1 and o2 brought the
 extracted delay from 15.5 ns to about these figures.
@@ -207,35 +210,35 @@ offset at vdda/2, and the project holds the other two to the same 15 mV.
      - ss_cold
    * - Untrimmed offset at vdda/2, code 00, mean (mV)
      -
-     - 0.45
-     - 0.43
+     - -0.50
+     - -0.60
    * - Offset sigma at vdda/2 (mV)
      -
-     - 2.07
-     - 2.20
+     - 2.16
+     - 2.37
    * - Mean -3 sigma and mean +3 sigma at vdda/2 (mV)
      - within +-15
-     - -5.75 and 6.64
-     - -6.18 and 7.04
+     - -6.97 and 5.97
+     - -7.69 and 6.50
    * - Mean and sigma at 0.1 V (mV)
      -
-     - 0.44, 2.80
-     - 0.44, 2.78
+     - -0.47, 2.66
+     - -0.42, 2.59
    * - Mean -3 sigma and mean +3 sigma at 0.1 V (mV)
      - within +-15
-     - -7.95 and 8.83
-     - -7.90 and 8.77
+     - -8.46 and 7.52
+     - -8.19 and 7.34
    * - Mean and sigma at vdda - 0.1 V (mV)
      -
-     - 0.49, 2.65
-     - 0.49, 2.66
+     - -0.85, 2.94
+     - -0.81, 2.95
    * - Mean -3 sigma and mean +3 sigma at vdda - 0.1 V (mV)
      - within +-15
-     - -7.45 and 8.43
-     - -7.49 and 8.47
+     - -9.67 and 7.97
+     - -9.64 and 8.03
    * - Test-mode offset against a direct sweep, worst sample (mV)
      - 1
-     - 0.0002
+     - 0.0004
      -
 
 .. image:: offset_histogram.png
@@ -248,8 +251,10 @@ OFFSET_RUN.
 The folding sinks of pre1 are 20u/2.4u, and the pre2 pair now holds the largest share of the
 offset variance at vdda/2 (design note "Offset contributors and the larger folding sinks"). Near either rail one pair carries
 the input alone, on its boosted tail, and the extra sinks and fold sources of the hand-over
-add their own mismatch, so the sigma there is about 1.3 times that at vdda/2. Every figure
-keeps at least 6 mV of margin. The offset deck ramps at 3.5 mV/us, and its loop centres do
+add their own mismatch, so the sigma there is 1.1 to 1.4 times that at vdda/2. Every figure
+keeps at least 5 mV of margin. Each merged device of pre12 draws its mismatch once, where
+each finger drew its own before, so the samples differ one by one from those of earlier runs
+while the sigmas agree within sampling error. The offset deck ramps at 3.5 mV/us, and its loop centres do
 not move with the ramp rate (design note "Fine ramps that started past the trip point").
 
 Hysteresis against code and common mode
