@@ -280,26 +280,27 @@ that started past the trip point").
      - vdda - 0.1 V (mV)
    * - 00
      - 0.46
-     - 0.41
+     - 0.40
      - 0.44
    * - 01
      - 11.8
-     - 9.78
-     - 11.1
+     - 9.82
+     - 11.2
    * - 10
-     - 34.3
+     - 34.2
      - 28.1
      - 32.2
    * - 11
-     - 76.3
-     - 62.7
-     - 71.7
+     - 76.0
+     - 62.5
+     - 71.5
 
 Before the hand-over, code 11 read 145, 62.8 and 109 mV at the three common modes (tt, CI
 run of the first release).
 
 The crossings that the signoff corners leave out were run by ``make crossings``
-(runs/crossings), with pre12 extracted. At ss, 105 C, 3.0 V with low rsil the code-11
+(runs/crossings), with pre12 extracted finger by finger and the decks as they were before the
+sign-off's cost was cut (design note "What the sign-off costs, and the levers that cut it"). At ss, 105 C, 3.0 V with low rsil the code-11
 hysteresis at vdda/2 is 80.0 mV, and at ff, -40 C, 3.6 V with high rsil it is 51.5 mV, both
 inside 25 to 130 mV. The code-11 spread over the three common modes is 1.20 to 1.25 at the
 four crossings. Code 00 reads 0.48 mV at most. The delay is 10.3 ns at most (ss, 105 C, low
