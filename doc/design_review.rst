@@ -152,6 +152,28 @@ test or run that covers it now. Nothing in the specification was eased for any o
      - make lvs-klayout, run by make test before the signoff runs; it fails unless the kit's
        LVS reports a match. signoff's own gap stays open as the tool row pre12_klayout_lvs in
        signoff/pending.
+   * - R24
+     - The sign-off took 192 CPU-minutes on this machine (c085684), so a machine half as fast
+       with two cores would need over three hours against CI's limit of 120 minutes, before
+       the enable and the whole macro add theirs. Every whole-circuit bench simulated pre12
+       finger by finger (296 MOS where the schematic has 51 lines), the controller's clock cut
+       the time step every 10 ns for the whole of each transient, and the decks stepped by at
+       most 1 to 5 ns.
+     - serious
+     - The whole-circuit benches simulate pre12's extraction with the fingers of each device
+       merged into one multi-finger device that keeps every capacitor and draws its mismatch
+       once (make merged). The function and testmode decks run the clock at 50 MHz only
+       while a frame is shifted or the comparator decides, and with ngspice's trtol of 7. The
+       decks take the longest steps that read the same figures (10 ns for delay, decide and
+       function, 3 ns for the hysteresis and model decks), hyst_mid ramps at the pace of
+       hyst_codes, and the x1 fault is judged by hys00_tt. Each lever was kept where no figure
+       moved by more than a tenth of its margin, except iq and the noise on the merged netlist
+       (design note "What the sign-off costs, and the levers that cut it"). ngspice's default
+       tolerances were tried and dropped (design note "Bench supply at power-on").
+     - make ci-cost reads each bench's CPU time from a finished run. runs/ci-cost holds the
+       .ci/run of c085684 (192.3 CPU-minutes) and of 924bc69 (45.4, a ratio of 0.24) on one
+       machine, with every row's figure side by side. .ci/run prints its own wall time, CPU
+       time and cores.
    * - S1
      - In test mode the exit frame 8'hA9 followed by idle-high sdi leaves 10100111 in the
        shift register two clocks later, which is the key, so the controller re-enters test
