@@ -1,10 +1,16 @@
 """Cases for the tester's offset procedure."""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from radial_trip.measure import MeasureError, loop, trip_points
 from radial_trip import tester
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import post_testmode  # noqa: E402
 
 VDD = 3.3
 MV = 1e-3
@@ -108,3 +114,18 @@ def test_records_must_be_pairs():
     ramp = rising_ramp()
     with pytest.raises(MeasureError, match=r"\(x, out\) pair"):
         tester.tester_offset_from_records((ramp,), (ramp, ramp), VDD / 2)
+
+
+def test_idle_frame_needs_a_running_clock_and_a_still_sdi():
+    time = np.linspace(0, 1.6e-6, 1601)
+    clock = ((time % 200e-9) < 100e-9) * 1.2
+    record = {"v(clk)": clock, "v(sdi)": np.full_like(time, 1.2)}
+    post_testmode.expect_idle_frame(record, 1.2, "swap0")
+
+    stopped = dict(record, **{"v(clk)": np.where(time < 0.8e-6, clock, 0.0)})
+    with pytest.raises(MeasureError, match="fewer than the 8"):
+        post_testmode.expect_idle_frame(stopped, 1.2, "swap0")
+
+    toggled = dict(record, **{"v(sdi)": np.where(time < 1e-6, 1.2, 0.0)})
+    with pytest.raises(MeasureError, match="sdi changes"):
+        post_testmode.expect_idle_frame(toggled, 1.2, "swap1")
