@@ -146,9 +146,9 @@ CONTROL_NODES = ("v(xdut.c0)", "v(xdut.c1)", "v(xdut.s)", "v(test_mode)")
 # (schematic, 7.5 to 12.5 mV at the five corners, and 12 to 18 mV with x1 made wider) the
 # coarse trip points lagged by 1.3 to 1.5 mV, so each fine ramp started at least 3.5 mV
 # before its trip point. A 1 us loop lagged past the guard there.
-# The model, hyst_codes, hyst_mid and function benches ramp twice as fast as the others to save CPU
-# time, and each trip point then lags by up to 0.15 mV at code 00 and about 0.3 mV at code
-# 11, which widens a loop by twice that. The rows that they feed (hys_rise, hys_spread,
+# The model, hyst_codes, hyst_mid and function benches ramp twice as fast as the others to
+# save CPU time, and each trip point then lags by up to 0.15 mV at code 00 and about 0.3 mV
+# at code 11, which widens a loop by twice that. The rows that they feed (hys_rise, hys_spread,
 # hys00, hys11 and the model's fit) keep far more margin. The offset and decide benches use
 # only loop centres, where the lags of the two edges cancel (design note "Fine ramps that
 # started past the trip point"). The function bench builds its steps on trip points that

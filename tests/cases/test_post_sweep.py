@@ -170,3 +170,18 @@ def test_hyst_mid_code_00_loop_keeps_its_own_time():
     assert ramps.coarse_time(case, 3e-6) == 3e-6
     assert ramps.coarse_time(case) == ramps.COARSE_TIME[0]
     assert ramps.coarse_time(ramps.Case("mid", 2), {0: 2e-6}) == ramps.COARSE
+
+
+def test_function_clock_is_fast_through_reset_and_steps_only():
+    timings = ramps.bench_schedule("function")
+    stop = timings[-1].end + ramps.MOVE
+    edges = np.array(ramps.clock_edges(timings, stop))
+    assert np.all(np.diff(edges) > 0)
+    fast = [(0.0, timings[0].coarse)] + [(timing.fine_end, timing.end) for timing in timings]
+    for begin, end in fast:
+        inside = edges[(edges >= begin) & (edges < end)]
+        assert np.allclose(np.diff(inside), ramps.CLOCK)
+        assert inside[0] - begin <= ramps.CLOCK
+    slow = edges[~np.any([(edges >= begin) & (edges < end) for begin, end in fast], axis=0)]
+    assert slow.size
+    assert np.all(np.diff(edges) <= ramps.SLOW_CLOCK + 1e-15)
