@@ -171,8 +171,8 @@ test or run that covers it now. Nothing in the specification was eased for any o
        (design note "What the sign-off costs, and the levers that cut it"). ngspice's default
        tolerances were tried and dropped (design note "Bench supply at power-on").
      - make ci-cost reads each bench's CPU time from a finished run. runs/ci-cost holds the
-       .ci/run of c085684 (192.3 CPU-minutes) and of 924bc69 (45.4, a ratio of 0.24) on one
-       machine, with every row's figure side by side. .ci/run prints its own wall time, CPU
+       .ci/run of c085684 (192.3 CPU-minutes) and of 924bc69 and 5932e46 (45.4 and 52.0,
+       ratios of 0.24 and 0.27) on one machine, with every row's figure side by side. .ci/run prints its own wall time, CPU
        time and cores.
    * - S1
      - In test mode the exit frame 8'hA9 followed by idle-high sdi leaves 10100111 in the

@@ -10,7 +10,8 @@ that a row judges moved by at most a tenth of its margin, or by no more than the
 resolution where that is larger. ``make ci-cost`` reads the CPU time of each bench from a
 finished run, and ``runs/ci-cost`` holds the run before these levers and the run after them,
 both on this machine, with every row's figures side by side. The ``.ci/run`` of c085684 took
-192.3 CPU-minutes here, and the one of 924bc69 45.4, a ratio of 0.24.
+192.3 CPU-minutes here, and those of 924bc69 and 5932e46, with the same benches, 45.4 and
+52.0, ratios of 0.24 and 0.27.
 
 Levers kept
 -----------

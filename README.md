@@ -45,7 +45,9 @@ fixed-seed mismatch samples. The noise figure is a small-signal `.noise` estimat
 datasheet (`doc/datasheet.rst`) gives every corner. Both configurations ended in SIGNOFF PASS.
 The whole `.ci/run` took 7.5 minutes of wall time and 45.4 CPU-minutes on this 8-core machine,
 0.24 of the 192.3 CPU-minutes that the same run of c085684 took here just before
-(`runs/ci-cost`). At half this machine's speed that is about 45 minutes on 2 cores.
+(`runs/ci-cost`). A second run, of 5932e46 with the same benches, read every figure the same
+and took 8.4 minutes and 52.0 CPU-minutes (0.27), so a run's CPU time varies by about 15% on
+this machine. At half this machine's speed that is about 50 minutes on 2 cores.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
