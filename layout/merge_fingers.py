@@ -6,86 +6,60 @@ with the summed width, ng the finger count and the summed junction areas and per
 which is the form of the schematic. Each merged device then takes one mismatch draw for
 its whole area, as the schematic's own device does; merging with m would give every copy
 the same draw. Devices with all four terminals on one net carry no current and no charge,
-so they are dropped. Capacitors, resistors and every other line pass unchanged.
+so they are dropped. Capacitors, resistors and every other element pass unchanged.
 
 python3 layout/merge_fingers.py EXTRACTED MERGED
 """
 import argparse
-import re
 import sys
 from pathlib import Path
 
-MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+from cdl import MOS_MODELS, NetlistError, logical_lines, spice_number, split_params
+
 JUNCTION = ("ad", "as", "pd", "ps")
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
-
-
-class MergeError(Exception):
-    pass
-
-
-def number(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise MergeError(f"{where}: {text!r} is no number")
-    value, suffix = match.groups()
-    return float(value) * SCALE.get((suffix or "").lower(), 1.0)
 
 
 def mos_line(words, where):
     """Nets (d, g, s, b), model and parameters of one MOS instance line."""
-    if len(words) < 6:
-        raise MergeError(f"{where}: a MOS line needs four nets and a model")
-    name, drain, gate, source, bulk, model = words[:6]
-    params = {}
-    for word in words[6:]:
-        if "=" not in word:
-            raise MergeError(f"{where}: {word!r} follows the model and is no parameter")
-        key, value = word.split("=", 1)
-        params[key.lower()] = value
+    positional, params = split_params(words, where)
+    if len(positional) != 6:
+        raise NetlistError(f"{where}: a MOS line needs a name, four nets and a model")
+    name, drain, gate, source, bulk, model = positional
     for key in ("w", "l"):
         if key not in params:
-            raise MergeError(f"{where}: {name} has no {key}")
+            raise NetlistError(f"{where}: {name} has no {key}")
     if params.get("ng", "1") not in ("1", "1.0"):
-        raise MergeError(f"{where}: {name} has ng={params['ng']}, and only single fingers are merged")
+        raise NetlistError(f"{where}: {name} has ng={params['ng']}, and only single fingers are merged")
     if params.get("m", "1") not in ("1", "1.0"):
-        raise MergeError(f"{where}: {name} has m={params['m']}")
+        raise NetlistError(f"{where}: {name} has m={params['m']}")
     return name, (drain, gate, source, bulk), model.lower(), params
+
+
+def number(text, where):
+    try:
+        return spice_number(text)
+    except NetlistError as error:
+        raise NetlistError(f"{where}: {error}") from None
 
 
 def fmt(value):
     return f"{value:.6g}"
 
 
-def merge(text, source_name="netlist"):
+def merge(path):
     """Text of the merged netlist, and (fingers read, devices written, dummies dropped)."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise MergeError(f"{source_name}: a continuation opens the file")
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-
     groups = {}
     order = []
     kept = []
     fingers = dropped = 0
     inside = False
-    for number_, line in enumerate(lines, 1):
-        where = f"{source_name} line {number_}"
+    for line_number, line in logical_lines(path):
+        where = f"{path}:{line_number}"
         words = line.split()
-        if not words:
-            kept.append(("line", line))
-            continue
         head = words[0].lower()
         if head == ".subckt":
             if inside:
-                raise MergeError(f"{where}: nested .subckt")
+                raise NetlistError(f"{where}: nested .subckt")
             inside = True
         elif head == ".ends":
             kept.append(("devices", None))
@@ -115,14 +89,14 @@ def merge(text, source_name="netlist"):
                 if key_ in ("w", "l", "ng", "m", *JUNCTION):
                     continue
                 if group["rest"].setdefault(key_, value) != value:
-                    raise MergeError(f"{where}: {name} has {key_}={value}, its group {group['rest'][key_]}")
+                    raise NetlistError(f"{where}: {name} has {key_}={value}, its group {group['rest'][key_]}")
             continue
         kept.append(("line", line))
 
     if inside:
-        raise MergeError(f"{source_name}: .subckt is never closed")
+        raise NetlistError(f"{path}: .subckt is never closed")
     if not any(kind == "devices" for kind, _ in kept):
-        raise MergeError(f"{source_name}: no .ends to write the devices before")
+        raise NetlistError(f"{path}: no .ends to write the devices before")
 
     devices = []
     for index, key in enumerate(order):
@@ -158,9 +132,8 @@ def main(argv=None):
     parser.add_argument("merged")
     args = parser.parse_args(argv)
     try:
-        text, (fingers, devices, dropped) = merge(
-            Path(args.extracted).read_text(encoding="utf-8"), args.extracted)
-    except (OSError, MergeError) as error:
+        text, (fingers, devices, dropped) = merge(args.extracted)
+    except NetlistError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     if not devices:

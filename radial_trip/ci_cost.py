@@ -41,10 +41,6 @@ class Cost:
     def seconds(self):
         return sum(group.seconds for group in self.groups.values())
 
-    @property
-    def wall(self):
-        return max(0.0, self.last - self.first)
-
 
 def group_of(parts):
     """Bench, fault or check that a tool run belongs to, from its path in the run folder."""

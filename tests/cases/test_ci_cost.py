@@ -49,7 +49,7 @@ def test_groups_and_total(tmp_path):
     assert groups["fault x1_on_c0"].seconds == pytest.approx(120.0)
     assert groups["check drc"].seconds == pytest.approx(6.0)
     assert cost.seconds == pytest.approx(487.0)
-    assert cost.wall == pytest.approx(330.0)
+    assert cost.last - cost.first == pytest.approx(330.0)
 
 
 def test_table_and_ratio(tmp_path, capsys):

@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1] / "layout"))
 
 import merge_fingers  # noqa: E402
-from merge_fingers import MergeError  # noqa: E402
+from cdl import NetlistError  # noqa: E402
 
 SMALL = HERE / "merge_small_extracted.spice"
 
@@ -23,8 +23,14 @@ def devices(text):
     return found
 
 
+def refused(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return merge_fingers.merge(path)
+
+
 def test_small_cell():
-    text, counts = merge_fingers.merge(SMALL.read_text(), "small")
+    text, counts = merge_fingers.merge(SMALL)
     assert counts == (7, 4, 1)
     merged = devices(text)
 
@@ -48,7 +54,7 @@ def test_small_cell():
 
 
 def test_passes_other_lines():
-    text, _ = merge_fingers.merge(SMALL.read_text(), "small")
+    text, _ = merge_fingers.merge(SMALL)
     lines = text.splitlines()
     assert "X7 net_1 net_2 vss rsil l=35.625u w=0.5u" in lines
     assert "Cw0 out inp 2.1e-16" in lines
@@ -56,17 +62,17 @@ def test_passes_other_lines():
     assert not any(line.startswith("X3 ") for line in lines)
 
 
-def test_refuses_what_it_cannot_merge():
-    with pytest.raises(MergeError, match="only single fingers"):
-        merge_fingers.merge(".subckt a d g s b\nX0 d g s b sg13_hv_nmos w=2u l=1u ng=2\n.ends a\n")
-    with pytest.raises(MergeError, match="m=2"):
-        merge_fingers.merge(".subckt a d g s b\nX0 d g s b sg13_hv_nmos w=2u l=1u m=2\n.ends a\n")
-    with pytest.raises(MergeError, match="no w"):
-        merge_fingers.merge(".subckt a d g s b\nX0 d g s b sg13_hv_nmos l=1u\n.ends a\n")
-    with pytest.raises(MergeError, match="never closed"):
-        merge_fingers.merge(".subckt a d g s b\nX0 d g s b sg13_hv_nmos w=1u l=1u\n")
-    with pytest.raises(MergeError, match="no number"):
-        merge_fingers.merge(".subckt a d g s b\nX0 d g s b sg13_hv_nmos w=wide l=1u\n.ends a\n")
+def test_refuses_what_it_cannot_merge(tmp_path):
+    cases = {
+        "only single fingers": ".subckt a d g s b\nX0 d g s b sg13_hv_nmos w=2u l=1u ng=2\n.ends a\n",
+        "m=2": ".subckt a d g s b\nX0 d g s b sg13_hv_nmos w=2u l=1u m=2\n.ends a\n",
+        "no w": ".subckt a d g s b\nX0 d g s b sg13_hv_nmos l=1u\n.ends a\n",
+        "never closed": ".subckt a d g s b\nX0 d g s b sg13_hv_nmos w=1u l=1u\n",
+        "not a number": ".subckt a d g s b\nX0 d g s b sg13_hv_nmos w=wide l=1u\n.ends a\n",
+    }
+    for message, text in cases.items():
+        with pytest.raises(NetlistError, match=message):
+            refused(tmp_path, text)
 
 
 def test_command_line(tmp_path):
