@@ -5,6 +5,7 @@ Radial-trip supply current against input common mode, code 00, logic idle, input
 xbh0 hyst0 0 vddl 0 sg13g2_buf_1
 xbh1 hyst1 0 vddl 0 sg13g2_buf_1
 xbsw swap 0 vddl 0 sg13g2_buf_1
+xben en vddl vddl 0 sg13g2_buf_1
 
 * common mode in 17 levels of 1 us from 0.1 V to vdda - 0.1 V, each side through 1 kohm
 bcm cmn 0 v = 0.1 + (vdd - 0.2)/16*min(floor(time/1u), 16)
@@ -14,7 +15,7 @@ en srcn cmn d 0 -0.5
 rsp srcp inp 1k
 rsn srcn inn 1k
 
-xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
+xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 cload out 0 200f
 
 .control

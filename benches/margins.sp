@@ -6,6 +6,7 @@ Radial-trip saturation margins of the current sources, cascodes and tails at inp
 xbh0 hyst0 0 vddl 0 sg13g2_buf_1
 xbh1 hyst1 0 vddl 0 sg13g2_buf_1
 xbsw swap 0 vddl 0 sg13g2_buf_1
+xben en vddl vddl 0 sg13g2_buf_1
 
 * 50 mV either side at a common mode of 0 V, then of vdda, each side through 1 kohm
 vcm cmn 0 pwl(0 0 4u 0 5u {vdd})
@@ -15,7 +16,7 @@ en srcn cmn d 0 -0.5
 rsp srcp inp 1k
 rsn srcn inn 1k
 
-xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
+xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 cload out 0 200f
 
 .control

@@ -20,7 +20,7 @@ BENCHES = ROOT / "benches"
 TOP = ROOT / "circuits" / "radial_trip.spice"
 SOURCE = ROOT / "model" / "radial_trip.va"
 CARD = "radial_trip_fit"
-DUT = "xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip"
+DUT = "xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip"
 
 # the chain's large steps, and the output stage's own sweep
 STEP_RISE = (200e-9, 350e-9)
@@ -50,7 +50,7 @@ def write_deck(name, source, header, netlist, card=None, osdi=None, params=""):
                 continue
             line = f".include {(BENCHES / target).resolve()}"
         elif card is not None and line.strip() == DUT:
-            line = f"ndut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out {CARD}\n{card}"
+            line = f"ndut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out {CARD}\n{card}"
         elif osdi is not None and line.strip().lower() == ".control":
             readback = " ".join(f"@{CARD}[{key}]" for key in fit.PARAMETERS)
             line = f".control\npre_osdi {osdi}\nprint {readback}"

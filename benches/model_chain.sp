@@ -6,6 +6,7 @@ Radial-trip preamplifier chain for the model's fit, code 00 at vdda/2
 xbh0 hyst0 0 vddl 0 sg13g2_buf_1
 xbh1 hyst1 0 vddl 0 sg13g2_buf_1
 xbsw swap 0 vddl 0 sg13g2_buf_1
+xben en vddl vddl 0 sg13g2_buf_1
 
 * input d about vdda/2, each side through 1 kohm, with a large step each way
 vd d 0 dc 0 ac 1 pwl(0 0 50n 0 50.1n -100m 200n -100m 200.1n 100m 350n 100m 350.1n -100m)
@@ -15,7 +16,7 @@ en srcn cmn d 0 -0.5
 rsp srcp inp 1k
 rsn srcn inn 1k
 
-xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
+xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 cload out 0 200f
 
 .control

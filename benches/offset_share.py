@@ -87,13 +87,14 @@ def deck(corner, seed, cells, window):
 vh0 hyst0 0 0
 vh1 hyst1 0 0
 vsw swap 0 0
+ven en 0 {vddl}
 vcm cmn 0 {{vdd/2}}
 vd d 0 0
 ep srcp cmn d 0 0.5
 en srcn cmn d 0 -0.5
 rsp srcp inp 1k
 rsn srcn inn 1k
-xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
+xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 
 .control
 set num_threads=1

@@ -389,6 +389,7 @@ def write_deck(bench):
             "vhi0 hyst_in0 0 0",
             "vhi1 hyst_in1 0 0",
             "xctrl clk rst_n sdi hyst_in0 hyst_in1 hyst0 hyst1 swap test_mode vddl 0 ctrl_digital",
+            "xben en vddl vddl 0 sg13g2_buf_1",
             "",
             "* The controller's XSPICE devices make ngspice cut trtol from its default of 7 to 1.",
             "* At 7 the delays read up to 0.025 ns shorter at the five corners, for a quarter less",
@@ -403,6 +404,7 @@ def write_deck(bench):
             "xbh0 hyst0 h0in vddl 0 sg13g2_buf_1",
             "xbh1 hyst1 h1in vddl 0 sg13g2_buf_1",
             "xbsw swap 0 vddl 0 sg13g2_buf_1",
+            "xben en vddl vddl 0 sg13g2_buf_1",
         ]
     recorded = "v(d) v(out)" + "".join(f" {node}" for node in CONTROL_NODES) * controlled
 
@@ -450,7 +452,7 @@ def write_deck(bench):
         "rsp srcp inp 1k",
         "rsn srcn inn 1k",
         "",
-        "xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip",
+        "xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip",
         "cload out 0 200f",
         "",
         ".control",

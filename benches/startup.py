@@ -41,7 +41,7 @@ def tail_devices(netlist_paths):
     subcircuits, _top = read_netlist(netlist_paths)
     if "radial_trip" not in subcircuits:
         raise SystemExit("startup: no radial_trip subcircuit in the netlist")
-    top_ports = "vdda 0 vddl ibias inp inn hyst1 hyst0 swap out".split()
+    top_ports = "vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out".split()
     devices = [leaf for leaf in flatten(subcircuits, [("xdut", top_ports, "radial_trip")])
                if leaf[1] in MOS]
     if not devices:

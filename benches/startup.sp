@@ -11,6 +11,7 @@ cpin ibias 0 1p
 xbh0 hyst0 0 vddl 0 sg13g2_buf_1
 xbh1 hyst1 0 vddl 0 sg13g2_buf_1
 xbsw swap 0 vddl 0 sg13g2_buf_1
+xben en vddl vddl 0 sg13g2_buf_1
 
 * 50 mV input at vdda/2 through 1 kohm
 ecm cm 0 vdda 0 0.5
@@ -19,7 +20,7 @@ vdn srcn cm -25m
 rsp srcp inp 1k
 rsn srcn inn 1k
 
-xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
+xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 cload out 0 200f
 
 * The tail currents are saved by the .save lines that benches/startup.py adds, because

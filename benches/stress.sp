@@ -9,6 +9,7 @@ vsw swin 0 pulse(0 {vddl} 1u 1n 1n 1u 2u)
 xbh0 hyst0 h0in vddl 0 sg13g2_buf_1
 xbh1 hyst1 h1in vddl 0 sg13g2_buf_1
 xbsw swap swin vddl 0 sg13g2_buf_1
+xben en vddl vddl 0 sg13g2_buf_1
 
 * the inputs sweep rail to rail and back with a 300 mV square on top
 vcm cmn 0 pwl(0 0.15 2u {vdd-0.15} 4u 0.15)
@@ -18,7 +19,7 @@ en srcn cmn d 0 -0.5
 rsp srcp inp 1k
 rsn srcn inn 1k
 
-xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
+xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 cload out 0 200f
 
 .control

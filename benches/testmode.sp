@@ -5,7 +5,8 @@ Radial-trip test-mode offset against a direct trip-point sweep
 
 .include tester_sequence.spice
 
-xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip
+xben en vddl vddl 0 sg13g2_buf_1
+xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 cload out 0 200f
 
 * The controller's XSPICE devices make ngspice cut trtol from its default of 7 to 1. At 7

@@ -1,5 +1,5 @@
 * Radial-trip comparator core
-.subckt radial_trip vdda vssa vddl ibias inp inn hyst1 hyst0 swap out
+.subckt radial_trip vdda vssa vddl ibias inp inn hyst1 hyst0 swap en out
 
 * bias
 xbias ibias nbias nsw ncas pbias psw pcas vdda vssa bias
@@ -11,6 +11,7 @@ xls1 hyst1 c1 c1b vddl vdda vssa lshift
 * channels of the swap gates into inp and inn, which 1 kohm at the source let
 * rise 0.18 V past vdda.
 xlss swap s sb vddl vdda vssa lshift wn_out=0.5u ln_out=1.5u wp_out=1u lp_out=1.5u
+xlse en e eb vddl vdda vssa lshift
 
 * signal path
 xswap inp inn s sb vp vn vdda vssa swap

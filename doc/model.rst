@@ -109,7 +109,7 @@ place it as an N device with a model card. The model bench leaves the card that 
 
 .. code-block:: spice
 
-   ndut vdda 0 vddl ibias inp inn hyst1 hyst0 swap out radial_trip_fit
+   ndut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip_fit
    .include radial_trip_fit.lib
    .control
    pre_osdi build/model/radial_trip.osdi

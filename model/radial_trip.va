@@ -2,9 +2,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, out);
-    inout vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, out;
-    electrical vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, out;
+module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, en, out);
+    inout vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, en, out;
+    electrical vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, en, out;
     electrical first, second, slewed, state, decision;
 
     parameter real gain = 100 from (0:inf);
