@@ -19,6 +19,8 @@ module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, 
     parameter real swing = 1.0 from (0:inf);
     parameter real tout = 3e-9 from (0:inf);
     parameter real rout = 100 from (0:inf);
+    parameter real iq = 450e-6 from [0:inf);
+    parameter real istandby = 50e-12 from [0:inf);
 
     // slew is a Verilog-AMS keyword, so the simulator's name for slew_rate is an escaped
     // alias. OpenVAF drops the last character of an escaped name, so \slewx reaches
@@ -33,13 +35,14 @@ module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, 
     localparam real state_knee = 1e-3;
     localparam real state_time = 20e-12;
 
-    real bit0, bit1, crossed, sign, hysteresis, drive, level;
+    real bit0, bit1, crossed, enabled, sign, hysteresis, drive, level;
 
     analog begin
-        // code and swap, decoded about vddl/2
+        // code, swap and enable, decoded about vddl/2
         bit0 = 0.5 * (1 + tanh((V(hyst0, vssa) - V(vddl, vssa) / 2) / logic_width));
         bit1 = 0.5 * (1 + tanh((V(hyst1, vssa) - V(vddl, vssa) / 2) / logic_width));
         crossed = 0.5 * (1 + tanh((V(swap, vssa) - V(vddl, vssa) / 2) / logic_width));
+        enabled = 0.5 * (1 + tanh((V(en, vssa) - V(vddl, vssa) / 2) / logic_width));
         sign = 1 - 2 * crossed;
         hysteresis = (1 - bit1) * (1 - bit0) * hys00 + (1 - bit1) * bit0 * hys01
                    + bit1 * (1 - bit0) * hys10 + bit1 * bit0 * hys11;
@@ -61,11 +64,14 @@ module radial_trip_model(vdda, vssa, vddl, ibias, inp, inn, hyst1, hyst0, swap, 
         I(state) <+ g * (V(state) - tanh(V(slewed) / state_knee));
         I(state) <+ g * state_time * ddt(V(state));
 
-        // output stage decision and rail-to-rail driver
+        // output stage decision and rail-to-rail driver, held at vssa while disabled
         I(decision) <+ g * (V(decision) - V(state));
         I(decision) <+ g * tout / ln(2) * ddt(V(decision));
-        level = V(vssa) + V(vdda, vssa) * 0.5 * (1 + V(decision));
+        level = V(vssa) + enabled * V(vdda, vssa) * 0.5 * (1 + V(decision));
         I(out, vssa) <+ (V(out) - level) / rout;
+
+        // supply current
+        I(vdda, vssa) <+ enabled * iq + (1 - enabled) * istandby;
 
         // bias pin as a plain load, about 1 V at 10 uA
         I(ibias, vssa) <+ 10e-6 * V(ibias, vssa);
