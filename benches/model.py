@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs on the transistors, fit, then the delay deck on the model and on the transistors."""
+"""Model bench: block runs on the transistors, fit, then the delay, code and enable decks on the model."""
 import os
 import re
 import resource
@@ -28,6 +28,11 @@ STEP_FALL = (350e-9, 500e-9)
 PLATEAU = 50e-9
 SWEEP_UP = (0.2e-6, 2.2e-6)
 SWEEP_DOWN = (2.2e-6, 4.2e-6)
+
+# the enable deck's spells, each starting once en's edge has passed, and its sample grid
+ENABLED = ((0.1e-6, 0.5e-6), (1.6e-6, 2e-6))
+DISABLED = (0.505e-6, 1.495e-6)
+GRID = 1e-9
 
 
 def fail(message):
@@ -157,6 +162,32 @@ def code_widths(folder, threshold):
     return widths
 
 
+def operating_current(folder, name):
+    """A supply current printed by an operating-point deck."""
+    return fit.supply_current(measure.read_figures(folder / f"{folder.name}.log"), name)
+
+
+def enable_check(folder, threshold, values):
+    """Samples of out above vdda/2 while en is low; the model's supply current against the card."""
+    table = measure.read_table(folder / "model_enable.txt", ["v(out)", "supply"])
+    time, out = table["time"], table["v(out)"]
+
+    # A model stuck low would pass the count, so out must also rise while enabled.
+    for start, stop in ENABLED:
+        if fit.samples_above(time, out, threshold, start, stop, GRID) == 0:
+            raise measure.MeasureError(f"out stays low with en high from {start * 1e6:g} to "
+                                       f"{stop * 1e6:g} us")
+    high = fit.samples_above(time, out, threshold, *DISABLED, GRID)
+
+    for (start, stop), key in ((ENABLED[0], "iq"), (DISABLED, "istandby")):
+        drawn = float(np.median(measure.window(table, start, stop)["supply"]))
+        if abs(drawn - values[key]) > 0.01 * values[key]:
+            raise measure.MeasureError(f"the model draws {drawn:.4g} A from vdda from "
+                                       f"{start * 1e6:g} to {stop * 1e6:g} us, the card's "
+                                       f"{key} is {values[key]:.4g} A")
+    return high
+
+
 def run(name, source, header, netlist, card=None, osdi=None, params=""):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(exist_ok=True)
@@ -180,11 +211,14 @@ def main():
     hys00, offset, transistor_delays = delay_figures(run("delay", "delay.sp", header, netlist),
                                                      threshold)
     widths = code_widths(run("codes", "model_codes.sp", header, netlist), threshold)
+    iq = operating_current(run("iq", "model_iq.sp", header, netlist), "iq_a")
+    istandby = operating_current(run("standby", "model_standby.sp", header, netlist),
+                                 "istandby_a")
     print(f"outstage_loop_mv = {loop * 1e3:.4f}")
 
     # fit and compile
     values = {key: chain[key] for key in ("gain", "pole1", "pole2", "slew", "swing", "tout")}
-    values.update(offset=offset, hys00=hys00, **widths)
+    values.update(offset=offset, hys00=hys00, iq=iq, istandby=istandby, **widths)
     card = fit.model_card(CARD, values)
     (run_dir / "radial_trip_fit.lib").write_text(card + "\n")
     osdi = run_dir / "radial_trip.osdi"
@@ -199,6 +233,8 @@ def main():
         run("model_delay", "delay.sp", header, netlist, card, osdi), threshold)
     model_widths = code_widths(run("model_codes", "model_codes.sp", header, netlist, card, osdi),
                                threshold)
+    out_high = enable_check(run("model_enable", "model_enable.sp", header, netlist, card, osdi),
+                            threshold, values)
 
     print(f"gain = {values['gain']:.4f}")
     print(f"pole1_mhz = {values['pole1'] * 1e-6:.4f}")
@@ -207,6 +243,8 @@ def main():
     print(f"swing_v = {values['swing']:.4f}")
     print(f"tout_ns = {values['tout'] * 1e9:.4f}")
     print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"iq_ua = {iq * 1e6:.4f}")
+    print(f"istandby_na = {istandby * 1e9:.4g}")
     for code in ("00", "01", "10", "11"):
         print(f"fit_hys{code}_mv = {values['hys' + code] * 1e3:.4f}")
     print(f"hys00_mv = {model_hys00 * 1e3:.4f}")
@@ -216,6 +254,7 @@ def main():
         print(f"tpd_{edge}_ns = {transistor_delays[edge] * 1e9:.4f}")
         print(f"model_tpd_{edge}_ns = {model_delays[edge] * 1e9:.4f}")
     print(f"delay_error_pct = {fit.delay_error(model_delays, transistor_delays):.4f}")
+    print(f"model_out_high_samples = {out_high}")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 

@@ -13,7 +13,7 @@ FIT_DEPTH = 10.0
 
 # parameters of the model card, in the order written
 PARAMETERS = ("gain", "pole1", "pole2", "slew", "offset", "hys00", "hys01", "hys10", "hys11",
-              "swing", "tout")
+              "swing", "tout", "iq", "istandby")
 
 
 class FitError(MeasureError):
@@ -108,6 +108,33 @@ def decision_time(time, chain, out, threshold, rising):
     if ends.size == 0:
         raise FitError(f"out does not {edge} through {threshold:.4g} after the chain")
     return float(ends[0] - starts[0])
+
+
+def supply_current(figures, name):
+    """A supply current (A) printed by an operating-point deck, which must be positive."""
+    if name not in figures:
+        raise FitError(f"the run printed no {name}")
+    value = float(figures[name])
+    if not math.isfinite(value) or value <= 0:
+        raise FitError(f"{name} is {value}, not a positive current")
+    return value
+
+
+def samples_above(time, value, level, start, stop, step):
+    """Samples of value above level on a grid of the given step from start to stop."""
+    time = _finite(time, "time", 2)
+    value = _finite(value, "value", 2)
+    if time.shape != value.shape:
+        raise FitError("time and value differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not increase")
+    if not (step > 0 and stop > start):
+        raise FitError(f"no grid from {start:.6g} to {stop:.6g} in steps of {step:.6g}")
+    if time[0] > start or time[-1] < stop:
+        raise FitError(f"the record from {time[0]:.6g} to {time[-1]:.6g} does not cover "
+                       f"{start:.6g} to {stop:.6g} (truncated run)")
+    grid = start + step * np.arange(int(math.floor((stop - start) / step + 1e-9)) + 1)
+    return int(np.count_nonzero(np.interp(grid, time, value) > level))
 
 
 def delay_error(model, transistor):

@@ -12,8 +12,11 @@ from radial_trip.fit import (
     delay_error,
     edge_rate,
     model_card,
+    samples_above,
+    supply_current,
     two_poles,
 )
+from radial_trip.measure import read_figures
 
 NS = 1e-9
 MHZ = 1e6
@@ -101,6 +104,64 @@ def test_decision_time_refuses_an_output_that_stays():
         decision_time(time, chain, np.zeros_like(time), 1.65, True)
 
 
+# supply current
+def test_supply_current_reads_the_named_figure():
+    figures = {"iq_a": 4.48e-4, "istandby_a": 3.4e-11}
+    assert supply_current(figures, "iq_a") == pytest.approx(4.48e-4)
+    assert supply_current(figures, "istandby_a") == pytest.approx(3.4e-11)
+
+
+def test_supply_current_refuses_a_missing_figure():
+    with pytest.raises(FitError, match="no istandby_a"):
+        supply_current({"iq_a": 4.48e-4}, "istandby_a")
+
+
+def test_supply_current_refuses_a_garbled_or_reversed_figure():
+    for value in (math.nan, math.inf, 0.0, -2e-11):
+        with pytest.raises(FitError, match="not a positive current"):
+            supply_current({"istandby_a": value}, "istandby_a")
+
+
+def test_supply_current_from_a_log(tmp_path):
+    log = tmp_path / "standby.log"
+    log.write_text("No. of Data Rows : 1\nistandby_a = 3.4201987650e-11\n")
+    assert supply_current(read_figures(log), "istandby_a") == pytest.approx(3.4201987650e-11)
+    log.write_text("No. of Data Rows : 1\nistandby_a = nan\n")
+    with pytest.raises(FitError, match="no istandby_a"):
+        supply_current(read_figures(log), "istandby_a")
+
+
+# samples above a level
+def test_samples_above_counts_the_grid():
+    time = np.array([0.0, 10 * NS, 10.5 * NS, 20 * NS])
+    out = np.array([0.0, 0.0, 3.3, 3.3])
+    # grid 0 to 20 ns in 1 ns: samples at 11 to 20 ns are high
+    assert samples_above(time, out, 1.65, 0.0, 20 * NS, NS) == 10
+    assert samples_above(time, out, 1.65, 0.0, 10 * NS, NS) == 0
+
+
+def test_samples_above_sees_a_pulse_between_grid_points_only_on_the_grid():
+    time = np.array([0.0, 4.2 * NS, 4.25 * NS, 4.75 * NS, 4.8 * NS, 10 * NS])
+    out = np.array([0.0, 0.0, 3.3, 3.3, 0.0, 0.0])
+    assert samples_above(time, out, 1.65, 0.0, 10 * NS, NS) == 0
+    # 4.3 to 4.7 ns
+    assert samples_above(time, out, 1.65, 0.0, 10 * NS, 0.1 * NS) == 5
+
+
+def test_samples_above_refuses_a_short_or_garbled_record():
+    time = np.linspace(0, 10 * NS, 11)
+    out = np.zeros_like(time)
+    with pytest.raises(FitError, match="truncated"):
+        samples_above(time, out, 1.65, 0.0, 20 * NS, NS)
+    with pytest.raises(FitError, match="differ in length"):
+        samples_above(time, out[:-1], 1.65, 0.0, 10 * NS, NS)
+    out[3] = math.nan
+    with pytest.raises(FitError, match="non-finite"):
+        samples_above(time, out, 1.65, 0.0, 10 * NS, NS)
+    with pytest.raises(FitError, match="no grid"):
+        samples_above(time, np.zeros_like(time), 1.65, 5 * NS, 5 * NS, NS)
+
+
 # delay error
 def test_delay_error_takes_the_worse_edge_in_either_order():
     transistor = {"rise": 8.0 * NS, "fall": 10.0 * NS}
@@ -132,6 +193,16 @@ def test_model_card_holds_every_parameter():
         assert f" {key}={values[key]:.6g}" in card
 
 
+def test_model_card_carries_the_supply_currents():
+    values = {key: 1.0 for key in PARAMETERS}
+    values.update(iq=4.4823e-4, istandby=3.4202e-11)
+    card = model_card("fitted", values)
+    assert " iq=0.00044823" in card
+    assert " istandby=3.4202e-11" in card
+    # read back as check_card does
+    assert float(card.split(" istandby=")[1].split()[0]) == pytest.approx(3.4202e-11)
+
+
 def test_model_card_refuses_a_missing_or_garbled_value():
     values = {key: 1.0 for key in PARAMETERS}
     del values["pole2"]
@@ -139,4 +210,11 @@ def test_model_card_refuses_a_missing_or_garbled_value():
         model_card("fitted", values)
     values["pole2"] = math.inf
     with pytest.raises(FitError, match="pole2"):
+        model_card("fitted", values)
+    values["pole2"] = 1.0
+    del values["istandby"]
+    with pytest.raises(FitError, match="istandby"):
+        model_card("fitted", values)
+    values["istandby"] = math.nan
+    with pytest.raises(FitError, match="istandby"):
         model_card("fitted", values)
