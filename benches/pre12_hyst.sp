@@ -3,7 +3,7 @@ Radial-trip pre12 alone: code-11 trip width at vdda/2, one up and one down ramp
 .include ../circuits/bias.spice
 .include ../circuits/pre3.spice
 
-xbias ibias nbias nsw ncas pbias psw pcas vdda 0 bias
+xbias ibias nbias nsw ncas pbias psw pcas vdda 0 vdda 0 bias
 
 * code 11: both cross pairs switched in
 xdut vp vn o2p o2n 0 0 nbias nsw ncas pbias psw pcas vdda 0 pre12

@@ -2,9 +2,9 @@
 .subckt radial_trip vdda vssa vddl ibias inp inn hyst1 hyst0 swap en out
 
 * bias
-xbias ibias nbias nsw ncas pbias psw pcas vdda vssa bias
+xbias ibias nbias nsw ncas pbias psw pcas e eb vdda vssa bias
 
-* control bits into the vdda domain
+* control bits and the enable into the vdda domain
 xls0 hyst0 c0 c0b vddl vdda vssa lshift
 xls1 hyst1 c1 c1b vddl vdda vssa lshift
 * Weak buffers give s and sb edges of a few ns. Faster ones coupled through the
@@ -17,7 +17,7 @@ xlse en e eb vddl vdda vssa lshift
 xswap inp inn s sb vp vn vdda vssa swap
 xpre12 vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas vdda vssa pre12
 xpre3 o2p o2n o3p o3n cm3 cm3 nbias ncas vdda vssa pre3
-xout o3p o3n out nbias vdda vssa outstage
+xout o3p o3n out nbias ncas e vdda vssa outstage
 
 * estimated wire loads between blocks
 cwvp vp vssa 15f
@@ -30,5 +30,7 @@ cws s vssa 20f
 cwsb sb vssa 20f
 cwc0b c0b vssa 10f
 cwc1b c1b vssa 10f
+cwe e vssa 20f
+cweb eb vssa 10f
 
 .ends radial_trip
