@@ -1,34 +1,43 @@
 Radial-trip core's own vdda current for the model's fit, en low, bench bias source off
 .include ../circuits/radial_trip.spice
 
-* Supplies without rshunt. The 1 Gohm of supply.spice on every node would add about
-* 3.6 nA a node at 3.6 V and swamp a standby current of tens of nA.
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
+* Node 0 is the vdda rail here, and the core's vdda pin draws through the ammeter vpin.
+* With en low many nodes hang between devices that are off, and the operating point does
+* not converge at every corner without rshunt. Its shunts return to node 0 and bypass
+* vpin, so the reading keeps only how they move those nodes. That share falls as 1/R and
+* is taken out by extrapolating runs at 1e12 and 1e13 ohm to no shunts.
+.options rshunt=1e12
+vssa vssa 0 {-vdd}
+vpin 0 vdda 0
+vddl vddl vssa {vddl}
 
 * bench bias source off, only its wiring left on the pin
-cpin ibias 0 1p
+cpin ibias vssa 1p
 
 * code 00 and en low through kit buffers on vddl, swap off
-xbh0 hyst0 0 vddl 0 sg13g2_buf_1
-xbh1 hyst1 0 vddl 0 sg13g2_buf_1
-xbsw swap 0 vddl 0 sg13g2_buf_1
-xben en 0 vddl 0 sg13g2_buf_1
+xbh0 hyst0 vssa vddl vssa sg13g2_buf_1
+xbh1 hyst1 vssa vddl vssa sg13g2_buf_1
+xbsw swap vssa vddl vssa sg13g2_buf_1
+xben en vssa vddl vssa sg13g2_buf_1
 
 * input 50 mV about vdda/2, each side through 1 kohm
-vd d 0 dc 50m
-vcm cmn 0 {vdd/2}
-ep srcp cmn d 0 0.5
-en srcn cmn d 0 -0.5
+vd d vssa dc 50m
+vcm cmn vssa {vdd/2}
+ep srcp cmn d vssa 0.5
+en srcn cmn d vssa -0.5
 rsp srcp inp 1k
 rsn srcn inn 1k
 
-xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
-cload out 0 200f
+xdut vdda vssa vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
+cload out vssa 200f
 
 .control
 op
-let istandby_a = -i(vdda)
-print istandby_a
+let istandby_1tohm_a = i(vpin)
+print istandby_1tohm_a
+option rshunt=1e13
+op
+let istandby_10tohm_a = i(vpin)
+print istandby_10tohm_a
 .endc
 .end
