@@ -6,10 +6,47 @@ system benches and in long records that the transistors could not afford. It has
 the subcircuit ``radial_trip`` in the same order, and every parameter is fitted at one corner
 by the model bench, from block runs on the transistors with pre12 extracted.
 
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - In the model
+   * - vdda
+     - analog supply
+     - sets out's high level, draws ``iq`` into vssa while enabled and ``istandby`` while not
+   * - vssa
+     - analog ground
+     - reference of every decode and out's low level
+   * - vddl
+     - logic supply
+     - sets the decode threshold vddl/2, draws no current
+   * - ibias
+     - bias input
+     - 10 uS to vssa, so the bench's 10 uA sets it near 1 V
+   * - inp, inn
+     - analog inputs
+     - differential input, no current
+   * - hyst1, hyst0
+     - vddl logic
+     - hysteresis code
+   * - swap
+     - vddl logic
+     - swaps the inputs, which inverts out
+   * - en
+     - vddl logic
+     - enable, out held at vssa while low
+   * - out
+     - vdda logic
+     - driven to vssa or vdda through ``rout``
+
 Equations
 ---------
 
-The code bits and swap are logic levels on vddl. Each is decoded continuously about vddl/2,
+The code bits, swap and en are logic levels on vddl. Each is decoded continuously about vddl/2,
 for example
 
 .. math::
@@ -41,8 +78,17 @@ with :math:`\tau_i = 1/(2\pi f_i)`. The state follows the sign of :math:`y` with
 :math:`u`. That positive feedback holds the state on its own node, so a slow ramp trips at
 :math:`V_{os} \pm H/2` to within about 25 uV. The output stage is one pole whose 50% point falls
 :math:`t_{out}` after the state flips, :math:`(t_{out}/\ln 2)\,\dot d + d = s`, and out is pulled
-to :math:`V_{ssa} + (V_{dda} - V_{ssa})(1 + d)/2` through ``rout``. ibias draws 10 uA at
-1 V as a plain conductance, and vdda draws no current.
+to
+
+.. math::
+
+   V_{ssa} + b_e (V_{dda} - V_{ssa}) \frac{1 + d}{2}
+
+through ``rout``, where :math:`b_e` is en decoded like the code bits. With en low out is
+therefore held at vssa whatever the input. The chain and the state keep running, so out
+follows the held state as soon as en rises, and the model has no wake-up time. vdda draws
+:math:`b_e\,i_q + (1 - b_e)\,i_{standby}` into vssa, and ibias draws 10 uA at 1 V as a
+plain conductance.
 
 Parameters
 ----------
@@ -91,6 +137,16 @@ resistors, so the input pole of that source is part of the fitted poles.
      - V
      - hysteresis of the other codes
      - fine ramps on the whole circuit at vdda/2 (deck model_codes)
+   * - iq
+     - A
+     - current from vdda with en high
+     - operating point of the whole circuit, code 00, input 50 mV past the trip point at
+       vdda/2 (deck model_iq), the bench's 10 uA left out
+   * - istandby
+     - A
+     - current from vdda with en low
+     - the same with en low and the bench's bias source off (deck model_standby), taken to
+       no shunts
    * - rout
      - ohm
      - output resistance, 100 by default
@@ -98,6 +154,62 @@ resistors, so the input pole of that source is part of the fitted poles.
 
 In a simulator, ``slew`` is an alias of the parameter ``slew_rate``, because slew is a
 keyword of Verilog-AMS.
+
+Supply currents
+~~~~~~~~~~~~~~~
+
+iq comes from ``benches/model_iq.sp``, which places the circuit in the bench fixture like the
+iq bench and takes one operating point. The fixture's bias source draws its 10 uA from vdda,
+and the model's ibias pin carries that current on its own, so bref's current is subtracted
+from vdda's. The fixture's 1 Gohm shunts (rshunt) add about 0.3%, 1.3 uA at tt against a
+run of the same deck by hand at 1e11 ohm.
+
+istandby comes from ``benches/model_standby.sp``, with en low and the bias source off. With
+en low many nodes sit between devices that are all off, and the operating point does not
+converge at ss_cold and ff_hot without rshunt. The shunts would draw far more than the core
+itself (1 Gohm on about 1500 nodes is over 1 uA), so the deck makes node 0 the vdda rail and
+reads the core's vdda pin through an ammeter. The shunts return to node 0 and bypass it, and
+what remains is how they pull the floating nodes. That share falls as 1/R, so the deck runs at
+1e12 and 1e13 ohm and the bench extrapolates the two readings to no shunts. For example, at tt
+the readings are 104.9 pA and 43.8 pA, which extrapolate to 37.0 pA.
+
+We checked the extrapolation against operating points without shunts where those converge.
+These were ngspice runs of the standby deck by hand, on the cells of the model bench's tt run
+below with each corner's models. At ss_cold none converges, and the figure of 0.4 pA is under
+the solver's abstol of 1 pA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without shunts (pA)
+     - Reading at 1e13 ohm (pA)
+     - Extrapolated (pA)
+     - Difference
+   * - tt
+     - 37.6
+     - 43.8
+     - 37.0
+     - -1.7%
+   * - ss_hot
+     - 1652.4
+     - 1668.4
+     - 1653.0
+     - +0.04%
+   * - ff_cold
+     - 251.2
+     - 260.8
+     - 251.6
+     - +0.18%
+   * - ff_hot
+     - 9473.7
+     - 9480.0
+     - 9473.2
+     - -0.005%
+
+At ff_hot the reference run ramps all sources from zero in a DC sweep, because a plain
+operating point without shunts fails there. The readings and extrapolated figures are the
+model bench's own, from the runs below.
 
 Use in ngspice
 --------------
@@ -123,12 +235,12 @@ fails when one differs from the card.
 Fitted values
 -------------
 
-These are from the model bench of the ``.ci/run`` of 2026-12-25 (``signoff run
-signoff/radial_trip.toml``), with pre12 extracted. The
-fit puts both poles at one frequency at every corner, because the chain's response falls
-faster past its corner than one pole allows and two equal poles match it best down to a tenth
-of the gain. The CPU time counts the bench's own simulations and fit, measured while the
-run's other benches shared the eight cores.
+These are from the model bench run on its own at each corner (``signoff sim
+signoff/radial_trip.toml model --corner CORNER``) at e7c0123, with pre12 extracted and the
+other blocks from their schematics. The fit puts both poles at one frequency at every corner,
+because the chain's response falls faster past its corner than one pole allows and two equal
+poles match it best down to a tenth of the gain. The CPU time counts the bench's own
+simulations and fit, with at most one other bench running on the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -140,29 +252,29 @@ run's other benches shared the eight cores.
      - ff_cold
      - ff_hot
    * - gain (V/V)
-     - 44.1
-     - 50.9
-     - 49.1
-     - 36.6
-     - 34.0
+     - 44.3
+     - 51.1
+     - 49.2
+     - 36.7
+     - 34.1
    * - pole1 (MHz)
-     - 71.5
-     - 77.5
-     - 61.7
-     - 82.8
-     - 67.6
+     - 71.4
+     - 77.3
+     - 61.6
+     - 82.6
+     - 67.4
    * - pole2 (MHz)
-     - 71.5
-     - 77.5
-     - 61.7
-     - 82.8
-     - 67.6
+     - 71.4
+     - 77.3
+     - 61.6
+     - 82.6
+     - 67.4
    * - slew (V/ns)
-     - 1.17
-     - 1.37
-     - 0.96
-     - 1.28
-     - 0.88
+     - 1.16
+     - 1.36
+     - 0.95
+     - 1.26
+     - 0.87
    * - swing (V)
      - 1.25
      - 1.37
@@ -170,11 +282,11 @@ run's other benches shared the eight cores.
      - 1.23
      - 1.10
    * - tout (ns)
-     - 2.29
-     - 2.19
-     - 2.59
-     - 2.09
-     - 2.46
+     - 2.34
+     - 2.23
+     - 2.63
+     - 2.13
+     - 2.50
    * - offset (mV)
      - -0.001
      - -0.000
@@ -184,75 +296,93 @@ run's other benches shared the eight cores.
    * - hys00 (mV)
      - 0.32
      - 0.29
-     - 0.36
+     - 0.35
      - 0.30
      - 0.35
    * - hys01 (mV)
-     - 9.78
-     - 7.74
-     - 7.53
-     - 11.80
-     - 11.27
+     - 9.82
+     - 7.78
+     - 7.59
+     - 11.81
+     - 11.31
    * - hys10 (mV)
-     - 28.15
-     - 24.25
-     - 25.16
-     - 31.69
-     - 33.01
+     - 28.12
+     - 24.22
+     - 25.15
+     - 31.61
+     - 32.97
    * - hys11 (mV)
-     - 62.66
-     - 56.52
-     - 60.24
-     - 67.90
-     - 73.98
+     - 62.46
+     - 56.32
+     - 60.07
+     - 67.62
+     - 73.71
+   * - iq (uA)
+     - 449.2
+     - 528.7
+     - 532.2
+     - 451.9
+     - 449.9
+   * - istandby (pA)
+     - 37.0
+     - 0.42
+     - 1653
+     - 251.6
+     - 9473
    * - model's own code-11 hysteresis (mV)
-     - 62.53
-     - 56.41
-     - 60.16
-     - 67.73
-     - 73.81
+     - 62.34
+     - 56.19
+     - 59.98
+     - 67.44
+     - 73.53
    * - transistor delay, rise (ns)
-     - 9.16
-     - 8.62
-     - 10.67
-     - 8.02
-     - 9.84
+     - 9.23
+     - 8.70
+     - 10.75
+     - 8.09
+     - 9.93
    * - transistor delay, fall (ns)
-     - 9.09
-     - 8.48
-     - 10.55
-     - 8.02
-     - 9.89
+     - 9.16
+     - 8.55
+     - 10.63
+     - 8.08
+     - 9.97
    * - model delay, rise (ns)
-     - 8.11
-     - 7.52
-     - 9.12
-     - 7.39
-     - 8.87
+     - 8.17
+     - 7.57
+     - 9.17
+     - 7.44
+     - 8.93
    * - model delay, fall (ns)
-     - 8.11
-     - 7.52
-     - 9.12
-     - 7.39
-     - 8.87
+     - 8.17
+     - 7.57
+     - 9.17
+     - 7.44
+     - 8.93
    * - delay error (%)
-     - 11.4
-     - 12.7
-     - 14.5
-     - 7.9
-     - 10.3
+     - 11.6
+     - 13.0
+     - 14.7
+     - 8.0
+     - 10.4
    * - output stage's own loop (mV)
      - 10.8
      - 11.0
      - 13.2
      - 8.8
      - 9.7
+   * - out above vdda/2 with en low (samples)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - bench CPU time (s)
-     - 161
-     - 168
-     - 159
-     - 167
-     - 161
+     - 67
+     - 81
+     - 68
+     - 80
+     - 64
 
 How well the model holds
 ------------------------
@@ -264,14 +394,22 @@ It also runs the code ramps on the model. The model's own code-11 hysteresis at 
 held to 40 to 80 mV by the row model_hys11_tt, so a circuit slip that moves the fit shows up
 through the model.
 
-In the run above the model is faster than the transistors at every corner, by 7.9% at ff_cold
-to 14.5% at ss_hot. We take this to be the recovery of each transistor stage from the 50 mV
-pre-state, which the model's one saturation leaves out. The error grew by about 4 points at
-the slow corners with pre1's hand-over, which at 3.0 V already runs at vdda/2. We have not
+In the runs above the model is faster than the transistors at every corner, by 8.0% at
+ff_cold to 14.7% at ss_hot. We take this to be the recovery of each transistor stage from the
+50 mV pre-state, which the model's one saturation leaves out. The error grew by about 4 points
+at the slow corners with pre1's hand-over, which at 3.0 V already runs at vdda/2. We have not
 traced where the extra lag comes from.
 
+The bench also places the fitted model alone in ``benches/model_enable.sp``. en is high for
+0.5 us, low for 1 us and high again, while the input swings 100 mV either side of vdda/2 every
+100 ns. out is sampled every nanosecond, and the bench prints how many samples lie above
+vdda/2 while en is low (model_out_high_samples, none in every run above). A model stuck low
+would count none as well, so the bench fails unless out rises in both enabled spells. It also
+fails when the model's own current from vdda differs from iq or istandby by more than 1%.
+
 The model is a small-signal chain with one saturation, so it has no common-mode dependence,
-no supply rejection and no noise. Its hysteresis does not change with the input common mode,
+no supply rejection and no noise. It has no wake-up time after en rises, and it draws nothing
+from vddl. Its hysteresis does not change with the input common mode,
 while the transistors' code-11 hysteresis is up to 1.25 times wider near either rail than at
 vdda/2 (hys_spread).
 
