@@ -171,12 +171,15 @@ itself (1 Gohm on about 1500 nodes is over 1 uA), so the deck makes node 0 the v
 reads the core's vdda pin through an ammeter. The shunts return to node 0 and bypass it, and
 what remains is how they pull the floating nodes. That share falls as 1/R, so the deck runs at
 1e12 and 1e13 ohm and the bench extrapolates the two readings to no shunts. For example, at tt
-the readings are 104.9 pA and 43.8 pA, which extrapolate to 37.0 pA.
+the readings are 104.9 pA and 43.8 pA, which extrapolate to 37.0 pA. Each reading is the end
+of a DC sweep that brings every source up together from 0 V, because a plain operating point
+at 1e13 ohm failed at tt, 105 C (a corner of ``make model-temperature``). A sweep that stops
+short prints no reading, and the bench fails.
 
 We checked the extrapolation against operating points without shunts where those converge.
-These were ngspice runs of the standby deck by hand, on the cells of the model bench's tt run
-below with each corner's models. At ss_cold none converges, and the figure of 0.4 pA is under
-the solver's abstol of 1 pA.
+These were ngspice runs of the standby deck by hand, on the cells of a model bench run at tt
+(pre12 extracted, the other blocks from their schematics) with each corner's models. At
+ss_cold none converges, and the figure of 0.4 pA is under the solver's abstol of 1 pA.
 
 .. list-table::
    :header-rows: 1
@@ -236,11 +239,12 @@ Fitted values
 -------------
 
 These are from the model bench run on its own at each corner (``signoff sim
-signoff/radial_trip.toml model --corner CORNER``) at e7c0123, with pre12 extracted and the
+signoff/radial_trip.toml model --corner CORNER``) at fdd09d2, with pre12 extracted and the
 other blocks from their schematics. The fit puts both poles at one frequency at every corner,
 because the chain's response falls faster past its corner than one pole allows and two equal
 poles match it best down to a tenth of the gain. The CPU time counts the bench's own
-simulations and fit, with at most one other bench running on the eight cores.
+simulations and fit. Other runs shared the eight cores, and at tt the same bench took from 60
+to 80 s over several runs.
 
 .. list-table::
    :header-rows: 1
@@ -378,11 +382,11 @@ simulations and fit, with at most one other bench running on the eight cores.
      - 0
      - 0
    * - bench CPU time (s)
-     - 67
-     - 81
-     - 68
      - 80
-     - 64
+     - 82
+     - 75
+     - 87
+     - 68
 
 How well the model holds
 ------------------------
