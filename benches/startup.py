@@ -15,11 +15,21 @@ from radial_trip.netlist import flatten, logical_lines, read_netlist  # noqa: E4
 
 RAMP_END = 1e-6
 VDDL_START = 21e-6
+VDDL_END = 22e-6
 SETTLED_AT = 20.9e-6
-LATE = 30e-6
+# The record runs 12 us past vddl's ramp, so a stage tail that settles later than the
+# 10 us limit still reads as late and not as cut off.
+END = 34e-6
 BAND = 0.05
+# out counts as high above half of vdda, and above this while vdda is still low
+FLOOR = 0.1
+# a tail under this at the end of its record never turned on
+LEAST_ON = 1e-6
 
 # every tail, by the net between it and its pair; an extracted cell writes x1/n as x1_n
+# The bias block's own reference starts with vdda. The stage tails start when vddl takes
+# en high, so their settling counts from vddl's ramp.
+REFERENCE = "bias"
 TAILS = {
     "bias": "xdut.xbias.nn",
     "pre1_nmos": "xdut.xpre12.xpre1.tn",
@@ -59,6 +69,57 @@ def tail_devices(netlist_paths):
     return tails
 
 
+def settling(table, tails):
+    """Settling time of every tail from the ramp that lets it start, its final current, and
+    the largest stage tail current while vddl is still at 0."""
+    t = table["time"]
+    if t[-1] < END - 10e-9:
+        raise measure.MeasureError(f"startup.txt ends at {t[-1] * 1e6:.3f} us, before {END * 1e6:.0f} us")
+    figures = {}
+    settle = {}
+    off = []
+    for tail, fingers in tails.items():
+        current = np.abs(sum(table[f"@n.{path}.n{model}[ids]"] for path, model in fingers))
+        if tail == REFERENCE:
+            keep = t <= VDDL_START - 0.1e-6
+            final = np.interp(SETTLED_AT, t, current)
+            start = RAMP_END
+        else:
+            keep = t >= VDDL_START
+            final = current[-1]
+            start = VDDL_END
+            off.append(np.interp(SETTLED_AT, t, current))
+        if final < LEAST_ON:
+            raise measure.MeasureError(f"the {tail} tail carries {final * 1e6:.4f} uA, so it never turned on")
+        settle[tail] = measure.settling_time(t[keep], current[keep], final, BAND, start)
+        figures[f"settle_{tail}_us"] = settle[tail] * 1e6
+        figures[f"tail_{tail}_ua"] = final * 1e6
+    figures["settle_us"] = max(settle.values()) * 1e6
+    figures["stages_off_ua"] = max(off) * 1e6
+    return figures
+
+
+def states(table):
+    """Shifters high and out high before vddl, and out wrong at the end of the record.
+
+    A shifter woken at 1 or out high while en is still low counts once each, and so does
+    out low at the end, where the 50 mV input must have set it high."""
+    t = table["time"]
+    supply = table["vdda"]
+    early = {name: np.interp(SETTLED_AT, t, table[f"xdut.{name}"]) for name in ("c0", "c1", "s", "e")}
+    disabled = t < VDDL_START
+    high = table["out"] > np.maximum(supply / 2, FLOOR)
+    out_late = np.interp(END - 10e-9, t, table["out"])
+    shifters = sum(level > np.interp(SETTLED_AT, t, supply) / 2 for level in early.values())
+    figures = {
+        "shifters_high": int(shifters),
+        "out_wrong_early": int(np.any(high[disabled])),
+        "out_wrong_late": int(out_late < np.interp(END - 10e-9, t, supply) / 2),
+    }
+    figures["state_errors"] = sum(figures.values())
+    return figures
+
+
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -69,7 +130,7 @@ def main():
     tails = tail_devices([path for path in included if Path(path).is_file()] + [top])
 
     # saves, then the deck with the run's models and cells
-    saves = [".save v(vdda) v(vddl) v(out) v(xdut.c0) v(xdut.c1) v(xdut.s)"]
+    saves = [".save v(vdda) v(vddl) v(out) v(xdut.c0) v(xdut.c1) v(xdut.s) v(xdut.e)"]
     for fingers in tails.values():
         for path, model in fingers:
             saves.append(f".save @n.{path}.n{model}[ids]")
@@ -96,26 +157,10 @@ def main():
             for line in lines]
     (run_dir / "startup_table.txt").write_text("\n".join(rows) + "\n")
     table = measure.read_table(run_dir / "startup_table.txt")
-    t = table["time"]
-    settle = {}
-    for tail, fingers in tails.items():
-        current = np.abs(sum(table[f"@n.{path}.n{model}[ids]"] for path, model in fingers))
-        before_vddl = t <= VDDL_START - 0.1e-6
-        final = np.interp(SETTLED_AT, t, current)
-        settle[tail] = measure.settling_time(t[before_vddl], current[before_vddl], final, BAND,
-                                             RAMP_END)
-        print(f"settle_{tail}_us = {settle[tail] * 1e6:.4f}")
-        print(f"tail_{tail}_ua = {final * 1e6:.4f}")
-    print(f"settle_us = {max(settle.values()) * 1e6:.4f}")
-
-    # wake-up state just before vddl, and out once vddl is up
-    supply = np.interp(SETTLED_AT, t, table["vdda"])
-    early = {name: np.interp(SETTLED_AT, t, table[f"xdut.{name}"]) for name in ("c0", "c1", "s")}
-    out_early = np.interp(SETTLED_AT, t, table["out"])
-    out_late = np.interp(LATE - 10e-9, t, table["out"])
-    print(f"shifters_high = {sum(level > supply / 2 for level in early.values())}")
-    print(f"out_wrong_early = {int(out_early < supply / 2)}")
-    print(f"out_wrong_late = {int(out_late < supply / 2)}")
+    for name, figure in settling(table, tails).items():
+        print(f"{name} = {figure:.4f}")
+    for name, figure in states(table).items():
+        print(f"{name} = {figure}")
 
 
 if __name__ == "__main__":

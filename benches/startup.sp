@@ -11,6 +11,7 @@ cpin ibias 0 1p
 xbh0 hyst0 0 vddl 0 sg13g2_buf_1
 xbh1 hyst1 0 vddl 0 sg13g2_buf_1
 xbsw swap 0 vddl 0 sg13g2_buf_1
+* en follows vddl, so the core stays disabled until vddl arrives
 xben en vddl vddl 0 sg13g2_buf_1
 
 * 50 mV input at vdda/2 through 1 kohm
@@ -28,7 +29,7 @@ cload out 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 30u 0 10n
+tran 10n 34u 0 10n
 wrdata startup.txt all
 .endc
 .end

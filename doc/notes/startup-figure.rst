@@ -12,5 +12,20 @@ it for a sign error.
 The tails inside pre12 are renumbered on its extraction, so a plain deck cannot name them.
 benches/startup.py finds every tail in the netlist that the run simulates, by the net between
 the tail and its pair and by a gate on nbias or pbias, saves their currents and fails when a
-tail is missing. The shifters' wake-up state and out before and after vddl are printed beside
-the settling time.
+tail is missing.
+
+Since the enable, en comes from a kit buffer on vddl, so the core stays disabled until vddl
+arrives 20 us after vdda. Each tail is timed from the ramp that lets it start. The bias
+block's own reference tail runs from vdda and counts from the end of the vdda ramp, as
+before. Every stage tail starts when vddl takes en high and counts from the end of vddl's
+ramp, with its final current read at the end of the record. The record runs 12 us past
+vddl's ramp, so a tail that settles later than the 10 us limit reads as late instead of
+being cut off, and a stage tail that never turns on (under 1 uA at the end) stops the bench.
+settle_us is the largest of these times, and stages_off_ua shows the largest stage tail
+current just before vddl.
+
+The supply order stays, because vdda first shows that the level shifters wake at 0. Before
+vddl, shifters_high counts the four shifter outputs (c0, c1, s, e) that are high, and
+out_wrong_early is 1 if out was ever above half of vdda (or 0.1 V while vdda is low). With the
+50 mV input, out must be high at the end, else out_wrong_late is 1. Their sum, state_errors,
+is held to 0 by the startup_state row.

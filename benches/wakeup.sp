@@ -1,0 +1,35 @@
+Radial-trip wake-up from en rising, decisions on a 10 MHz square wave of +-10 mV, code 00
+.include ../circuits/radial_trip.spice
+.include supply.spice
+
+* code 00, swap off, en from a vddl-domain source through a kit buffer
+* The operating point is taken with en low, so the core starts at rest with its stages off.
+xbh0 hyst0 0 vddl 0 sg13g2_buf_1
+xbh1 hyst1 0 vddl 0 sg13g2_buf_1
+xbsw swap 0 vddl 0 sg13g2_buf_1
+ven enin 0 pwl(0 0 300n 0 300.1n {vddl})
+xben en enin vddl 0 sg13g2_buf_1
+
+* The square wave is centred on 0, not on a measured trip point. With nominal devices the
+* code-00 loop centre at vdda/2 is within 0.002 mV of 0 at every corner (decide bench),
+* far inside the 10 mV drive.
+vcm cmn 0 {vdd/2}
+vd d 0 pulse(-10m 10m 25n 0.1n 0.1n 49.9n 100n)
+ep srcp cmn d 0 0.5
+en srcn cmn d 0 -0.5
+rsp srcp inp 1k
+rsn srcn inn 1k
+
+xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
+cload out 0 200f
+
+* The record runs 1.7 us past en so that a wake slower than the 1 us limit is read, not
+* cut off.
+.control
+set wr_singlescale
+set wr_vecnames
+save v(d) v(en) v(out)
+tran 1n 2u 0 10n
+wrdata wakeup.txt v(d) v(en) v(out)
+.endc
+.end
