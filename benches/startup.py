@@ -39,7 +39,9 @@ TAILS = {
     "outstage": "xdut.xout.t4",
 }
 RAILS = {"vdda", "0"}
-BIAS_GATES = {"xdut.nbias", "xdut.pbias"}
+# The reference's own gate line is nref inside the bias block, apart from the stages' nbias
+# that the enable switches.
+BIAS_GATES = {"xdut.nbias", "xdut.pbias", "xdut.xbias.nref"}
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 

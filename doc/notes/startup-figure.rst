@@ -11,8 +11,8 @@ it for a sign error.
 
 The tails inside pre12 are renumbered on its extraction, so a plain deck cannot name them.
 benches/startup.py finds every tail in the netlist that the run simulates, by the net between
-the tail and its pair and by a gate on nbias or pbias, saves their currents and fails when a
-tail is missing.
+the tail and its pair and by a gate on nbias, pbias or the reference's own nref, saves their
+currents and fails when a tail is missing.
 
 Since the enable, en comes from a kit buffer on vddl, so the core stays disabled until vddl
 arrives 20 us after vdda. Each tail is timed from the ramp that lets it start. The bias
