@@ -11,7 +11,7 @@ from radial_trip import measure  # noqa: E402
 # a decision is right when out crosses the right way within LATEST of the input edge
 LATEST = 12e-9
 # the record must run this far past en rising, so a slow wake is read and not cut off
-RUN_AFTER = 1.5e-6
+RUN_AFTER = 1.2e-6
 
 
 def en_rise(time, enable, threshold):

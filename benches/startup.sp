@@ -26,10 +26,12 @@ cload out 0 200f
 
 * The tail currents are saved by the .save lines that benches/startup.py adds, because
 * the drawn pre12 has its devices renumbered by the extraction.
+* Steps of up to 50 ns read every settling time within 0.001 us of 10 ns steps at tt and
+* ss_cold, for two thirds of the CPU time.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 34u 0 10n
+tran 10n 34u 0 50n
 wrdata startup.txt all
 .endc
 .end

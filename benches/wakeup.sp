@@ -7,7 +7,7 @@ Radial-trip wake-up from en rising, decisions on a 10 MHz square wave of +-10 mV
 xbh0 hyst0 0 vddl 0 sg13g2_buf_1
 xbh1 hyst1 0 vddl 0 sg13g2_buf_1
 xbsw swap 0 vddl 0 sg13g2_buf_1
-ven enin 0 pwl(0 0 300n 0 300.1n {vddl})
+ven enin 0 pwl(0 0 200n 0 200.1n {vddl})
 xben en enin vddl 0 sg13g2_buf_1
 
 * The square wave is centred on 0, not on a measured trip point. With nominal devices the
@@ -23,13 +23,14 @@ rsn srcn inn 1k
 xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 cload out 0 200f
 
-* The record runs 1.7 us past en so that a wake slower than the 1 us limit is read, not
-* cut off.
+* The record runs 1.25 us past en, so a wake slower than the 1 us limit is read and not
+* cut off. Each decision costs about 150 time points, and a longer record costs CPU time
+* in proportion.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(d) v(en) v(out)
-tran 1n 2u 0 10n
+tran 1n 1.45u 0 10n
 wrdata wakeup.txt v(d) v(en) v(out)
 .endc
 .end
