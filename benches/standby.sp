@@ -1,11 +1,18 @@
 Radial-trip standby current with en low, bench bias source off and then on
 .include ../circuits/radial_trip.spice
 
-* The supplies run without rshunt. The 1 Gohm shunts of supply.spice draw about 3.6 nA
-* from every node near 3.6 V, hundreds of nA over the core, which would read as standby
-* current. With en low every node sits still, so the operating point needs no foothold.
+* The supplies run without rshunt. The 1 Gohm shunts of supply.spice would add 1.49 uA at
+* tt, far more than the core's own draw.
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
+
+* Without the shunts and from its default start, the operating point failed at ff_hot and
+* fell back on ngspice's transient op at ss_cold, which left the idle tail nodes where its
+* ramp put them and read 3.8 nA. Started at the disabled levels of the core's lines, Newton
+* converges at every corner, with gmin stepping at ss_cold.
+.nodeset v(en)=0 v(xdut.e)=0 v(xdut.eb)={vdd} v(ibias)=0 v(out)=0
+.nodeset v(xdut.nbias)=0 v(xdut.nsw)=0 v(xdut.ncas)=0
+.nodeset v(xdut.pbias)={vdd} v(xdut.psw)={vdd} v(xdut.pcas)={vdd}
 
 * The bench's control buffers have a vddl source of their own, so the figure is the
 * core's own draw. Their own draw is printed beside it.
