@@ -9,7 +9,9 @@ vsw swin 0 pulse(0 {vddl} 1u 1n 1n 1u 2u)
 xbh0 hyst0 h0in vddl 0 sg13g2_buf_1
 xbh1 hyst1 h1in vddl 0 sg13g2_buf_1
 xbsw swap swin vddl 0 sg13g2_buf_1
-xben en vddl vddl 0 sg13g2_buf_1
+* en falls for 0.4 us in the middle of the sweep, a wake included
+ven enin 0 pwl(0 {vddl} 2.5u {vddl} 2.501u 0 2.9u 0 2.901u {vddl})
+xben en enin vddl 0 sg13g2_buf_1
 
 * the inputs sweep rail to rail and back with a 300 mV square on top
 vcm cmn 0 pwl(0 0.15 2u {vdd-0.15} 4u 0.15)

@@ -12,11 +12,15 @@ XMN0 nn nref vssa vssa sg13_hv_nmos w=2u l=1.2u ng=1
 * enable of the nmos lines
 * The reference keeps the bench's current while e is low, so its decoupling stays
 * charged and a wake only refills the stage gates. Only the lines to the stages switch.
+* The pull-downs are weak, so each sink turns off over about 100 ns, after the cascode
+* above it, and holds the node between them at vssa. Off together, the two gates kicked
+* that node 0.3 V below vssa.
 XMSN nbias e nref vssa sg13_hv_nmos w=4u l=0.5u ng=1
 XMSW nsw e nswr vssa sg13_hv_nmos w=4u l=0.5u ng=1
-XMDN nbias eb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
-XMDW nsw eb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
-XMDC ncas eb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
+XMDN nbias eb vssa vssa sg13_hv_nmos w=0.15u l=4u ng=1
+XMDW nsw eb vssa vssa sg13_hv_nmos w=0.15u l=4u ng=1
+* ncas has no pull-down. Its replica's own diodes take it down once the pmos side
+* stops, because a pull-down took nbias2 down with it and left nn2 0.3 V below vssa.
 
 * replica of the nmos reference for the cascode gates
 * The cascode gates of every stage hang on ncas and are kicked whenever a stage
@@ -43,9 +47,11 @@ XMP0 pp pbias vdda vdda sg13_hv_pmos w=4u l=1.2u ng=1
 * enable of the pmos side
 * Its unit and the replica's draw 20 uA from vdda, so both stop while e is low. The
 * switch sits in the cascode's drain, where it takes headroom from neither mirror.
+* pcas is pulled up fast and the source lines slowly, so each source holds the node
+* under it at vdda while its cascode turns off.
 XMSP pcas e n1c vssa sg13_hv_nmos w=4u l=0.5u ng=1
-XMUB pbias e vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
-XMUW psw e vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
+XMUB pbias e vdda vdda sg13_hv_pmos w=0.15u l=2u ng=1
+XMUW psw e vdda vdda sg13_hv_pmos w=0.15u l=2u ng=1
 XMUC pcas e vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 
 * decoupling, about 0.4 pF each

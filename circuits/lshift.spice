@@ -1,5 +1,6 @@
 * Radial-trip level shifter, vddl logic to vdda
 .subckt lshift in q qb vddl vdda vssa wn_out=1u ln_out=0.6u wp_out=2u lp_out=0.5u
++ wn_outb=1u ln_outb=0.6u wp_outb=2u lp_outb=0.5u
 
 * pull-down gate drivers on vddl
 * Each pull-down turns on quickly and off slowly, through the long NMOS, so the
@@ -40,10 +41,10 @@ XMC1 vdda xb vdda vdda sg13_hv_pmos w=1u l=1u ng=1
 XMC2 vssa x vssa vssa sg13_hv_nmos w=1u l=1u ng=1
 
 * output buffers
-* sized for 50 fF in under 1 ns at ss by default
+* sized for 50 fF in under 1 ns at ss by default, q and qb each on its own
 XMN3 q xb vssa vssa sg13_hv_nmos w={wn_out} l={ln_out} ng=1
 XMP3 q xb vdda vdda sg13_hv_pmos w={wp_out} l={lp_out} ng=1
-XMN4 qb x vssa vssa sg13_hv_nmos w={wn_out} l={ln_out} ng=1
-XMP4 qb x vdda vdda sg13_hv_pmos w={wp_out} l={lp_out} ng=1
+XMN4 qb x vssa vssa sg13_hv_nmos w={wn_outb} l={ln_outb} ng=1
+XMP4 qb x vdda vdda sg13_hv_pmos w={wp_outb} l={lp_outb} ng=1
 
 .ends lshift
