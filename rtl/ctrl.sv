@@ -1,17 +1,19 @@
 `timescale 1ns / 1ps
 
-// This controller sets the hysteresis code and the input swap of the comparator.
-// In normal mode the code follows hyst_in and swap is low. Serial data on sdi is
-// shifted in MSB first, and the key 8'hA7 starts test mode, where every further
-// 8-bit frame with bits [6:3] == 4'b0101 is a command that forces the code and
-// swap or, with bit 7 set, returns to normal mode.
+// This controller sets the hysteresis code, the input swap and the enable of the
+// comparator. In normal mode the code follows hyst_in, en follows en_in and swap is
+// low. Serial data on sdi is shifted in MSB first, and the key 8'hA7 starts test mode
+// with en forced high. There every further 8-bit frame with bits [6:3] == 4'b0101 is
+// a command that forces the code and swap or, with bit 7 set, returns to normal mode.
 module ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       sdi,
     input  logic [1:0] hyst_in,
+    input  logic       en_in,
     output logic [1:0] hyst,
     output logic       swap,
+    output logic       en,
     output logic       test_mode
 );
 
@@ -34,6 +36,7 @@ module ctrl (
       bit_count <= 3'd0;
       hyst      <= 2'b00;
       swap      <= 1'b0;
+      en        <= 1'b0;
       test_mode <= 1'b0;
     end else if (!test_mode) begin
       history   <= window[6:0];
@@ -41,13 +44,16 @@ module ctrl (
       swap      <= 1'b0;
       if (window == KEY) begin
         hyst      <= 2'b00;
+        en        <= 1'b1;
         test_mode <= 1'b1;
       end else begin
         hyst <= hyst_in;
+        en   <= en_in;
       end
     end else begin
       history   <= window[6:0];
       bit_count <= bit_count + 3'd1;
+      en        <= 1'b1;
 
       // Clear the history on exit. Otherwise the exit frame 8'hA9 followed by
       // idle-high sdi would show the key two clocks later.
@@ -55,6 +61,7 @@ module ctrl (
         history   <= 7'd0;
         hyst      <= hyst_in;
         swap      <= 1'b0;
+        en        <= en_in;
         test_mode <= 1'b0;
       end else if (command) begin
         hyst <= window[1:0];
