@@ -1,7 +1,7 @@
 Controller place and route
 ==========================
 
-The controller (``rtl/ctrl.sv``) is 14 registers and a few dozen gates. We take it from RTL to a
+The controller (``rtl/ctrl.sv``) is 15 registers and a few dozen gates. We take it from RTL to a
 routed block with the stock OpenROAD-flow-scripts on the ihp-sg13g2 platform, with our own
 configuration and constraints in ``flow/``. ``flow/run_flow.sh`` runs the flow's ``finish``
 target with its work folder under the project's ``build/``, so nothing is written into the
@@ -15,8 +15,8 @@ Constraints
 -----------
 
 The controller sits on the microcontroller's bus clock, so the port delays are what the
-microcontroller's registers would give. It launches sdi, hyst_in and rst_n from its own
-registers on clk, and reads test_mode back the same way.
+microcontroller's registers would give. It launches sdi, hyst_in, en_in and rst_n from its
+own registers on clk, and reads test_mode back the same way.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +29,9 @@ registers on clk, and reads test_mode back the same way.
      - 0.2 ns setup, 0.05 ns hold
    * - Derate on every cell and net delay
      - 0.95 early, 1.05 late
-   * - Input delay (sdi, hyst_in, rst_n)
+   * - Input delay (sdi, hyst_in, en_in, rst_n)
      - 1 ns min, 6 ns max
-   * - Output delay (hyst, swap, test_mode)
+   * - Output delay (hyst, swap, en, test_mode)
      - 0 ns min, 6 ns max
    * - Input driver
      - sg13g2_buf_4
@@ -81,25 +81,24 @@ with the extraction of its final step.
      - 12.86 ns (clk to test_mode output)
      - at least 0 ns
    * - Hold slack, fast corner (flow_hold)
-     - 0.095 ns (shift register, history[5] to history[6])
+     - 0.1295 ns (shift register, history[1] to history[2])
      - at least 0 ns
    * - Detailed-routing violations (flow_drc)
      - 0
      - 0
    * - Recovery and removal slack
-     - 13.01 ns (slow), 0.96 ns (fast)
+     - 13.08 ns (slow), 1.02 ns (fast)
      -
    * - Cells without fill
-     - 68 (14 registers, 39 logic, 12 port and repair buffers, 3 clock buffers)
+     - 76 (15 registers, 42 logic, 13 port and repair buffers, 6 clock buffers and inverters)
      -
    * - Cell area without fill
-     - 1210 um2
+     - 1305 um2
      -
    * - Block
-     - 95.4 um by 95.4 um, most of it the power ring margin
+     - 96.7 um by 96.7 um, most of it the power ring margin
      -
 
-The run takes about 78 s of CPU time (60 s user, 18 s system) and 66 s of wall time on two
+The run takes about 74 s of CPU time (58 s user, 16 s system) and 62 s of wall time on two
 threads. The hold slack is the one that is close. Those two registers are a direct shift from
-Q to D. The worst hold slack after global routing was 0.107 ns, above the flow's 0.1 ns
-margin, and the extracted detailed routes took 12 ps of it.
+Q to D, and the flow repairs hold to its 0.1 ns margin before detailed routing.

@@ -9,7 +9,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Microcontroller bus delays. The microcontroller launches sdi, hyst_in and rst_n
+# Microcontroller bus delays. The microcontroller launches sdi, hyst_in, en_in and rst_n
 # from its own registers on clk, so they arrive 1 to 6 ns after the edge. The
 # outputs get the same 6 ns budget, as test_mode is read back over the bus.
 set bus_inputs [all_inputs -no_clocks]
