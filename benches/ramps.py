@@ -114,7 +114,8 @@ DECKS.update({
 })
 SWEEPS = tuple(name for name in DECKS if name.startswith("delay_sweep_"))
 
-# benches whose code comes from the controller in d_cosim, in normal mode with hyst_in at 00
+# benches whose code and enable come from the controller in d_cosim, in normal mode with
+# hyst_in at 00 and en_in high
 CONTROLLED = ("function",)
 
 # The controller's clock runs at its 20 ns period through reset and every delay step, and at
@@ -124,6 +125,10 @@ CLOCK = 20e-9
 SLOW_CLOCK = 1e-6
 CLOCK_HIGH = 10e-9
 CLOCK_EDGE = 0.5e-9
+
+# Reset ends before the first clock edge, which sets en. The comparator needs up to about
+# 1 us after en rises to refill its bias lines, and the first coarse loop starts at 0.3 us.
+RESET_END = 5e-9
 
 # decks that start from a supply step instead of an operating point, and the time they
 # allow for power-on. A few mismatch samples of the offset deck find no operating point
@@ -379,17 +384,17 @@ def write_deck(bench):
 
     if controlled:
         control = [
-            "* controller in normal mode with hyst_in at 00, 50 MHz clock through reset and",
-            "* the steps, 1 MHz over the ramps",
+            "* controller in normal mode with hyst_in at 00 and en_in high, 50 MHz clock",
+            "* through reset and the steps, 1 MHz over the ramps",
             "* The controller allows one analysis a deck, which is why every bench of this",
             "* script runs as one transient.",
             clock_pwl(timings, stop),
-            "vrst rst_n 0 pwl(0 0 95n 0 95.5n {vddl})",
+            f"vrst rst_n 0 pwl(0 0 {_time(RESET_END)} 0 {_time(RESET_END + CLOCK_EDGE)} {{vddl}})",
             "vsdi sdi 0 0",
             "vhi0 hyst_in0 0 0",
             "vhi1 hyst_in1 0 0",
-            "xctrl clk rst_n sdi hyst_in0 hyst_in1 hyst0 hyst1 swap test_mode vddl 0 ctrl_digital",
-            "xben en vddl vddl 0 sg13g2_buf_1",
+            "ven_in en_in 0 {vddl}",
+            "xctrl clk rst_n sdi hyst_in0 hyst_in1 en_in hyst0 hyst1 swap en test_mode vddl 0 ctrl_digital",
             "",
             "* The controller's XSPICE devices make ngspice cut trtol from its default of 7 to 1.",
             "* At 7 the delays read up to 0.025 ns shorter at the five corners, for a quarter less",

@@ -185,3 +185,9 @@ def test_function_clock_is_fast_through_reset_and_steps_only():
     slow = edges[~np.any([(edges >= begin) & (edges < end) for begin, end in fast], axis=0)]
     assert slow.size
     assert np.all(np.diff(edges) <= ramps.SLOW_CLOCK + 1e-15)
+
+
+def test_function_reset_ends_before_the_first_clock_edge():
+    timings = ramps.bench_schedule("function")
+    first = ramps.clock_edges(timings, timings[-1].end + ramps.MOVE)[0]
+    assert ramps.RESET_END + ramps.CLOCK_EDGE < first
