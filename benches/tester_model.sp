@@ -8,7 +8,6 @@ Radial-trip tester sequence on the Verilog-A model with a known offset
 * a code slipping between the two ramps moves the tester's figure
 .param known_offset=3.7m
 .model comparator radial_trip_model offset={known_offset} hys00=1.5m hys01=17m hys10=35m hys11=64m
-xben en vddl vddl 0 sg13g2_buf_1
 ndut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out comparator
 cload out 0 200f
 

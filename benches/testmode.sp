@@ -5,7 +5,6 @@ Radial-trip test-mode offset against a direct trip-point sweep
 
 .include tester_sequence.spice
 
-xben en vddl vddl 0 sg13g2_buf_1
 xdut vdda 0 vddl ibias inp inn hyst1 hyst0 swap en out radial_trip
 cload out 0 200f
 
