@@ -143,9 +143,11 @@ to Metal5 or TopMetal2 is wide enough for the wide-line rules. The picture is dr
 | hyst1, hyst0, swap | input | vddl | control bits from `ctrl` |
 | out | output | vdda | high when inp - inn is above the upper trip point, drives 200 fF |
 
-The controller (`rtl/ctrl.sv`) has clk, rst_n, sdi and hyst_in[1:0] as inputs and hyst[1:0],
-swap and test_mode as registered outputs. Its key is 8'hA7, and in test mode a frame is a
-command only when bits [6:3] are 4'b0101 (bits [1:0] code, bit 2 swap, bit 7 exit).
+The controller (`rtl/ctrl.sv`) has clk, rst_n, sdi, hyst_in[1:0] and en_in as inputs and
+hyst[1:0], swap, en and test_mode as registered outputs. Its key is 8'hA7, and in test mode a
+frame is a command only when bits [6:3] are 4'b0101 (bits [1:0] code, bit 2 swap, bit 7 exit).
+en is low after reset and follows en_in in normal mode. The key sets it high, and it stays
+high through test mode until the exit frame hands it back to en_in.
 
 ## Building and testing
 
