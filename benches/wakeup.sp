@@ -25,7 +25,11 @@ cload out 0 200f
 
 * The record runs 1.25 us past en, so a wake slower than the 1 us limit is read and not
 * cut off. Each decision costs about 150 time points, and a longer record costs CPU time
-* in proportion.
+* in proportion. trtol 20 lets the step control take longer steps through each
+* regeneration. Against the default of 7 it moved the decisions by at most 0.06 ns at tt,
+* far inside the 12 ns allowed, and read the same wake-up time, for a quarter less CPU
+* time. At 40 the run stopped at ff_cold with "timestep too small" as the core woke.
+.option trtol=20
 .control
 set wr_singlescale
 set wr_vecnames
