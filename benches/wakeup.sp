@@ -11,8 +11,8 @@ ven enin 0 pwl(0 0 200n 0 200.1n {vddl})
 xben en enin vddl 0 sg13g2_buf_1
 
 * The square wave is centred on 0, not on a measured trip point. With nominal devices the
-* code-00 loop centre at vdda/2 is within 0.002 mV of 0 at every corner (decide bench),
-* far inside the 10 mV drive.
+* code-00 loop centre at vdda/2 was within 0.003 mV of 0 at every corner (decide bench in
+* runs/ci-cost, before the enable), far inside the 10 mV drive.
 vcm cmn 0 {vdd/2}
 vd d 0 pulse(-10m 10m 25n 0.1n 0.1n 49.9n 100n)
 ep srcp cmn d 0 0.5

@@ -14,7 +14,7 @@ benches/startup.py finds every tail in the netlist that the run simulates, by th
 the tail and its pair and by a gate on nbias, pbias or the reference's own nref, saves their
 currents and fails when a tail is missing.
 
-Since the enable, en comes from a kit buffer on vddl, so the core stays disabled until vddl
+en now comes from a kit buffer on vddl, so the core stays disabled until vddl
 arrives 20 us after vdda. Each tail is timed from the ramp that lets it start. The bias
 block's own reference tail runs from vdda and counts from the end of the vdda ramp, as
 before. Every stage tail starts when vddl takes en high and counts from the end of vddl's
@@ -29,3 +29,7 @@ vddl, shifters_high counts the four shifter outputs (c0, c1, s, e) that are high
 out_wrong_early is 1 if out was ever above half of vdda (or 0.1 V while vdda is low). With the
 50 mV input, out must be high at the end, else out_wrong_late is 1. Their sum, state_errors,
 is held to 0 by the startup_state row.
+
+With the enable circuit of main at 2c341ea and pre12 extracted, settle_us reads 0.18 us at tt
+and 0.32 us at ss_cold, both set by pre1's PMOS tail, and state_errors is 0 at both
+(``runs/enable/startup.txt``).
