@@ -84,13 +84,22 @@ crossings: build/ctrl_cosim.vvp gds
 	  > runs/crossings/lshift.txt 2>&1; \
 	  echo "exit status $$?" >> runs/crossings/lshift.txt
 
-stress: build/ctrl_cosim.vvp
+# The same deck again with the hv cards' safe-operating-area check on (SWSOA=1), whose
+# warnings benches/soa_record.py counts device by device.
+STRESS_RUN := build/signoff/radial_trip.sim.stress/spec/stress
+
+stress: build/ctrl_cosim.vvp merged
 	mkdir -p runs/stress
 	for corner in ff_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/radial_trip.toml stress --corner $$corner > runs/stress/$$corner.txt 2>&1; \
 	  echo "exit status $$?" >> runs/stress/$$corner.txt; \
-	  grep '^#' build/signoff/radial_trip.sim.stress/spec/stress/$$corner/post.log \
-	    >> runs/stress/$$corner.txt; \
+	  grep '^#' $(STRESS_RUN)/$$corner/post.log >> runs/stress/$$corner.txt; \
+	  echo "# safe-operating-area warnings of the kit's hv model cards (SWSOA=1)" >> runs/stress/$$corner.txt; \
+	  sed '/^\.option seed=/a .param SWSOA=1' $(STRESS_RUN)/$$corner/run.sp > $(STRESS_RUN)/$$corner/soa.sp; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(STRESS_RUN)/$$corner/; \
+	  (cd $(STRESS_RUN)/$$corner && PDK=ihp-sg13g2 ngspice -b soa.sp 2>&1) | $(PYTHON) benches/soa_record.py \
+	    >> runs/stress/$$corner.txt 2>&1; \
+	  echo "exit status $$?" >> runs/stress/$$corner.txt; \
 	done
 
 # each matched pair's share of the code-00 offset at tt, schematic

@@ -437,12 +437,14 @@ all but 2 mV at ss_hot. Before it, 0.1 V was the slowest at every overdrive, by 
 Voltage stress at the fast corners
 ----------------------------------
 
-The process rates hv MOS to 3.3 V across gate or channel. The stress bench sweeps the inputs
-from rail to rail with a 300 mV square wave on top and toggles every control bit, at ff_cold
-and ff_hot, and prints the furthest any node goes past a rail and the largest voltage across
-two terminals of an hv device beyond vdda. Two rows of the project's configuration hold both
-to 0.1 V in the signoff run. ``make stress`` records every device over 3.3 V (runs/stress),
-with pre12 extracted, so each drawn finger of pre12 counts as a device.
+The stress bench sweeps the inputs from rail to rail with a 300 mV square wave on top,
+toggles every control bit and takes en low for 0.4 us, at ff_cold and ff_hot, and prints the
+furthest any node goes past a rail and the largest voltage across two terminals of an hv
+device beyond vdda. Two rows of the project's configuration hold both to 0.1 V in the signoff
+run. ``make stress`` (run of 2026-12-26, pre12 extracted with its fingers merged, so each
+merged device counts once) records every device over 3.3 V, and then runs the same deck again
+with the kit's own safe-operating-area check switched on and counts its warnings device by
+device (runs/stress).
 
 .. list-table::
    :header-rows: 1
@@ -453,48 +455,42 @@ with pre12 extracted, so each drawn finger of pre12 counts as a device.
      - ff_hot
    * - Furthest past a rail, any node (V)
      - 0.1
-     - 0.080
-     - 0.066
+     - 0.081
+     - 0.068
    * - Largest across an hv device, less vdda (V)
      - 0.1
-     - 0.080
-     - 0.066
-   * - Devices over 3.3 V, of 383
+     - 0.076
+     - 0.068
+   * - Devices over 3.3 V, of 170
      -
-     - 134
+     - 93
+     - 96
+   * - Devices with a safe-operating-area warning, of 170
+     -
+     - 137
      - 136
 
-Both worst cases are the output stage's translator node nq and XMNT2 at the first input edge.
-The devices over 3.3 V are those that switch from rail to rail and so see the full 3.6 V,
-at most 0.38 V over the rating. By block at ff_cold:
+The worst cases are a node inside the bias block's replica (pp2) and the translator's
+XMNT2 at ff_cold, and c0b at ff_hot. The devices over 3.3 V are those that switch from rail
+to rail and so see the full 3.6 V, at most 0.08 V beyond it.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Devices over 3.3 V
-     - Largest V_GS (V)
-     - Largest V_DS (V)
-   * - lshift, each of three
-     - 11
-     - 3.65
-     - 3.65
-   * - pre12 (drawn fingers, numbered afresh by the extraction)
-     - 84
-     - 3.62
-     - 3.63
-   * - outstage (translator and inverters)
-     - 9
-     - 3.68
-     - 3.68
-   * - swap gates
-     - 8
-     - 3.60
-     - 0.42
+What the rating rests on. We read the kit's top-level description (IHP Open Source PDK,
+section "SG13G2 Process Node"), which gives the thick gate oxide "for a 3.3 V supply
+voltage", and the kit's hv MOS model cards, which carry safe-operating-area limits of 3.0 V
+for V_GS, V_GD, V_GB and V_DS and 1.6 V for V_DB and V_SB. The kit's process specification
+is a PDF whose text could not be extracted with the tools on this machine, so it was not
+read. No rating for operation at 3.6 V was found in what was read. The 3.0 to 3.6 V supply
+range is the specification's. At 3.6 V every rail-to-rail device is past the cards' 3.0 V
+limits, and every drain or source more than 1.6 V from its bulk is past the junction limits,
+which the cards apply at 3.3 V too. So the warnings mark where the full supply appears, not a
+margin that the circuit could win back. The check counts every evaluation of the transient,
+rejected steps included, so the records give counts, not voltages; the voltages at the
+accepted time points are the stress bench's own lines above them.
 
 The level shifters' latch nodes and pre2's switch nodes used to move about 0.45 V beyond the
-rails after each control edge. The design note "Nodes beyond the rails after control edges"
-gives the causes and the fixes. Each device and its figures:
+rails after each control edge, and the first enable kicked nodes inside stacked devices
+0.31 V past a rail. The design notes "Nodes beyond the rails after control edges" and "Nodes
+kicked past a rail by the enable" give the causes and the fixes. Each device and its figures:
 
 .. literalinclude:: ../runs/stress/ff_cold.txt
 

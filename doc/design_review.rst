@@ -113,6 +113,29 @@ test or run that covers it now. Nothing in the specification was eased for any o
        and vdda - 0.1 V, tt and ss_cold, 30 samples, from the same offset deck as the
        offset row). The pre1_handover_open fault fails hys_spread_tt, the same figure at
        typical.
+   * - R13
+     - The comparator has no enable. Taking ibias away is the only way to stop it, and then
+       the translator node nq is set by leakage: 11.9 nA and out at vdda at tt, but 282 uA
+       and out at 0 at ff_cold, where pbias and pcas float together 0.45 V below vdda.
+     - serious
+     - en from the controller (low after reset, forced high in test mode) through a fourth
+       level shifter as e. With e low every line from the bias block to the stages is pulled
+       to its rail, the pmos side of the bias stops, and out is held low (datasheet section
+       "Enable", design note "Nodes kicked past a rail by the enable").
+     - standby row (at most 1 uA from vdda and vddl, en low, bias source off, every corner),
+       standby_bias_on (at most the source's 10 uA plus 1 uA, tt), out_low (no sample of out
+       high while en is low, or after en falls in the middle of a decision, every corner),
+       logic_bench and logic_reset (en after reset, enable, disable, test-mode entry while
+       disabled, exit), and the enable_leaves_sources_on fault on standby.
+   * - R16
+     - The datasheet rated hv MOS at 3.3 V without naming a source, 134 of 319 devices see
+       the full 3.6 V at ff_cold, and the kit's model cards carry safe-operating-area limits
+       of 3.0 V that no run read.
+     - moderate
+     - The datasheet's stress section names what was read and what was not, and says that
+       no rating for 3.6 V was found. The supply range is the specification's.
+     - make stress reruns the stress deck at ff_cold and ff_hot with the cards' own check on
+       (SWSOA=1) and records its warnings device by device under runs/stress.
    * - R17
      - pre2's diode loads and cross pairs were drawn A then B, and pre1's folding sources and
        sinks alternated ABAB, so a gradient across the row shifts the code-11 loop and the
@@ -134,6 +157,26 @@ test or run that covers it now. Nothing in the specification was eased for any o
        handover_high rows of the input sweep configuration, at most 1.5, every corner) in
        runs/input-sweep, and the margins_crossing row of make crossings holds every new
        source and sink 0.1 V over saturation at the end where it conducts.
+   * - R19
+     - A hold of out gated by e alone cannot see a missing bias. With e high and no bias
+       (vddl before vdda with the controller out of reset, test mode entered first, the
+       bias source off or 50 us late) every tail is off and nq floats.
+     - serious
+     - out is held low while not (e and ready). ready comes from a copy of a cascoded sink
+       on nbias and ncas through a Schmitt inverter, so it needs the whole bias, and costs
+       about 1 uA running and nothing in standby.
+     - out_low row, whose third window ramps vddl then vdda from 0 V with en high and the
+       bias source 50 us late, every corner.
+   * - R20
+     - Pulling every bias line to a rail empties seven 0.4 pF decoupling gates and about
+       1.3 pF of stage gates, which 10 uA refills in series in 0.6 to 0.7 us, with no margin
+       to 1 us at ss.
+     - serious
+     - The nmos reference keeps the bench's current while disabled, behind switches to the
+       stage lines, so its decoupling stays charged. Only its pmos unit and the replica stop,
+       because they draw 20 uA from vdda that standby_bias_on does not allow.
+     - wakeup row (en rising to the first right decision of a 10 mV, 10 MHz square wave
+       within 12 ns, at most 1 us, every corner).
    * - R22
      - Offset at two more common modes, one more fault and the KLayout LVS would take CI past
        30 minutes on 8 cores.
