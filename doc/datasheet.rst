@@ -763,6 +763,10 @@ was caught by the check named.
    * - ctrl_key_lsb
      - the key compare ignores its lowest bit
      - logic_bench
+   * - enable_leaves_sources_on
+     - pbias pulled to vssa instead of vdda while disabled, so pre1's sources are not
+       pulled off
+     - standby, the current with en low and the bias source off
 
 Open items
 ----------

@@ -269,3 +269,9 @@ it plants and the check that must fail on it.
    * - ctrl_key_lsb
      - The key compare ignores the lowest bit, so 8'hA6 opens test mode as well as 8'hA7.
      - logic_bench (its near-miss case sends 8'hA6)
+   * - enable_leaves_sources_on
+     - The pull-off of pbias, the line to pre1's tail and folding sources, is drawn as an
+       NMOS to vssa like the nmos lines' pull-downs, so with e low pre1's sources are pulled
+       on and the bias string carries tens of microamps.
+     - standby (project configuration, every corner; 15 to 52 uA at tt, ss_cold and ff_hot
+       against 1 uA)
