@@ -10,7 +10,12 @@ sets the hysteresis by the ratio of its cross-coupled PMOS loads to its diode-co
 a 2-bit code picks that ratio. A small SystemVerilog controller passes the code from the
 microcontroller. After an 8-bit key on a serial pin it enters a test mode that forces the code and
 swaps the inputs, so a tester can take the offset as half the difference of the swapped trip
-points. Level shifters carry the three control bits into the analog domain.
+points. Level shifters carry the four control bits into the analog domain.
+
+An enable bit, en, switches the comparator off. With en low every stage's bias line is pulled
+to its rail, so the core draws a few nanoamps, and out is held low. out is also held low
+while the bias is missing with en high, for example during power-up or with the bias source
+off. After en rises the comparator decides right within about 0.3 us.
 
 The first preamplifier has an NMOS and a PMOS input pair. Near either rail one pair turns off,
 and a current switch hands its tail to the pair that stays on (three times near 0 V, twice
@@ -19,14 +24,14 @@ range.
 
 ```
  vddl domain                                   vdda domain
- clk rst_n sdi hyst_in[1:0]
+ clk rst_n sdi hyst_in[1:0] en_in
         |
-     [ctrl] --hyst[1:0], swap--> [lshift] x3 --> c0 c0b c1 c1b s sb
-                                                  |        |
- inp --+                                          |        |
+     [ctrl] --hyst[1:0], swap, en--> [lshift] x4 --> c0 c0b c1 c1b s sb e eb
+                                                      |        |
+ inp --+                                              |        |
        | [swap] --vp/vn--> [pre1] --o1p/o1n--> [pre2] --o2p/o2n--> [pre3] --o3p/o3n--> [outstage] --> out
- inn --+                   \______ pre12 (drawn together) _____/                           (200 fF)
- ibias (10 uA) --> [bias] --> nbias nsw ncas pbias psw pcas to every stage
+ inn --+                   \______ pre12 (drawn together) _____/                     (hold, ready)  (200 fF)
+ ibias (10 uA) --> [bias] --> nbias nsw ncas pbias psw pcas to every stage, switched by e
 ```
 
 pre1 and pre2 are drawn together as one cell, pre12, by a layout script on the kit's PCells,
@@ -141,7 +146,8 @@ to Metal5 or TopMetal2 is wide enough for the wide-line rules. The picture is dr
 | ibias | input | vdda | 10 uA into the pin from a source tied to vdda |
 | inp, inn | input | 0 to vdda | comparator inputs |
 | hyst1, hyst0, swap | input | vddl | control bits from `ctrl` |
-| out | output | vdda | high when inp - inn is above the upper trip point, drives 200 fF |
+| en | input | vddl | enable from `ctrl`; low pulls every stage's bias off and holds out low |
+| out | output | vdda | high when inp - inn is above the upper trip point, drives 200 fF; low while en is low or the bias is missing |
 
 The controller (`rtl/ctrl.sv`) has clk, rst_n, sdi, hyst_in[1:0] and en_in as inputs and
 hyst[1:0], swap, en and test_mode as registered outputs. Its key is 8'hA7, and in test mode a
@@ -184,7 +190,7 @@ whose output goes under `runs/`:
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings that the signoff corners leave out (slow and cold, fast and hot at 3.0 V, rsil and rppd against the transistors), with the least V_DS - V_DSAT of every device that must stay saturated at input common modes of 0 V and vdda |
-| `make stress` | every node past a rail and every hv device over 3.3 V at ff_cold and ff_hot |
+| `make stress` | every node past a rail and every hv device over 3.3 V at ff_cold and ff_hot, and the kit's safe-operating-area warnings device by device |
 | `make offset-share` | each matched pair's share of the offset variance, on the schematic at tt |
 | `make flow` | the controller through the stock OpenROAD flow, recorded in `runs/flow` (CI runs the same script as the flow bench) |
 | `make delay-sweep` | delay against overdrive (2 to 100 mV) at three common modes, tt and ss_hot, pre12 extracted |
