@@ -11,6 +11,7 @@ cpin ibias 0 1p
 xbh0 hyst0 0 vddl 0 sg13g2_buf_1
 xbh1 hyst1 0 vddl 0 sg13g2_buf_1
 xbsw swap 0 vddl 0 sg13g2_buf_1
+* en follows vddl, so the core stays disabled until vddl arrives
 xben en vddl vddl 0 sg13g2_buf_1
 
 * 50 mV input at vdda/2 through 1 kohm
@@ -25,10 +26,12 @@ cload out 0 200f
 
 * The tail currents are saved by the .save lines that benches/startup.py adds, because
 * the drawn pre12 has its devices renumbered by the extraction.
+* Steps of up to 50 ns read every settling time within 0.001 us of 10 ns steps at tt and
+* ss_cold, for two thirds of the CPU time.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 30u 0 10n
+tran 10n 34u 0 50n
 wrdata startup.txt all
 .endc
 .end
