@@ -164,22 +164,24 @@ and the model's ibias pin carries that current on its own, so bref's current is 
 from vdda's. The fixture's 1 Gohm shunts (rshunt) add about 0.3%, 1.3 uA at tt against a
 run of the same deck by hand at 1e11 ohm.
 
-istandby comes from ``benches/model_standby.sp``, with en low and the bias source off. With
-en low many nodes sit between devices that are all off, and the operating point does not
-converge at ss_cold and ff_hot without rshunt. The shunts would draw far more than the core
-itself (1 Gohm on about 1500 nodes is over 1 uA), so the deck makes node 0 the vdda rail and
-reads the core's vdda pin through an ammeter. The shunts return to node 0 and bypass it, and
-what remains is how they pull the floating nodes. That share falls as 1/R, so the deck runs at
-1e12 and 1e13 ohm and the bench extrapolates the two readings to no shunts. For example, at tt
-the readings are 104.9 pA and 43.8 pA, which extrapolate to 37.0 pA. Each reading is the end
-of a DC sweep that brings every source up together from 0 V, because a plain operating point
-at 1e13 ohm failed at tt, 105 C (a corner of ``make model-temperature``). A sweep that stops
-short prints no reading, and the bench fails.
+istandby comes from ``benches/model_standby.sp``, with en low and the bias source off. With en
+low many nodes sit between devices that are all off. Without rshunt the operating point fails
+at ss_cold, and at other corners it has failed with small changes to the deck or to the shunt
+value. The shunts would draw far more than the core itself (1 Gohm on about 1500 nodes is over
+1 uA), so the deck makes node 0 the vdda rail and reads the core's vdda pin through an ammeter.
+The shunts return to node 0 and bypass it, and what remains is how they pull the floating
+nodes. That share falls as 1/R, so the deck runs at 1e12 and 1e13 ohm and the bench
+extrapolates the two readings to no shunts. For example, at tt the readings are 106.0 pA and
+44.8 pA, which extrapolate to 38.0 pA. Each reading is the end of a DC sweep that brings every
+source up together from 0 V, because a plain operating point at 1e13 ohm failed at tt, 105 C (a
+corner of ``make model-temperature``). A sweep that stops short prints no reading, and the
+bench fails.
 
 We checked the extrapolation against operating points without shunts where those converge.
-These were ngspice runs of the standby deck by hand, on the cells of a model bench run at tt
-(pre12 extracted, the other blocks from their schematics) with each corner's models. At
-ss_cold none converges, and the figure of 0.4 pA is under the solver's abstol of 1 pA.
+These were ngspice runs of the standby deck by hand without rshunt, on the cells of the tt run
+below (pre12 extracted, the other blocks from their schematics) with each corner's models. At
+ss_cold none converges, and the figure of 0.4 pA is under the solver's abstol of 1 pA. At tt
+the extrapolation reads 2.6% low.
 
 .. list-table::
    :header-rows: 1
@@ -190,29 +192,27 @@ ss_cold none converges, and the figure of 0.4 pA is under the solver's abstol of
      - Extrapolated (pA)
      - Difference
    * - tt
-     - 37.6
-     - 43.8
-     - 37.0
-     - -1.7%
+     - 39.0
+     - 44.8
+     - 38.0
+     - -2.6%
    * - ss_hot
-     - 1652.4
-     - 1668.4
-     - 1653.0
-     - +0.04%
+     - 1727.3
+     - 1743.0
+     - 1727.9
+     - +0.03%
    * - ff_cold
-     - 251.2
-     - 260.8
-     - 251.6
-     - +0.18%
+     - 247.7
+     - 254.8
+     - 245.7
+     - -0.8%
    * - ff_hot
-     - 9473.7
-     - 9480.0
-     - 9473.2
+     - 10499.0
+     - 10504.8
+     - 10498.4
      - -0.005%
 
-At ff_hot the reference run ramps all sources from zero in a DC sweep, because a plain
-operating point without shunts fails there. The readings and extrapolated figures are the
-model bench's own, from the runs below.
+The readings and extrapolated figures are the model bench's own, from the runs below.
 
 Use in ngspice
 --------------
@@ -239,7 +239,7 @@ Fitted values
 -------------
 
 These are from the model bench run on its own at each corner (``signoff sim
-signoff/radial_trip.toml model --corner CORNER``) at fdd09d2, with pre12 extracted and the
+signoff/radial_trip.toml model --corner CORNER``) at d0f3a29, with pre12 extracted and the
 other blocks from their schematics. The fit puts both poles at one frequency at every corner,
 because the chain's response falls faster past its corner than one pole allows and two equal
 poles match it best down to a tenth of the gain. The CPU time counts the bench's own
@@ -262,19 +262,19 @@ to 80 s over several runs.
      - 36.7
      - 34.1
    * - pole1 (MHz)
-     - 71.4
-     - 77.3
-     - 61.6
-     - 82.6
-     - 67.4
+     - 71.2
+     - 77.1
+     - 61.4
+     - 82.4
+     - 67.3
    * - pole2 (MHz)
-     - 71.4
-     - 77.3
-     - 61.6
-     - 82.6
-     - 67.4
+     - 71.2
+     - 77.1
+     - 61.4
+     - 82.4
+     - 67.3
    * - slew (V/ns)
-     - 1.16
+     - 1.15
      - 1.36
      - 0.95
      - 1.26
@@ -290,7 +290,7 @@ to 80 s over several runs.
      - 2.23
      - 2.63
      - 2.13
-     - 2.50
+     - 2.51
    * - offset (mV)
      - -0.001
      - -0.000
@@ -304,20 +304,20 @@ to 80 s over several runs.
      - 0.30
      - 0.35
    * - hys01 (mV)
-     - 9.82
+     - 9.83
      - 7.78
      - 7.59
-     - 11.81
+     - 11.82
      - 11.31
    * - hys10 (mV)
      - 28.12
      - 24.22
-     - 25.15
-     - 31.61
-     - 32.97
+     - 25.16
+     - 31.62
+     - 32.98
    * - hys11 (mV)
      - 62.46
-     - 56.32
+     - 56.33
      - 60.07
      - 67.62
      - 73.71
@@ -328,47 +328,47 @@ to 80 s over several runs.
      - 451.9
      - 449.9
    * - istandby (pA)
-     - 37.0
-     - 0.42
-     - 1653
-     - 251.6
-     - 9473
+     - 38.0
+     - 0.43
+     - 1728
+     - 245.7
+     - 10498
    * - model's own code-11 hysteresis (mV)
-     - 62.34
-     - 56.19
+     - 62.33
+     - 56.20
      - 59.98
      - 67.44
-     - 73.53
+     - 73.55
    * - transistor delay, rise (ns)
-     - 9.23
-     - 8.70
-     - 10.75
-     - 8.09
-     - 9.93
+     - 9.26
+     - 8.72
+     - 10.78
+     - 8.10
+     - 9.95
    * - transistor delay, fall (ns)
-     - 9.16
-     - 8.55
-     - 10.63
-     - 8.08
-     - 9.97
+     - 9.18
+     - 8.57
+     - 10.66
+     - 8.10
+     - 9.99
    * - model delay, rise (ns)
-     - 8.17
-     - 7.57
-     - 9.17
-     - 7.44
-     - 8.93
+     - 8.18
+     - 7.59
+     - 9.19
+     - 7.45
+     - 8.95
    * - model delay, fall (ns)
-     - 8.17
-     - 7.57
-     - 9.17
-     - 7.44
-     - 8.93
+     - 8.18
+     - 7.58
+     - 9.19
+     - 7.45
+     - 8.95
    * - delay error (%)
      - 11.6
      - 13.0
      - 14.7
-     - 8.0
-     - 10.4
+     - 8.1
+     - 10.5
    * - output stage's own loop (mV)
      - 10.8
      - 11.0
@@ -382,11 +382,11 @@ to 80 s over several runs.
      - 0
      - 0
    * - bench CPU time (s)
-     - 80
-     - 82
-     - 75
-     - 87
-     - 68
+     - 65
+     - 66
+     - 62
+     - 71
+     - 62
 
 How well the model holds
 ------------------------
@@ -398,7 +398,7 @@ It also runs the code ramps on the model. The model's own code-11 hysteresis at 
 held to 40 to 80 mV by the row model_hys11_tt, so a circuit slip that moves the fit shows up
 through the model.
 
-In the runs above the model is faster than the transistors at every corner, by 8.0% at
+In the runs above the model is faster than the transistors at every corner, by 8.1% at
 ff_cold to 14.7% at ss_hot. We take this to be the recovery of each transistor stage from the
 50 mV pre-state, which the model's one saturation leaves out. The error grew by about 4 points
 at the slow corners with pre1's hand-over, which at 3.0 V already runs at vdda/2. We have not
