@@ -354,6 +354,78 @@ sinks and fold sources and their mirrors carry current only there.
 At 3.0 V (ss_cold and ss_hot) the PMOS pair already hands part of its tail over at vdda/2, so
 the current there is higher than at tt.
 
+Enable
+------
+
+en comes from the controller on vddl. It is low after reset, follows en_in in normal mode
+and is forced high through test mode. A fourth level shifter carries it into the vdda domain
+as e. With e low:
+
+* the lines from the bias block to the stages are pulled to their rails, nbias and nsw to
+  vssa and pbias, psw and pcas to vdda, so every tail stops;
+* the bias block's nmos reference keeps carrying whatever the bench source gives, behind
+  switches to the stage lines, so its decoupling stays charged, while its pmos unit and the
+  cascode replica stop, because they draw 20 uA from vdda;
+* a pmos on the translator node nq holds out low, and a second one does so while ready is
+  low. ready is a small copy of a cascoded sink on nbias and ncas, through a Schmitt
+  inverter, so out is also low with e high and no bias (power-up, test mode entered first,
+  the bias source off or late).
+
+The shifters wake at 0 while vddl is absent, so the comparator powers up disabled. The lines
+to sinks and sources are pulled off over about 100 ns and pcas at once, so that no node
+between two stacked devices is kicked past a rail (design note "Nodes kicked past a rail by
+the enable"). pre3's inputs are held at vdda while disabled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Standby current from vdda and vddl, en low, bias source off (nA)
+     - 1000
+     - 0.90
+     - 0.05
+     - 2.65
+     - 2.35
+     - 75.6
+   * - The same with the bias source on, its 10 uA counted (uA)
+     - 11 at tt
+     - 10.001
+     - 10.000
+     - 10.002
+     - 10.002
+     - 10.075
+   * - Wake-up, en rising to the first right decision of a 10 mV, 10 MHz square wave (us)
+     - 1
+     - 0.28
+     - 0.28
+     - 0.28
+     - 0.28
+     - 0.28
+   * - Samples of out high while it must be low
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Runs of each bench by ``signoff sim`` on the enable circuit (pre12 extracted, the
+rest on schematics), recorded in runs/enable; the signoff run reads the same rows. The wake-up
+figure is set by ready, which rises about 0.3 us after en, when the bias lines have refilled.
+The same 10 MHz input edge is the first right decision at every corner, so the figure
+resolves one decision, 50 ns. Three windows count the samples of out: en low for microseconds
+while the input swings 50 mV past the trip point both ways, en falling 1 ns after a 60 mV
+step that would set out high, and the whole power-up from 0 V (vddl, then vdda) with en high
+and the bias source arriving 50 us after the supplies. ibias stays inside the rails with the
+source off and on. The design note "Benches of the enable" tells how each bench reads its
+figure, including why the standby bench reads the current at the core's ground pin.
+
 Propagation delay
 -----------------
 
