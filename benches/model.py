@@ -168,10 +168,10 @@ def operating_current(folder, name):
 
 
 def standby_current(folder):
-    """The standby deck's current at 1e12 and 1e13 ohm of rshunt, extrapolated to none."""
-    figures = measure.read_figures(folder / f"{folder.name}.log")
-    return fit.shunt_free(fit.supply_current(figures, "istandby_1tohm_a"),
-                          fit.supply_current(figures, "istandby_10tohm_a"), 10)
+    """The standby bench's own figure, the core's draw from vdda and vddl with en low and
+    the bias source off (A)."""
+    return fit.supply_current(measure.read_figures(folder / f"{folder.name}.log"),
+                              "standby_ua") * 1e-6
 
 
 def enable_check(folder, threshold, values):
@@ -219,7 +219,7 @@ def main():
                                                      threshold)
     widths = code_widths(run("codes", "model_codes.sp", header, netlist), threshold)
     iq = operating_current(run("iq", "model_iq.sp", header, netlist), "iq_a")
-    istandby = standby_current(run("standby", "model_standby.sp", header, netlist))
+    istandby = standby_current(run("standby", "standby.sp", header, netlist))
     print(f"outstage_loop_mv = {loop * 1e3:.4f}")
 
     # fit and compile

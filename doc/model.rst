@@ -145,8 +145,8 @@ resistors, so the input pole of that source is part of the fitted poles.
    * - istandby
      - A
      - current from vdda with en low
-     - the same with en low and the bench's bias source off (deck model_standby), taken to
-       no shunts
+     - the standby bench's figure, the core's draw from vdda and vddl with en low and the
+       bias source off (deck standby)
    * - rout
      - ohm
      - output resistance, 100 by default
@@ -164,55 +164,14 @@ and the model's ibias pin carries that current on its own, so bref's current is 
 from vdda's. The fixture's 1 Gohm shunts (rshunt) add about 0.3%, 1.3 uA at tt against a
 run of the same deck by hand at 1e11 ohm.
 
-istandby comes from ``benches/model_standby.sp``, with en low and the bias source off. With en
-low many nodes sit between devices that are all off. Without rshunt the operating point fails
-at ss_cold, and at other corners it has failed with small changes to the deck or to the shunt
-value. The shunts would draw far more than the core itself (1 Gohm on about 1500 nodes is over
-1 uA), so the deck makes node 0 the vdda rail and reads the core's vdda pin through an ammeter.
-The shunts return to node 0 and bypass it, and what remains is how they pull the floating
-nodes. That share falls as 1/R, so the deck runs at 1e12 and 1e13 ohm and the bench
-extrapolates the two readings to no shunts. For example, at tt the readings are 106.0 pA and
-44.8 pA, which extrapolate to 38.0 pA. Each reading is the end of a DC sweep that brings every
-source up together from 0 V, because a plain operating point at 1e13 ohm failed at tt, 105 C (a
-corner of ``make model-temperature``). A sweep that stops short prints no reading, and the
-bench fails.
-
-We checked the extrapolation against operating points without shunts where those converge.
-These were ngspice runs of the standby deck by hand without rshunt, on the cells of the tt run
-below (pre12 extracted, the other blocks from their schematics) with each corner's models. At
-ss_cold none converges, and the figure of 0.4 pA is under the solver's abstol of 1 pA. At tt
-the extrapolation reads 2.6% low.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Without shunts (pA)
-     - Reading at 1e13 ohm (pA)
-     - Extrapolated (pA)
-     - Difference
-   * - tt
-     - 39.0
-     - 44.8
-     - 38.0
-     - -2.6%
-   * - ss_hot
-     - 1727.3
-     - 1743.0
-     - 1727.9
-     - +0.03%
-   * - ff_cold
-     - 247.7
-     - 254.8
-     - 245.7
-     - -0.8%
-   * - ff_hot
-     - 10499.0
-     - 10504.8
-     - 10498.4
-     - -0.005%
-
-The readings and extrapolated figures are the model bench's own, from the runs below.
+istandby is the standby bench's own figure: the model bench runs ``benches/standby.sp`` on the
+transistors at its corner and takes ``standby_ua``, the current that the core draws from
+vdda and vddl together with en low and the bias source off. That deck reads it at the core's
+ground pin, past the shunts that give its operating point a foothold (design note "Benches of
+the enable"). The model draws it all from vdda, since it has no current on vddl. A first
+version of the fit read vdda alone from DC sweeps at two shunt values and extrapolated them
+to none, but that operating point failed on the circuit of the pre1_rsil_half_length fault,
+so the model bench failed instead of reading that fault.
 
 Use in ngspice
 --------------

@@ -120,22 +120,6 @@ def supply_current(figures, name):
     return value
 
 
-def shunt_free(strong, weak, ratio):
-    """A current extrapolated to no shunts from runs with shunts of R and of ratio * R.
-
-    The shunts' share of the current falls as 1/R, to first order."""
-    strong, weak, ratio = float(strong), float(weak), float(ratio)
-    if not all(math.isfinite(value) for value in (strong, weak, ratio)):
-        raise FitError(f"currents {strong} and {weak} with a ratio of {ratio} are not finite")
-    if ratio <= 1:
-        raise FitError(f"the shunts' ratio {ratio:.4g} must exceed 1")
-    current = weak - (strong - weak) / (ratio - 1)
-    if current <= 0:
-        raise FitError(f"{strong:.4g} A and {weak:.4g} A extrapolate to {current:.4g} A "
-                       "without shunts, not a positive current")
-    return current
-
-
 def samples_above(time, value, level, start, stop, step):
     """Samples of value above level on a grid of the given step from start to stop."""
     time = _finite(time, "time", 2)

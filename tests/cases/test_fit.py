@@ -13,7 +13,6 @@ from radial_trip.fit import (
     edge_rate,
     model_card,
     samples_above,
-    shunt_free,
     supply_current,
     two_poles,
 )
@@ -132,36 +131,13 @@ def test_supply_current_from_a_log(tmp_path):
         supply_current(read_figures(log), "istandby_a")
 
 
-# extrapolation to no shunts
-def test_shunt_free_takes_out_a_share_that_falls_as_one_over_r():
-    own, share = 3.76e-11, 6.7e-21
-
-    def current(rshunt):
-        return own + share / rshunt
-
-    assert shunt_free(current(1e12), current(1e13), 10) == pytest.approx(own, rel=1e-9)
-    assert shunt_free(current(1e12), current(3e12), 3) == pytest.approx(own, rel=1e-9)
-
-
-def test_shunt_free_from_the_standby_log(tmp_path):
+def test_standby_figure_from_the_standby_log(tmp_path):
     log = tmp_path / "standby.log"
-    log.write_text("istandby_1tohm_a = 1.0491275806e-10\nistandby_10tohm_a = 4.3772909304e-11\n")
-    figures = read_figures(log)
-    current = shunt_free(supply_current(figures, "istandby_1tohm_a"),
-                         supply_current(figures, "istandby_10tohm_a"), 10)
-    assert current == pytest.approx(3.698e-11, rel=1e-3)
-
-
-def test_shunt_free_refuses_garbled_runs():
-    with pytest.raises(FitError, match="not finite"):
-        shunt_free(math.nan, 4e-11, 10)
-    with pytest.raises(FitError, match="not finite"):
-        shunt_free(1e-10, math.inf, 10)
-    with pytest.raises(FitError, match="must exceed 1"):
-        shunt_free(1e-10, 4e-11, 1)
-    # a share ten times over the stronger run's own would leave a negative current
+    log.write_text("standby_ua = 9.0256e-04\nstandby_bias_on_ua = 10.001\n")
+    assert supply_current(read_figures(log), "standby_ua") == pytest.approx(9.0256e-04)
+    log.write_text("standby_ua = -1.2e-06\n")
     with pytest.raises(FitError, match="not a positive current"):
-        shunt_free(1e-9, 4e-11, 10)
+        supply_current(read_figures(log), "standby_ua")
 
 
 # samples above a level
