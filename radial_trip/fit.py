@@ -29,6 +29,17 @@ def _finite(values, name, least=2):
     return values
 
 
+def _series(time, value, least):
+    """A record of one value against increasing time."""
+    time = _finite(time, "time", least)
+    value = _finite(value, "value", least)
+    if time.shape != value.shape:
+        raise FitError("time and value differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not increase")
+    return time, value
+
+
 def _search(freq, logged, firsts, seconds):
     """Best (pole1, pole2) of two grids, pole1 <= pole2, by the complex log error.
 
@@ -81,12 +92,7 @@ def two_poles(freq, real, imag):
 
 def edge_rate(time, value, rising):
     """Largest rate of change (V/s, positive) of one edge, which must move the stated way."""
-    time = _finite(time, "time", 3)
-    value = _finite(value, "value", 3)
-    if time.shape != value.shape:
-        raise FitError("time and value differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise FitError("time does not increase")
+    time, value = _series(time, value, 3)
     moved = value[-1] - value[0]
     if (moved > 0) != rising or moved == 0:
         raise FitError(f"the {'rising' if rising else 'falling'} edge moves by {moved:.4g} V")
@@ -122,12 +128,7 @@ def supply_current(figures, name):
 
 def samples_above(time, value, level, start, stop, step):
     """Samples of value above level on a grid of the given step from start to stop."""
-    time = _finite(time, "time", 2)
-    value = _finite(value, "value", 2)
-    if time.shape != value.shape:
-        raise FitError("time and value differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise FitError("time does not increase")
+    time, value = _series(time, value, 2)
     if not (step > 0 and stop > start):
         raise FitError(f"no grid from {start:.6g} to {stop:.6g} in steps of {step:.6g}")
     if time[0] > start or time[-1] < stop:

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from record_files import write_record
 
 SCRIPT = Path(__file__).resolve().parents[2] / "benches" / "post_out_low.py"
 spec = importlib.util.spec_from_file_location("post_out_low", SCRIPT)
@@ -81,14 +82,6 @@ def test_en_lag():
     time, _vdda, _out, win, drive, enable = record()
     lag = post_out_low.en_lag(time, drive, enable, win, VDDL / 2)
     assert lag == pytest.approx(1 * NS, abs=0.1 * NS)
-
-
-def write_record(path, columns):
-    names = list(columns)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in zip(*columns.values()):
-        lines.append("".join(f" {value: .8e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run_main(folder, monkeypatch, capsys):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from record_files import write_record
 
 SCRIPT = Path(__file__).resolve().parents[2] / "benches" / "post_stress.py"
 spec = importlib.util.spec_from_file_location("post_stress", SCRIPT)
@@ -59,16 +60,6 @@ xdut a b supply 0 block
 
 def write(path, text):
     path.write_text(text)
-    return path
-
-
-def write_record(path, columns):
-    """Columns the way ngspice wrdata writes them with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    lines = [" " + "".join(f"{name:<17} " for name in names)]
-    for row in zip(*columns.values()):
-        lines.append("".join(f" {value: .8e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
     return path
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from record_files import write_record
 
 SCRIPT = Path(__file__).resolve().parents[2] / "benches" / "post_wakeup.py"
 spec = importlib.util.spec_from_file_location("post_wakeup", SCRIPT)
@@ -86,14 +87,6 @@ def test_en_that_never_rises():
     time, drive, _enable, out = comparator(wake=0.5e-6)
     with pytest.raises(MeasureError, match="en rises 0"):
         wake(time, drive, np.zeros_like(time), out)
-
-
-def write_record(path, columns):
-    names = list(columns)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in zip(*columns.values()):
-        lines.append("".join(f" {value: .8e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run_main(folder, monkeypatch, capsys):
