@@ -6,7 +6,8 @@ with the summed width, ng the finger count and the summed junction areas and per
 which is the form of the schematic. Each merged device then takes one mismatch draw for
 its whole area, as the schematic's own device does; merging with m would give every copy
 the same draw. Devices with all four terminals on one net carry no current and no charge,
-so they are dropped. Capacitors, resistors and every other element pass unchanged.
+so they are dropped, and so are resistors with all three on one net. Capacitors, the other
+resistors and every other element pass unchanged.
 
 python3 layout/merge_fingers.py EXTRACTED MERGED
 """
@@ -17,6 +18,8 @@ from pathlib import Path
 from cdl import MOS_MODELS, NetlistError, logical_lines, spice_number, split_params
 
 JUNCTION = ("ad", "as", "pd", "ps")
+# the kit's three-terminal resistors, whose shorted dummy ends are dropped like MOS dummies
+RESISTOR_MODELS = ("rsil", "rppd", "rhigh")
 
 
 def mos_line(words, where):
@@ -91,6 +94,10 @@ def merge(path):
                 if group["rest"].setdefault(key_, value) != value:
                     raise NetlistError(f"{where}: {name} has {key_}={value}, its group {group['rest'][key_]}")
             continue
+        if head.startswith("x") and len(words) > 4 and words[4].lower() in RESISTOR_MODELS:
+            if words[1] == words[2] == words[3]:
+                dropped += 1
+                continue
         kept.append(("line", line))
 
     if inside:

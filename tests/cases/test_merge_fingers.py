@@ -31,7 +31,7 @@ def refused(tmp_path, text):
 
 def test_small_cell():
     text, counts = merge_fingers.merge(SMALL)
-    assert counts == (7, 4, 1)
+    assert counts == (7, 4, 2)
     merged = devices(text)
 
     # two fingers of one pair device, one of them flipped, and the bulk-side ordering kept
@@ -59,7 +59,7 @@ def test_passes_other_lines():
     assert "X7 net_1 net_2 vss rsil l=35.625u w=0.5u" in lines
     assert "Cw0 out inp 2.1e-16" in lines
     assert lines[-1] == ".ends amp"
-    assert not any(line.startswith("X3 ") for line in lines)
+    assert not any(line.startswith(("X3 ", "X8 ")) for line in lines)
 
 
 def test_refuses_what_it_cannot_merge(tmp_path):
