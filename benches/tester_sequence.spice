@@ -7,7 +7,7 @@
 * clk running and sdi idle: high (frame FF) over the swap-0 ramp, low (frame 00) over the
 * swap-1 ramp. Test mode counts its frames from the edge after the key, so the command
 * and the exit each start a frame after those 8 edges.
-*   key 8'hA7       rising edges 50 to 190 ns (en from 50 ns, test mode from 190 ns)
+*   key 8'hA7       rising edges 50 to 190 ns (test mode from 190 ns)
 *   idle frame FF   300 to 1700 ns, on the swap-0 ramp
 *   command 8'h2C   1830 to 1970 ns: swap 1, code 00
 *   idle frame 00   2100 to 3500 ns, on the swap-1 ramp
@@ -30,7 +30,13 @@ vsdi sdi 0 pwl(0 0
 vhi0 hyst_in0 0 0
 vhi1 hyst_in1 0 0
 ven_in en_in 0 {vddl}
-xctrl clk rst_n sdi hyst_in0 hyst_in1 en_in hyst0 hyst1 swap en test_mode vddl 0 ctrl_digital
+xctrl clk rst_n sdi hyst_in0 hyst_in1 en_in hyst0 hyst1 swap en_ctrl test_mode vddl 0 ctrl_digital
+
+* The core's en comes from a kit buffer tied high, so the comparator is awake from the
+* operating point on. The controller's en is 0 through reset, and the wake that followed
+* cost a seventh of each sample's CPU time. The function bench takes en from the
+* controller, and logic_bench holds en through test mode.
+xben en vddl vddl 0 sg13g2_buf_1
 
 * ramps of 20 mV/us from -15 to 15 mV: rising with swap 0 (0.25 to 1.75 us), rising with
 * swap 1 (2.05 to 3.55 us), then down (3.85 to 5.35 us) and up (5.35 to 6.85 us) in normal

@@ -838,7 +838,7 @@ was caught by the check named.
    * - enable_leaves_sources_on
      - pbias pulled to vssa instead of vdda while disabled, so pre1's sources are not
        pulled off
-     - standby, the current with en low and the bias source off
+     - standby_tt, the current with en low and the bias source off, at typical
 
 Open items
 ----------

@@ -126,7 +126,7 @@ test or run that covers it now. Nothing in the specification was eased for any o
        standby_bias_on (at most the source's 10 uA plus 1 uA, tt), out_low (no sample of out
        high while en is low, or after en falls in the middle of a decision, every corner),
        logic_bench and logic_reset (en after reset, enable, disable, test-mode entry while
-       disabled, exit), and the enable_leaves_sources_on fault on standby.
+       disabled, exit), and the enable_leaves_sources_on fault on standby_tt.
    * - R16
      - The datasheet rated hv MOS at 3.3 V without naming a source, 134 of 319 devices see
        the full 3.6 V at ff_cold, and the kit's model cards carry safe-operating-area limits
@@ -273,5 +273,5 @@ it plants and the check that must fail on it.
      - The pull-off of pbias, the line to pre1's tail and folding sources, is drawn as an
        NMOS to vssa like the nmos lines' pull-downs, so with e low pre1's sources are pulled
        on and the bias string carries tens of microamps.
-     - standby (project configuration, every corner; 15 to 52 uA at tt, ss_cold and ff_hot
-       against 1 uA)
+     - standby_tt, the standby row at typical (project configuration; 15 to 52 uA at tt,
+       ss_cold and ff_hot against 1 uA)
