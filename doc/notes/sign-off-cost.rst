@@ -111,3 +111,63 @@ Levers dropped
   beside the tester's offset.
 - trtol of 7 in the tester_model deck moved the tester's offset on the model from 0.0000 to
   0.0548 mV, against a limit of 0.1 mV, so that deck keeps ngspice's 1.
+
+The enable's share
+------------------
+
+The enable added 40 MOS to a core of 154: a fourth level shifter (19), the switches and
+pull-offs of the bias lines (8), the hold, the ready detector and its Schmitt inverter in the
+output stage (11) and pre3's input clamps (2). Every time step of every whole-circuit bench pays
+for them. Run one at a time beside the main before the enable, at tt, the decide bench took
+8% more CPU time, and hyst_codes and the offset deck 13 to 14% more, with the same time
+points. The fourth shifter alone was 4% of the decide bench, the ready detector 2%, and the
+bias block's seven MOS decoupling gates under 1%.
+
+Three changes held the growth:
+
+- The tester sequence takes the core's en from a kit buffer tied high. With en from the
+  controller, which holds it at 0 through reset, every sample woke first, which cost a
+  seventh of its CPU time. The function bench still takes en from the controller.
+- The enable fault is judged on standby_tt, the standby row at typical, so it costs one
+  standby run where standby reran all five corners.
+- The finger merge also drops the extraction's two shorted rsil dummies.
+
+The second release allows the enable a fifth of CI's CPU time, and it takes more. Each
+``.ci/run`` below ran alone on a fresh clone, right after one of 4c26017, the main before the
+enable, on the same machine (runs/ci-cost).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU-minutes, with the enable
+     - 4c26017 just before
+     - Ratio
+   * - The enable as first built (91b0e92)
+     - 67.7
+     - 52.1
+     - 1.30
+   * - 1. reltol 3e-4 (0cb4de4)
+     - 51.9, 11 runs stopped
+     -
+     -
+   * - 2. istandby from the standby deck, resistor dummies dropped (1b57ddf)
+     - 64.8
+     - 52.1
+     - 1.24
+   * - 3. en tied high in the tester sequence, the fault on standby_tt (c7a2eb2)
+     - 64.6
+     - 50.5
+     - 1.28
+
+Attempt 1 took a quarter fewer time points and read the same decisions and offsets within
+0.0004 mV at tt, but it stopped 11 runs with "timestep too small" (decide and hyst_mid at
+ff_cold, hyst_codes at ss_cold, three offset samples and a testmode sample at tt, and the rsil
+fault's hyst_mid), so reltol stays at 1e-4. Attempts 2 and 3 took off about a CPU-minute
+between them, within the run-to-run spread. In the CI runs the heavy benches grew by a
+quarter (offset 13.9 to 17.6 CPU-minutes, hyst_codes 8.3 to 10.3), twice what the same decks
+took more when run one at a time, and the new benches take about 3 CPU-minutes (wakeup 1.3,
+out_low 0.9, the model bench's new decks about 0.8, standby 0.2). What is left to trim in the
+circuit is small against that: the bias block's decoupling gates are under 1%, and the fourth
+shifter and the ready detector, which the enable needs, are 4% and 2%. The budget stays open
+in signoff/pending as ci_cost_enable with its best figure.
