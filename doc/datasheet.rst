@@ -13,10 +13,11 @@ model"), and the controller is placed and routed by the stock OpenROAD flow. Eac
 marked as extracted (pre12 extracted, the rest on schematics), schematic (a block alone on
 its schematic), model, RTL or routed, and the run that made it is named beside it. "signoff
 run" means ``signoff run signoff/radial_trip.toml`` in the ``.ci/run`` of 2026-12-25 on a
-fresh clone (the run that ``make test`` makes). The main figures and the offset section are
-from the ``.ci/run`` of 924bc69 (2026-12-26), which simulates pre12's extraction with the
+fresh clone (the run that ``make test`` makes). The main figures and the section "Enable" are
+from the ``.ci/run`` of c7a2eb2 (2026-12-26), which simulates pre12's extraction with the
 fingers of each device merged (design note "What the sign-off costs, and the levers that cut
-it"); the other sections name their own runs.
+it"); the offset section is from the ``.ci/run`` of 924bc69, before the enable, and the other
+sections name their own runs.
 
 Operating conditions
 --------------------
@@ -63,11 +64,11 @@ only.
    * - Propagation delay, worse edge (ns)
      - 12 (stretch 6)
      - extracted
-     - 9.18
-     - 8.65
-     - 10.69
-     - 8.04
-     - 9.92
+     - 9.26
+     - 8.72
+     - 10.78
+     - 8.10
+     - 9.99
    * - Wrong or late decisions, whole circuit with controller
      - 0
      - extracted
@@ -87,7 +88,7 @@ only.
    * - Hysteresis at vdda/2, code 00 (mV)
      - below 3
      - extracted
-     - 0.40
+     - 0.41
      - 0.37
      - 0.45
      - 0.38
@@ -105,7 +106,7 @@ only.
      - extracted
      - 9.42
      - 7.41
-     - 7.13
+     - 7.14
      - 11.4
      - 10.9
    * - Code-11 hysteresis, widest of 0.1 V, vdda/2 and vdda - 0.1 V over the narrowest
@@ -119,35 +120,59 @@ only.
    * - Input-referred noise, 1 kHz to 100 MHz, .noise estimate (uV rms)
      - 250 (stretch 120)
      - extracted
-     - 91.4
+     - 91.3
      - 84.5
      - 112
-     - 81.6
-     - 107
+     - 79.1
+     - 114
    * - Phase margin of pre3's common-mode loop (degrees)
      - at least 45
      - extracted
-     - 71.0
-     - 68.8
-     - 72.4
-     - 70.1
-     - 73.5
-   * - Settling after the 1 us supply ramp, from its end (us)
+     - 71.1
+     - 68.9
+     - 72.5
+     - 70.2
+     - 73.6
+   * - Settling of every tail, from the end of the ramp that starts it (us)
      - 10
      - extracted
-     - -0.20
-     - -0.10
-     - -0.09
-     - -0.29
-     - -0.25
+     - 0.18
+     - 0.32
+     - 0.29
+     - 0.09
+     - 0.07
    * - Quiescent current, code 00, logic idle (uA)
      - 500 at tt
      - extracted
-     - 458
+     - 459
      -
      -
      -
      -
+   * - Standby current, en low, bias source off (nA)
+     - 1000 (project)
+     - extracted
+     - 0.90
+     - 0.05
+     - 2.65
+     - 2.35
+     - 75.6
+   * - Wake-up, en rising to the first right decision (us)
+     - 1 (project)
+     - extracted
+     - 0.28
+     - 0.28
+     - 0.28
+     - 0.28
+     - 0.28
+   * - Samples of out high while it must be low
+     - 0 (project)
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Output stage's own loop at its input, block alone (mV)
      - below 100
      - schematic
@@ -159,11 +184,11 @@ only.
    * - Model delay against the transistors' delay (%)
      - 25
      - model and extracted
-     - 11.5
-     - 12.9
+     - 11.6
+     - 13.0
      - 14.7
-     - 7.99
-     - 10.4
+     - 8.13
+     - 10.5
    * - Model's own code-11 hysteresis at vdda/2 (mV)
      - 40 to 80 at tt
      - model
@@ -181,15 +206,17 @@ only.
      -
      -
 
-The common-mode step overshoots by 1.44% at most (ff_cold). The start-up bench ramps vdda
-from 0 in 1 us and takes the time from the end of the ramp to the last entry of the bias
-current and of every tail current into its 5% band, without a clamp. Every one of them
-settles before the ramp ends at every corner, by 0.09 us at ss_hot and up to 0.29 us at
-ff_cold, so the figures are negative. With vddl held at 0 for 20 us after vdda, every level
-shifter woke at 0 and out was right for a 50 mV input at every corner.
+The common-mode step overshoots by 1.44% at most (ss_cold). The start-up bench ramps vdda
+from 0 in 1 us and vddl 20 us later, without a clamp. en comes from a kit buffer on vddl, so
+the comparator stays disabled until vddl arrives. Each tail current is timed from the end of
+the ramp that lets it start, vdda for the bias block's reference and vddl for every stage, to
+its last entry into its 5% band. The reference settles before the vdda ramp ends (by 0.29 us
+at ss_cold), and the last stage tail settles 0.07 to 0.32 us after vddl's ramp (pre1's PMOS
+tail at tt and ss_cold). Before vddl every level shifter woke at 0 and out stayed low, and after it out was right
+for a 50 mV input, at every corner (startup_state row).
 
 The delay of the 50 mV to 10 mV steps in the whole-circuit bench, at the three common modes
-and with the controller running, is at most 10.67 ns (ss_hot, vdda/2), and 10.54 ns at
+and with the controller running, is at most 10.75 ns (ss_hot, vdda/2), and 10.62 ns at
 0.1 V, where it was 11.2 ns before the hand-over restored the first stage's gain there. The
 design note "Delay of the extracted pre12" tells how the routing of o1 and o2 brought the
 extracted delay from 15.5 ns to about these figures.
@@ -415,8 +442,8 @@ the enable"). pre3's inputs are held at vdda while disabled.
      - 0
      - 0
 
-Runs of each bench by ``signoff sim`` on the enable circuit (pre12 extracted, the
-rest on schematics), recorded in runs/enable; the signoff run reads the same rows. The wake-up
+Signoff run (pre12 extracted, the rest on schematics). The ``signoff sim`` runs of each bench
+recorded in runs/enable read the same figures. The wake-up
 figure is set by ready, which rises about 0.3 us after en, when the bias lines have refilled.
 The same 10 MHz input edge is the first right decision at every corner, so the figure
 resolves one decision, 50 ns. Three windows count the samples of out: en low for microseconds
@@ -844,9 +871,14 @@ Open items
 ----------
 
 One stretch row of the specification is missed and gates nothing, so it stands in
-``signoff/pending`` with its best figure. The delay is 10.67 ns at ss_hot against the 6 ns
+``signoff/pending`` with its best figure. The delay is 10.78 ns at ss_hot against the 6 ns
 stretch (12 ns is met at every corner), with pre12 extracted. The noise stretch row (120 uV)
-is now met at every corner, 111 uV at ss_hot.
+is met at every corner, 114 uV at ff_hot.
+
+With the enable, CI's CPU time is 1.28 times that of the main before it on this machine
+(64.6 against 50.5 CPU-minutes), where the second release allows 1.2. It stands in
+``signoff/pending`` as ci_cost_enable, with the three attempts in the design note "What the
+sign-off costs, and the levers that cut it".
 
 signoff's own LVS is Magic and Netgen, and the specification names the kit's KLayout LVS. That
 gap stands in ``signoff/pending`` as a row whose reason starts with 'tool:', and ``make

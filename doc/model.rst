@@ -286,12 +286,12 @@ to 80 s over several runs.
      - 532.2
      - 451.9
      - 449.9
-   * - istandby (pA)
-     - 38.0
-     - 0.43
-     - 1728
-     - 245.7
-     - 10498
+   * - istandby (pA), from the signoff run of c7a2eb2
+     - 903
+     - 51.7
+     - 2652
+     - 2349
+     - 75553
    * - model's own code-11 hysteresis (mV)
      - 62.33
      - 56.20

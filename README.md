@@ -42,57 +42,74 @@ each corner.
 
 ## Results
 
-Figures from the `.ci/run` of 924bc69 on a fresh clone (2026-12-26), which runs
+Figures from the `.ci/run` of c7a2eb2 on a fresh clone (2026-12-26), which runs
 `signoff run signoff/pre12.toml` and `signoff run signoff/radial_trip.toml`. The whole circuit
 runs with pre12 extracted (with wire capacitance, its fingers merged into multi-finger
 devices) and the other blocks on their schematics. Offset and test-mode agreement are over 30
 fixed-seed mismatch samples. The noise figure is a small-signal `.noise` estimate. The
 datasheet (`doc/datasheet.rst`) gives every corner. Both configurations ended in SIGNOFF PASS.
-The whole `.ci/run` took 7.5 minutes of wall time and 45.4 CPU-minutes on this 8-core machine,
-0.24 of the 192.3 CPU-minutes that the same run of c085684 took here just before
-(`runs/ci-cost`). A second run, of 5932e46 with the same benches, read every figure the same
-and took 8.4 minutes and 52.0 CPU-minutes (0.27), so a run's CPU time varies by about 15% on
-this machine. At half this machine's speed that is about 50 minutes on 2 cores.
+The whole `.ci/run` took 10.4 minutes of wall time and 64.6 CPU-minutes on this 8-core
+machine, 1.28 times the 50.5 CPU-minutes that the same run of 4c26017, the main before the
+enable, took here just before (`runs/ci-cost`). The second release allows the enable 1.2, so
+that budget stays open in `signoff/pending` as ci_cost_enable. Before the enable, two runs of the same
+benches read 45.4 and 52.0 CPU-minutes, so a run's CPU time varies by about 15% on this
+machine. At half this machine's speed the run is about an hour on 2 cores.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 wrong or late decisions | 0 | every corner | pre12 extracted |
-| delay | at most 12 ns | 10.69 ns | ss_hot | pre12 extracted |
-| delay_stretch | at most 6 ns (stretch) | 10.69 ns, missed | ss_hot | pre12 extracted |
+| delay | at most 12 ns | 10.78 ns | ss_hot | pre12 extracted |
+| delay_stretch | at most 6 ns (stretch) | 10.78 ns, missed | ss_hot | pre12 extracted |
 | decide_cm_low, _mid, _high | 0 wrong decisions | 0 | every corner | pre12 extracted |
-| hys00, hys00_tt (project row) | below 3 mV | 0.45 mV (0.40 at tt) | ff_hot | pre12 extracted |
+| hys00, hys00_tt (project row) | below 3 mV | 0.45 mV (0.41 at tt) | ff_hot | pre12 extracted |
 | hys11_tt | 40 to 80 mV | 62.5 mV | tt | pre12 extracted |
 | hys11 | 25 to 130 mV | 56.3 to 73.7 mV | ss_cold to ff_hot | pre12 extracted |
-| hys_rise | at least 1 mV | 7.13 mV | ss_hot | pre12 extracted |
+| hys_rise | at least 1 mV | 7.14 mV | ss_hot | pre12 extracted |
 | hys_spread, hys_spread_tt (project rows) | at most 1.5 | 1.25 (1.22 at tt) | ff_cold | pre12 extracted |
-| offset | within +-15 mV (mean +- 3 sigma) | -7.69 mV | ss_cold, 30 samples | pre12 extracted |
-| offset_low (project row, 0.1 V) | within +-15 mV (mean +- 3 sigma) | -8.46 mV | tt, 30 samples | pre12 extracted |
-| offset_high (project row, vdda - 0.1 V) | within +-15 mV (mean +- 3 sigma) | -9.67 mV | tt, 30 samples | pre12 extracted |
-| noise | at most 250 uV | 112 uV | ss_hot | pre12 extracted |
-| noise_stretch | at most 120 uV (stretch) | 112 uV | ss_hot | pre12 extracted |
-| iq | at most 500 uA | 458 uA | tt | pre12 extracted |
-| testmode | at most 1 mV | 0.0004 mV | tt, 30 samples | pre12 extracted |
-| cm_loop | at least 45 degrees | 68.8 degrees | ss_cold | pre12 extracted |
-| startup | at most 10 us | -0.09 us (settled before the ramp ends) | ss_hot | pre12 extracted |
+| offset | within +-15 mV (mean +- 3 sigma) | -7.31 mV | ss_cold, 30 samples | pre12 extracted |
+| offset_low (project row, 0.1 V) | within +-15 mV (mean +- 3 sigma) | -10.9 mV | tt, 30 samples | pre12 extracted |
+| offset_high (project row, vdda - 0.1 V) | within +-15 mV (mean +- 3 sigma) | -8.79 mV | tt, 30 samples | pre12 extracted |
+| noise | at most 250 uV | 114 uV | ff_hot | pre12 extracted |
+| noise_stretch | at most 120 uV (stretch) | 114 uV | ff_hot | pre12 extracted |
+| iq | at most 500 uA | 459 uA | tt | pre12 extracted |
+| testmode | at most 1 mV | 0.0003 mV | tt, 30 samples | pre12 extracted |
+| cm_loop | at least 45 degrees | 68.9 degrees | ss_cold | pre12 extracted |
+| startup | at most 10 us | 0.32 us | ss_cold | pre12 extracted |
+| startup_state (project row) | 0 shifters or out wrong | 0 | every corner | pre12 extracted |
+| standby, standby_tt (project rows) | at most 1 uA | 0.076 uA (0.0009 at tt) | ff_hot | pre12 extracted |
+| standby_bias_on (project row) | at most 11 uA | 10.001 uA | tt | pre12 extracted |
+| standby_ibias (project row) | ibias at most 0.01 mV past a rail | inside | every corner | pre12 extracted |
+| wakeup (project row) | at most 1 us | 0.284 us | ss_hot | pre12 extracted |
+| out_low (project row) | 0 samples of out high | 0 | every corner | pre12 extracted |
 | model_delay | at most 25 % | 14.7 % | ss_hot | model against pre12 extracted |
 | model_hys11_tt (project row) | 40 to 80 mV | 62.3 mV | tt | model fitted to pre12 extracted |
+| model_out_low (project row) | 0 samples of out high with en low | 0 | every corner | model fitted to pre12 extracted |
 | outstage_loop (project row) | below 100 mV | 13.2 mV | ss_hot | output stage alone, schematic |
 | tester_model_offset (project row) | at most 0.1 mV | 0.0000 mV | tt | model with the controller's RTL |
-| stress_past_rail (project row) | at most 0.1 V past a rail | 0.079 V | ff_cold | pre12 extracted |
-| stress_over_supply (project row) | at most 0.1 V over vdda | 0.079 V | ff_cold | pre12 extracted |
+| stress_past_rail (project row) | at most 0.1 V past a rail | 0.081 V | ff_cold | pre12 extracted |
+| stress_over_supply (project row) | at most 0.1 V over vdda | 0.076 V | ff_cold | pre12 extracted |
 | trip11 (pre12 alone) | 25 to 130 mV | 66.4 to 73.9 mV | ss_hot to ff_cold | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
-| flow_setup, flow_hold | slack at least 0 ns | 12.86 ns setup, 0.095 ns hold | slow and fast Liberty | routed controller |
+| flow_setup, flow_hold | slack at least 0 ns | 12.86 ns setup, 0.129 ns hold | slow and fast Liberty | routed controller |
 | flow_drc | 0 routing violations | 0 | | routed controller |
 | KLayout LVS of pre12 (`make lvs-klayout`) | netlists match | match | | drawn pre12 |
 
-Five planted faults are caught in the same run: pre2's cross pair x1 switched by c0 (hys00_tt),
+Six planted faults are caught in the same run: pre2's cross pair x1 switched by c0 (hys00_tt),
 pre1's rsil loads at half length (hys11_tt and model_hys11_tt), pre1's hand-over from the NMOS
-tail to the PMOS pair left open (hys_spread_tt, the spread at typical), pre12 drawn without substrate ties (the kit's
-DRC), and the key compare without its lowest bit (logic_bench).
+tail to the PMOS pair left open (hys_spread_tt, the spread at typical), pre12 drawn without
+substrate ties (the kit's DRC), the key compare without its lowest bit (logic_bench), and
+pbias pulled to vssa instead of vdda while disabled, so that pre1's sources are not pulled off
+(standby_tt).
 
-The sign-off costs a quarter of its CPU time of before with every row, corner, sample and
-fault kept. The whole-circuit benches simulate pre12's extraction with the fingers of each
+The enable added 40 MOS to the core, so against the run of 924bc69 a few figures moved: the
+delay at ss_hot from 10.69 to 10.78 ns (the hold on nq and pre3's input clamps), iq at tt from
+458 to 459 uA (the ready detector), and the offsets at 0.1 V and vdda - 0.1 V, because the new
+devices take mismatch draws too and every sample is a new draw. The start-up figure now counts
+each stage tail from the end of vddl's ramp, which takes en high (below). Every row that was
+met before is met at every corner.
+
+Before the enable, the sign-off came down to a quarter of its CPU time with every row, corner,
+sample and fault kept. The whole-circuit benches simulate pre12's extraction with the fingers of each
 device merged into one multi-finger device, the controller's clock runs at 50 MHz only where
 it shifts a frame or the comparator decides, the decks take the longest steps that read the
 same figures, and the x1 fault is judged at typical. `runs/ci-cost` has each bench's CPU time
@@ -114,9 +131,10 @@ the least code rise from 8.30 to 7.08 mV, and the least code-11 hysteresis from 
 whole-circuit delay with the controller went from 11.2 ns (ss_hot, 0.1 V) to 10.69 ns
 (ss_hot, vdda/2).
 
-The start-up figure is the time from the end of a 1 us vdda ramp to the last entry of every
-tail current into its 5% band, so a negative figure means that all of them settled during the
-ramp.
+The start-up bench ramps vdda in 1 us and vddl 20 us later. en comes from a buffer on vddl, so
+the comparator stays disabled until vddl arrives, with every shifter at 0 and out low. The
+start-up figure is the time from the end of the ramp that lets a tail start (vdda for the bias
+block's reference, vddl for every stage) to its last entry into its 5% band.
 
 ## Layout of pre12
 
