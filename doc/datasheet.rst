@@ -808,8 +808,9 @@ allow for about a doubling.
 Controller
 ----------
 
-The controller is taken through the stock OpenROAD flow on ihp-sg13g2 by the flow bench of
-the signoff run (``flow/run_flow.sh``, described in ``doc/flow.rst``). It is routed, and timed
+The controller, with its enable register, is taken through the stock OpenROAD flow on
+ihp-sg13g2 by the flow bench of the signoff run (``flow/run_flow.sh``, described in
+``doc/flow.rst``; the cell count and area are from ``make flow``, runs/flow). It is routed, and timed
 at the flow's slow and fast Liberty corners with a 20 ns clock and a 5% derate.
 
 .. list-table::
@@ -823,16 +824,18 @@ at the flow's slow and fast Liberty corners with a 20 ns clock and a 5% derate.
      - 12.86
    * - Worst hold slack, fast corner (ns)
      - at least 0
-     - 0.095
+     - 0.129
    * - Routing violations
      - 0
      - 0
    * - Cells without fill, area
      -
-     - 68 cells, 1210 um2
+     - 76 cells, 1305 um2
 
 The controller's testbench under Verilator and its reset test under Icarus (bench logic, RTL)
-report no failure and no unknown output after reset. The worst hold path is a direct shift
+report no failure and no unknown output after reset, en included. The testbench covers en
+after reset, enable, disable, test-mode entry while disabled (en forced high), en_in toggled in
+test mode, exit with en_in low and high, and reset in the middle of test mode. The worst hold path is a direct shift
 from one register to the next.
 
 Planted faults
