@@ -79,7 +79,8 @@ test or run that covers it now. Nothing in the specification was eased for any o
        the layout script together, and its build redraws pre12, so LVS stays clean and only
        the row can catch it.
    * - R9
-     - At the ff corners hv devices see more than the 3.3 V that the process rates them for.
+     - At the ff corners hv devices see more than 3.3 V, the supply that the kit gives for the
+       thick oxide (see R16 for what that rests on).
      - moderate
      - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on every device that sees the full
        supply, and the largest V_GS and V_DS printed at the ff corners.

@@ -18,6 +18,10 @@ simulate pre12's merged extraction and the other blocks from their schematics.
      - standby.standby_ua
      - 1 uA
      - all
+   * - standby_tt
+     - standby.standby_ua
+     - 1 uA
+     - tt, where the enable fault is judged
    * - standby_bias_on
      - standby.standby_bias_on_ua
      - 11 uA
