@@ -28,7 +28,7 @@ XMNT2 nq nd vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
 XMHE nq e vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 XMHR nq ready vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 
-* ready: a copy of a cascoded sink, about 2.5 uA, against a weak pull-up of about 0.5 uA
+* ready: a copy of a cascoded sink, about 2.5 uA, against a weak pull-up, 0.9 uA at tt
 * With no bias on nbias or ncas the pull-up takes r high and ready low. The pull-up is
 * on for good, so r never floats, and it carries current only while the sink is on.
 XMRS rs nbias vssa vssa sg13_hv_nmos w=0.5u l=1.2u ng=1

@@ -10,7 +10,7 @@ XMNT t3s nbias vssa vssa sg13_hv_nmos w=12u l=1.2u ng=6
 
 * input clamps while disabled
 * With pre2's tail off, x1's switch turning on kicked o2p and o2n 0.16 V past vdda
-* when the code changed. Each clamp adds about 0.03 ns of delay at ss_hot.
+* when the code changed. The two add about 0.03 ns of delay at ss_hot.
 XMEA o2p e vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 XMEB o2n e vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 
