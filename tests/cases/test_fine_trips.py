@@ -1,15 +1,11 @@
 """Fine-ramp trip points of the ramp benches, and the guard on the ramp's lead."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[2] / "benches"
-spec = importlib.util.spec_from_file_location("post_ramps", BENCHES / "post_ramps.py")
-post_ramps = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post_ramps)
+import bench_scripts
+
+post_ramps = bench_scripts.load("post_ramps.py")
 ramps = post_ramps.ramps
 measure = post_ramps.measure
 

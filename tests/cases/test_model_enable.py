@@ -1,19 +1,16 @@
 """The model bench's en-low check on records of an ideal model and of faulty ones."""
 
-import importlib.util
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[2] / "benches"
+import bench_scripts
+from bench_scripts import BENCHES
 from radial_trip.measure import crossings
 
-spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
-model_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model_bench)
+model_bench = bench_scripts.load("model.py", "model_bench")
 MeasureError = model_bench.measure.MeasureError
 
 VDD = 3.3

@@ -1,16 +1,12 @@
 """out_low post on records with the deck's window marker and an out that is set by hand."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
-from record_files import write_record
 
-SCRIPT = Path(__file__).resolve().parents[2] / "benches" / "post_out_low.py"
-spec = importlib.util.spec_from_file_location("post_out_low", SCRIPT)
-post_out_low = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post_out_low)
+import bench_scripts
+
+post_out_low = bench_scripts.load("post_out_low.py")
+write_record = bench_scripts.write_record
 MeasureError = post_out_low.measure.MeasureError
 
 VDD = 3.3

@@ -1,16 +1,12 @@
 """Cases for the stress bench's netlist and record reading."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
-from record_files import write_record
 
-SCRIPT = Path(__file__).resolve().parents[2] / "benches" / "post_stress.py"
-spec = importlib.util.spec_from_file_location("post_stress", SCRIPT)
-post_stress = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post_stress)
+import bench_scripts
+
+post_stress = bench_scripts.load("post_stress.py")
+write_record = bench_scripts.write_record
 
 VDD = 3.6
 

@@ -1,16 +1,14 @@
 """Ramp-bench posts on records made from their own decks' sources and an ideal comparator."""
 
-import importlib.util
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[2] / "benches"
-spec = importlib.util.spec_from_file_location("post_ramps", BENCHES / "post_ramps.py")
-post_ramps = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post_ramps)
+import bench_scripts
+from bench_scripts import BENCHES
+
+post_ramps = bench_scripts.load("post_ramps.py")
 ramps = post_ramps.ramps
 
 VDD = 3.3

@@ -1,16 +1,12 @@
 """Wake-up post on records of an ideal comparator that starts deciding some time after en."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
-from record_files import write_record
 
-SCRIPT = Path(__file__).resolve().parents[2] / "benches" / "post_wakeup.py"
-spec = importlib.util.spec_from_file_location("post_wakeup", SCRIPT)
-post_wakeup = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post_wakeup)
+import bench_scripts
+
+post_wakeup = bench_scripts.load("post_wakeup.py")
+write_record = bench_scripts.write_record
 MeasureError = post_wakeup.measure.MeasureError
 
 VDD = 3.3

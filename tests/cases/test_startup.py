@@ -1,15 +1,11 @@
 """Start-up figures on tables of tail currents and levels made by hand."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[2] / "benches" / "startup.py"
-spec = importlib.util.spec_from_file_location("startup", SCRIPT)
-startup = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(startup)
+import bench_scripts
+
+startup = bench_scripts.load("startup.py")
 MeasureError = startup.measure.MeasureError
 
 VDD = 3.3
