@@ -168,10 +168,8 @@ istandby is the standby bench's own figure: the model bench runs ``benches/stand
 transistors at its corner and takes ``standby_ua``, the current that the core draws from
 vdda and vddl together with en low and the bias source off. That deck reads it at the core's
 ground pin, past the shunts that give its operating point a foothold (design note "Benches of
-the enable"). The model draws it all from vdda, since it has no current on vddl. A first
-version of the fit read vdda alone from DC sweeps at two shunt values and extrapolated them
-to none, but that operating point failed on the circuit of the pre1_rsil_half_length fault,
-so the model bench failed instead of reading that fault.
+the enable"). The model draws it all from vdda, since it has no current on vddl. The design
+note "Standby current of the model's fit" tells why the fit does not use a deck of its own.
 
 Use in ngspice
 --------------
