@@ -7,10 +7,9 @@ core's vdda pin through an ammeter that the shunts bypass, and DC sweeps of ever
 0 V at 1e12 and 1e13 ohm of rshunt, extrapolated to no shunts as a share that falls as 1/R. It
 read within 2.6% of runs without shunts where those converged.
 
-In the signoff run its sweep stopped on the circuit of the pre1_rsil_half_length fault
-("timestep too small"), so the model bench ended in an error, and signoff does not count an
-error as a caught fault. The deck's operating point hung on nodes that sit between devices
-that are all off, which a halved rsil load moved enough to stall.
+In the signoff run it failed on the circuit of the pre1_rsil_half_length fault ("Transient op
+failed, timestep too small"), so the model bench ended in an error, and signoff does not count
+an error as a caught fault. Why that circuit stalled the deck was not traced.
 
 The model bench now runs the standby bench's own deck (``benches/standby.sp``) and takes its
 ``standby_ua``, the core's draw from vdda and vddl with en low and the bias source off, read
