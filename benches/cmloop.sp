@@ -6,7 +6,7 @@ Radial-trip pre3 common-mode loop, two-injection probe and a step
 vcm cm 0 {vdd/2}
 
 xbias ibias nbias nsw ncas pbias psw pcas vdda 0 vdda 0 bias
-xpre12 cm cm o2p o2n vdda vdda nbias nsw ncas pbias psw pcas vdda 0 pre12
+xpre12 cm cm o2p o2n vdda vdda nbias nsw ncas pbias psw pcas 0 vdda 0 pre12
 xpre3 o2p o2n o3p o3n cmr cmg nbias ncas vdda vdda 0 pre3
 xout o3p o3n out nbias ncas vdda vdda 0 outstage
 cwo2p o2p 0 8f

@@ -22,7 +22,7 @@ cload out 0 200f
 .control
 * The hand-over devices carry current only near one rail, so each is judged at that end.
 * The words both_ends, near_0v and near_vdda mark where each group starts.
-set devices = ( both_ends xbias.xmn0.nsg13_hv_nmos xbias.xmnc0.nsg13_hv_nmos xbias.xmn1.nsg13_hv_nmos xbias.xmnc1.nsg13_hv_nmos xbias.xmn2.nsg13_hv_nmos xbias.xmnc2.nsg13_hv_nmos xbias.xmp0.nsg13_hv_pmos xbias.xmpc0.nsg13_hv_pmos xbias.xmp2.nsg13_hv_pmos xbias.xmpc2.nsg13_hv_pmos xpre12.xpre1.xmnt.nsg13_hv_nmos xpre12.xpre1.xmpt.nsg13_hv_pmos xpre12.xpre1.xmpfa.nsg13_hv_pmos xpre12.xpre1.xmpfb.nsg13_hv_pmos xpre12.xpre1.xmpca.nsg13_hv_pmos xpre12.xpre1.xmpcb.nsg13_hv_pmos xpre12.xpre1.xmnfa.nsg13_hv_nmos xpre12.xpre1.xmnfb.nsg13_hv_nmos xpre12.xpre1.xmnca.nsg13_hv_nmos xpre12.xpre1.xmncb.nsg13_hv_nmos xpre12.xpre1.xmpya.nsg13_hv_pmos xpre12.xpre1.xmpyb.nsg13_hv_pmos xpre12.xpre2.xmnt.nsg13_hv_nmos xpre3.xmnt.nsg13_hv_nmos xpre3.xmnc.nsg13_hv_nmos xout.xmnt.nsg13_hv_nmos near_0v xpre12.xpre1.xmpk.nsg13_hv_pmos xpre12.xpre1.xmpx.nsg13_hv_pmos xpre12.xpre1.xmnxa.nsg13_hv_nmos xpre12.xpre1.xmnxb.nsg13_hv_nmos xpre12.xpre1.xmnxy.nsg13_hv_nmos near_vdda xpre12.xpre1.xmnk.nsg13_hv_nmos xpre12.xpre1.xmny.nsg13_hv_nmos )
+set devices = ( both_ends xbias.xmn0.nsg13_hv_nmos xbias.xmnc0.nsg13_hv_nmos xbias.xmn1.nsg13_hv_nmos xbias.xmnc1.nsg13_hv_nmos xbias.xmn2.nsg13_hv_nmos xbias.xmnc2.nsg13_hv_nmos xbias.xmp0.nsg13_hv_pmos xbias.xmpc0.nsg13_hv_pmos xbias.xmp2.nsg13_hv_pmos xbias.xmpc2.nsg13_hv_pmos xpre12.xpre1.xmnt.nsg13_hv_nmos xpre12.xpre1.xmpt.nsg13_hv_pmos xpre12.xpre1.xmpfa.nsg13_hv_pmos xpre12.xpre1.xmpfb.nsg13_hv_pmos xpre12.xpre1.xmpca.nsg13_hv_pmos xpre12.xpre1.xmpcb.nsg13_hv_pmos xpre12.xpre1.xmnfa.nsg13_hv_nmos xpre12.xpre1.xmnfb.nsg13_hv_nmos xpre12.xpre1.xmnca.nsg13_hv_nmos xpre12.xpre1.xmncb.nsg13_hv_nmos xpre12.xpre2.xmnt.nsg13_hv_nmos xpre3.xmnt.nsg13_hv_nmos xpre3.xmnc.nsg13_hv_nmos xout.xmnt.nsg13_hv_nmos near_0v xpre12.xpre1.xmpk.nsg13_hv_pmos xpre12.xpre1.xmpx.nsg13_hv_pmos xpre12.xpre1.xmnxa.nsg13_hv_nmos xpre12.xpre1.xmnxb.nsg13_hv_nmos near_vdda xpre12.xpre1.xmnk.nsg13_hv_nmos xpre12.xpre1.xmny.nsg13_hv_nmos xpre12.xpre1.xmpya.nsg13_hv_pmos xpre12.xpre1.xmpyb.nsg13_hv_pmos )
 foreach dev $devices
   strcmp marker $dev both_ends
   strcmp marker_low $dev near_0v

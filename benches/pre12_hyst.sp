@@ -6,7 +6,7 @@ Radial-trip pre12 alone: code-11 trip width at vdda/2, one up and one down ramp
 xbias ibias nbias nsw ncas pbias psw pcas vdda 0 vdda 0 bias
 
 * code 11: both cross pairs switched in
-xdut vp vn o2p o2n 0 0 nbias nsw ncas pbias psw pcas vdda 0 pre12
+xdut vp vn o2p o2n 0 0 nbias nsw ncas pbias psw pcas 0 vdda 0 pre12
 xload o2p o2n o3p o3n cm3 cm3 nbias ncas vdda vdda 0 pre3
 
 * differential input d about vdda/2, each side through 1 kohm

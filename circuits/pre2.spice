@@ -1,10 +1,16 @@
 * Radial-trip pre2: hysteresis set by the cross-coupled to diode load ratio
-.subckt pre2 o1p o1n o2p o2n c0b c1b nbias vdda vssa
+.subckt pre2 o1p o1n o2p o2n c0b c1b nbias eb vdda vssa
 
 * nmos pair, 40 uA tail, V_ov0 about 0.29 V
 XMNA o2n o1p t2 vssa sg13_hv_nmos w=5u l=1u ng=1
 XMNB o2p o1n t2 vssa sg13_hv_nmos w=5u l=1u ng=1
 XMNT t2 nbias vssa vssa sg13_hv_nmos w=8u l=1.2u ng=4
+
+* tail held at vssa while disabled
+* With o1 held low through pre1's cascodes, nbias falling through XMNT's overlap left t2
+* floating 0.19 V below vssa at ff_cold. Minimum size, because a 10u long one put enough
+* channel charge on t2 as eb fell to kick it 0.2 V below vssa.
+XMET t2 eb vssa vssa sg13_hv_nmos w=0.3u l=0.6u ng=1
 
 * diode loads, 13 unit fingers of 0.4u/0.5u
 XMDA o2p o2p vdda vdda sg13_hv_pmos w=5.2u l=0.5u ng=13

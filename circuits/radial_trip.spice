@@ -19,7 +19,7 @@ xlse en e eb vddl vdda vssa lshift
 
 * signal path
 xswap inp inn s sb vp vn vdda vssa swap
-xpre12 vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas vdda vssa pre12
+xpre12 vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas eb vdda vssa pre12
 xpre3 o2p o2n o3p o3n cm3 cm3 nbias ncas e vdda vssa pre3
 xout o3p o3n out nbias ncas e vdda vssa outstage
 

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # as in the schematics. Each device is drawn as `parts` PCells of ng/parts fingers, or as PCells
 # of the finger counts that `parts` lists (a one-finger device splits by width). RLOAD_L is
 # pre1's rload_l.
-PORTS = "vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas vdda vssa".split()
+PORTS = "vp vn o2p o2n c0b c1b nbias nsw ncas pbias psw pcas eb vdda vssa".split()
 SWITCH_GATE = {"x1": "c0b", "x2": "c1b"}
 RLOAD_L = 570.0
 RLOAD_W = 0.5
@@ -20,45 +20,50 @@ RLOAD_SEGMENTS = 16
 
 DEVICES = {
     # pre1 input pairs and current switches
-    "XMN1A": dict(type="n", w=32, l=1, ng=4, parts=2, d="fb", g="vp", s="tn"),
-    "XMN1B": dict(type="n", w=32, l=1, ng=4, parts=2, d="fa", g="vn", s="tn"),
-    "XMNT": dict(type="n", w=8, l=1.2, ng=4, parts=1, d="tn", g="nbias", s="vssa"),
-    "XMNSA": dict(type="n", w=32, l=1, ng=4, parts=2, d="hn", g="nsw", s="tn"),
-    "XMNSB": dict(type="n", w=32, l=1, ng=4, parts=2, d="hn", g="nsw", s="tn"),
-    "XMP1A": dict(type="p", w=64, l=1, ng=8, parts=2, d="gb", g="vp", s="tp"),
-    "XMP1B": dict(type="p", w=64, l=1, ng=8, parts=2, d="ga", g="vn", s="tp"),
-    "XMPT": dict(type="p", w=16, l=1.2, ng=4, parts=1, d="tp", g="pbias", s="vdda"),
-    "XMPSA": dict(type="p", w=64, l=1, ng=8, parts=2, d="hp", g="psw", s="tp"),
-    "XMPSB": dict(type="p", w=64, l=1, ng=8, parts=2, d="hp", g="psw", s="tp"),
-    # pre1 tail hand-over near 0 V
-    "XMPH": dict(type="p", w=16, l=1.2, ng=4, parts=1, d="hn", g="hn", s="vdda"),
-    "XMPK": dict(type="p", w=32, l=1.2, ng=8, parts=1, d="tp", g="hn", s="vdda"),
-    "XMPX": dict(type="p", w=8, l=1.2, ng=2, parts=1, d="hx", g="hn", s="vdda"),
-    "XMNXD": dict(type="n", w=8, l=2.4, ng=2, parts=1, d="hx", g="hx", s="vssa"),
-    "XMNXA": dict(type="n", w=32, l=2.4, ng=8, parts=4, d="ga", g="hx", s="vssa"),
-    "XMNXB": dict(type="n", w=32, l=2.4, ng=8, parts=4, d="gb", g="hx", s="vssa"),
-    "XMNXY": dict(type="n", w=8, l=2.4, ng=2, parts=1, d="hy", g="hx", s="vssa"),
-    # pre1 tail hand-over near vdda
-    "XMNH": dict(type="n", w=16, l=2.4, ng=4, parts=1, d="hp", g="hp", s="vssa"),
-    "XMNK": dict(type="n", w=16, l=2.4, ng=4, parts=1, d="tn", g="hp", s="vssa"),
-    "XMNY": dict(type="n", w=16, l=2.4, ng=4, parts=1, d="hy", g="hp", s="vssa"),
-    "XMPYD": dict(type="p", w=16, l=1.2, ng=4, parts=1, d="hy", g="hy", s="vdda"),
-    "XMPYA": dict(type="p", w=16, l=1.2, ng=4, parts=2, d="fa", g="hy", s="vdda"),
-    "XMPYB": dict(type="p", w=16, l=1.2, ng=4, parts=2, d="fb", g="hy", s="vdda"),
+    "XMN1A": dict(type="n", w=64, l=0.6, ng=8, parts=2, d="fb", g="vp", s="tn"),
+    "XMN1B": dict(type="n", w=64, l=0.6, ng=8, parts=2, d="fa", g="vn", s="tn"),
+    "XMNT": dict(type="n", w=4.8, l=1.2, ng=2, parts=1, d="tn", g="nbias", s="vssa"),
+    "XMNSA": dict(type="n", w=48, l=0.6, ng=6, parts=2, d="fa", g="nsw", s="tn"),
+    "XMNSB": dict(type="n", w=48, l=0.6, ng=6, parts=2, d="fb", g="nsw", s="tn"),
+    "XMNSR": dict(type="n", w=32, l=0.6, ng=4, parts=2, d="hn", g="nsw", s="tn"),
+    "XMP1A": dict(type="p", w=128, l=0.5, ng=16, parts=2, d="gb", g="vp", s="tp"),
+    "XMP1B": dict(type="p", w=128, l=0.5, ng=16, parts=2, d="ga", g="vn", s="tp"),
+    "XMPT": dict(type="p", w=12.8, l=1.2, ng=4, parts=1, d="tp", g="pbias", s="vdda"),
+    "XMPSA": dict(type="p", w=112, l=0.5, ng=14, parts=2, d="ga", g="psw", s="tp"),
+    "XMPSB": dict(type="p", w=112, l=0.5, ng=14, parts=2, d="gb", g="psw", s="tp"),
+    "XMPSR": dict(type="p", w=32, l=0.5, ng=4, parts=2, d="hp", g="psw", s="tp"),
+    # pre1 boost near 0 V
+    "XMPH": dict(type="p", w=4, l=1.2, ng=1, parts=1, d="hn", g="hn", s="vdda"),
+    "XMPK": dict(type="p", w=24, l=1.2, ng=6, parts=1, d="tp", g="hn", s="vdda"),
+    "XMPX": dict(type="p", w=2, l=1.2, ng=1, parts=1, d="hx", g="hn", s="vdda"),
+    "XMNXD": dict(type="n", w=2, l=2.4, ng=1, parts=1, d="hx", g="hx", s="vssa"),
+    "XMNXA": dict(type="n", w=14, l=2.4, ng=8, parts=4, d="ga", g="hx", s="vssa"),
+    "XMNXB": dict(type="n", w=14, l=2.4, ng=8, parts=4, d="gb", g="hx", s="vssa"),
+    # pre1 boost near vdda
+    "XMNH": dict(type="n", w=4, l=2.4, ng=1, parts=1, d="hp", g="hp", s="vssa"),
+    "XMNK": dict(type="n", w=24, l=2.4, ng=6, parts=1, d="tn", g="hp", s="vssa"),
+    "XMNY": dict(type="n", w=2, l=2.4, ng=1, parts=1, d="hy", g="hp", s="vssa"),
+    "XMPYD": dict(type="p", w=2, l=1.2, ng=1, parts=1, d="hy", g="hy", s="vdda"),
+    "XMPYA": dict(type="p", w=14, l=1.2, ng=8, parts=2, d="fa", g="hy", s="vdda"),
+    "XMPYB": dict(type="p", w=14, l=1.2, ng=8, parts=2, d="fb", g="hy", s="vdda"),
     # pre1 folding sources, cascodes and sinks
-    "XMPFA": dict(type="p", w=40, l=1.2, ng=10, parts=2, d="fa", g="pbias", s="vdda"),
-    "XMPFB": dict(type="p", w=40, l=1.2, ng=10, parts=2, d="fb", g="pbias", s="vdda"),
+    "XMPFA": dict(type="p", w=36.8, l=1.2, ng=10, parts=2, d="fa", g="pbias", s="vdda"),
+    "XMPFB": dict(type="p", w=36.8, l=1.2, ng=10, parts=2, d="fb", g="pbias", s="vdda"),
     "XMPCA": dict(type="p", w=24, l=0.5, ng=6, parts=1, d="o1p", g="pcas", s="fa"),
     "XMPCB": dict(type="p", w=24, l=0.5, ng=6, parts=1, d="o1n", g="pcas", s="fb"),
-    "XMNFA": dict(type="n", w=20, l=2.4, ng=5, parts=5, d="ga", g="nbias", s="vssa"),
-    "XMNFB": dict(type="n", w=20, l=2.4, ng=5, parts=5, d="gb", g="nbias", s="vssa"),
+    "XMNFA": dict(type="n", w=18.4, l=2.4, ng=5, parts=5, d="ga", g="nbias", s="vssa"),
+    "XMNFB": dict(type="n", w=18.4, l=2.4, ng=5, parts=5, d="gb", g="nbias", s="vssa"),
     "XMNCA": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1p", g="ncas", s="ga"),
     "XMNCB": dict(type="n", w=12, l=0.6, ng=3, parts=1, d="o1n", g="ncas", s="gb"),
     "XMX1": dict(type="n", w=6, l=1, ng=2, parts=1, d="x1", g="x1", s="vssa"),
+    # pre1 pmos fold nodes held while disabled
+    "XMEGA": dict(type="n", w=0.3, l=0.6, ng=1, parts=1, d="ga", g="eb", s="vssa"),
+    "XMEGB": dict(type="n", w=0.3, l=0.6, ng=1, parts=1, d="gb", g="eb", s="vssa"),
     # pre2 pair and tail
     "XMNA": dict(type="n", w=5, l=1, ng=1, parts=2, d="o2n", g="o1p", s="t2"),
     "XMNB": dict(type="n", w=5, l=1, ng=1, parts=2, d="o2p", g="o1n", s="t2"),
     "XMNT2": dict(type="n", w=8, l=1.2, ng=4, parts=1, d="t2", g="nbias", s="vssa"),
+    "XMET2": dict(type="n", w=0.3, l=0.6, ng=1, parts=1, d="t2", g="eb", s="vssa"),
     # pre2 loads, unit fingers of 0.4u/0.5u
     "XMDA": dict(type="p", w=5.2, l=0.5, ng=13, parts=[6, 7], d="o2p", g="o2p", s="vdda"),
     "XMDB": dict(type="p", w=5.2, l=0.5, ng=13, parts=[7, 6], d="o2n", g="o2n", s="vdda"),
@@ -94,17 +99,17 @@ DEVICES = {
 # and cross pairs are drawn ABBA in two parts of unequal size, with ties placed between the
 # parts so that the centroids agree within 0.05 um. The script prints every pair's residual.
 ROWS = [
-    ["dummy:XMN1A", "XMNSA", "XMN1A", "XMN1B", "XMNSB", "tap", "XMNSB", "XMN1B", "XMN1A", "XMNSA", "dummy:XMN1A",
-     "tap", "XMNK", "XMNH", "XMNY"],
+    ["dummy:XMN1A", "XMNSA", "XMN1A", "XMN1B", "XMNSB", "XMNSR", "tap", "XMNSR", "XMNSB", "XMN1B", "XMN1A", "XMNSA",
+     "dummy:XMN1A", "tap", "XMNK", "XMNH", "XMNY"],
     ["XMNT", "XMNT2", "tap", "dummy:XMNA", "XMNA", "XMNB", "XMNB", "XMNA", "dummy:XMNA", "tap",
-     "XMNCA", "XMNCB", "XMX1"],
+     "XMNCA", "XMNCB", "XMX1", "XMEGA", "XMEGB", "XMET2"],
     ["dummy:XMNXA", "XMNXA", "XMNXB", "tap", "XMNXB", "XMNXA", "tap",
      "XMNFA", "XMNFB", "XMNFB", "XMNFA", "XMNFB", "tap:XMNFA", "XMNFA", "XMNFA", "XMNFB", "XMNFA", "XMNFB",
-     "tap", "XMNXA", "XMNXB", "tap", "XMNXB", "XMNXA", "dummy:XMNXA", "tap", "XMNXD", "XMNXY"],
-    ["XMPT", "tap", "XMPYA", "XMPFA", "XMPFB", "tap", "XMPYB", "XMPYB", "tap", "XMPFB", "XMPFA", "XMPYA", "tap",
-     "XMPCA", "XMPCB", "XMS1A", "XMS1B", "XMS2A", "XMS2B", "XMPYD"],
-    ["dummy:XMP1A", "XMPSA", "XMP1A", "tap", "XMP1B", "XMPSB", "tap", "XMPSB", "XMP1B", "tap", "XMP1A", "XMPSA",
-     "dummy:XMP1A", "tap", "XMPK", "XMPH", "XMPX"],
+     "tap", "XMNXA", "XMNXB", "tap", "XMNXB", "XMNXA", "dummy:XMNXA", "tap", "XMNXD"],
+    ["XMPT", "tap", "XMPYA", "XMPFA", "tap", "XMPFB", "tap", "XMPYB", "XMPYB", "tap", "XMPFB", "tap", "XMPFA",
+     "XMPYA", "tap", "XMPCA", "XMPCB", "XMS1A", "XMS1B", "XMS2A", "XMS2B", "XMPYD"],
+    ["dummy:XMP1A", "XMPSA", "XMP1A", "tap", "XMP1B", "XMPSB", "XMPSR", "tap", "XMPSR", "XMPSB", "XMP1B", "tap",
+     "XMP1A", "XMPSA", "dummy:XMP1A", "tap", "XMPK", "XMPH", "XMPX"],
     ["dummy:XMDA", "XMDA", "tap", "XMDB", "tap", "XMDB", "XMDA", "tap", "XMBA", "XMBB", "XMBB", "XMBA",
      "XMX1A", "tap", "XMX1B", "tap", "XMX1B", "XMX1A", "tap", "XMX2A", "tap", "XMX2B", "tap", "XMX2B", "XMX2A",
      "dummy:XMDA"],
