@@ -13,6 +13,7 @@ let levels[0] = 0.1
 let levels[1] = vdd_v/2
 let levels[2] = vdd_v - 0.1
 let worst = 0
+let worst_core = 0
 let level = 0
 while level < 3
   let cm_v = levels[level]
@@ -21,22 +22,28 @@ while level < 3
     let d_v = $side*50m
     reset
     alter vd dc = $&d_v
+    save all @bref[i]
     tran 10n 2u
     meas tran ivdda avg i(vdda) from=1u to=2u
     meas tran ivddl avg i(vddl) from=1u to=2u
+    meas tran ibref avg @bref[i] from=1u to=2u
     meas tran out_v find v(out) at=2u
     let iq = -(ivdda + ivddl)*1e6
+    let core = -ivdda*1e6 - ibref*1e6
     let vddl_ua = -ivddl*1e6
-    echo "# cm_v $&cm_v d_v $&d_v out_v $&out_v iq_ua $&iq ivddl_ua $&vddl_ua"
+    echo "# cm_v $&cm_v d_v $&d_v out_v $&out_v iq_ua $&iq core_ua $&core ivddl_ua $&vddl_ua"
     if iq gt worst
       let worst = iq
+      let worst_core = core
     end
   end
   let level = level + 1
 end
 
-* the worst of the six states is the row's figure
+* The worst of the six states is the row's figure. The model takes the core's own draw
+* from vdda in that state, less the bench source, which the model's ibias pin carries.
 let iq_ua = worst
-print iq_ua
+let iq_core_ua = worst_core
+print iq_ua iq_core_ua
 .endc
 .end

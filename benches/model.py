@@ -162,9 +162,11 @@ def code_widths(folder, threshold):
     return widths
 
 
-def operating_current(folder, name):
-    """A supply current printed by an operating-point deck."""
-    return fit.supply_current(measure.read_figures(folder / f"{folder.name}.log"), name)
+def quiescent_current(folder):
+    """The core's own draw from vdda in the iq bench's worst state, the bench source taken
+    out (A)."""
+    return fit.supply_current(measure.read_figures(folder / f"{folder.name}.log"),
+                              "iq_core_ua") * 1e-6
 
 
 def standby_current(folder):
@@ -218,7 +220,7 @@ def main():
     hys00, offset, transistor_delays = delay_figures(run("delay", "delay.sp", header, netlist),
                                                      threshold)
     widths = code_widths(run("codes", "model_codes.sp", header, netlist), threshold)
-    iq = operating_current(run("iq", "model_iq.sp", header, netlist), "iq_a")
+    iq = quiescent_current(run("iq", "iq.sp", header, netlist))
     istandby = standby_current(run("standby", "standby.sp", header, netlist))
     print(f"outstage_loop_mv = {loop * 1e3:.4f}")
 
