@@ -20,10 +20,11 @@ test or run that covers it now. Nothing in the specification was eased for any o
        the loads) and with rsil, so at ff_cold near vdda it falls below the second stage's
        floor and at ss_hot near 0.1 V it rises above the cascode ceiling.
      - serious
-     - Current switches in pre1 hand each pair's tail to the other pair when the pair turns
-       off, and extra sinks and fold sources driven from the same switch current take the
-       difference back, so each load carries 50 uA at every common mode and x1 a fixed
-       100 uA (design note "Gain of pre1 across the input range").
+     - Current switches in pre1 hand each pair's tail back to its fold nodes when the pair
+       turns off, and one leg of each switch sets a boost on the other pair's tail. Extra
+       sinks and fold sources driven from the same leg take the boost back, so each load
+       carries 50 uA at every common mode and x1 a fixed 100 uA (design note "Gain of pre1
+       across the input range").
      - function and decide_cm_low/high rows at every corner, and the margins_crossing row of
        the crossings configuration (least V_DS - V_DSAT of every source, sink, cascode and tail
        at input common modes of 0 V and vdda, at least 100 mV), recorded device by device
@@ -32,7 +33,8 @@ test or run that covers it now. Nothing in the specification was eased for any o
      - With 30 uA sinks under a 40 uA PMOS tail, pre1 clips at 0.1 V common mode below the
        swing that releases code 11, so code 11 sticks.
      - serious
-     - 50 uA sinks and 100 uA sources.
+     - Sinks 30 uA over the PMOS half tail at every common mode (now 46 uA sinks and
+       92 uA sources), with the extra sinks growing with the boost near 0 V.
      - hys_rise at every corner (hyst_codes bench, code 11 at 0.1 V included), and the
        hys_rise_crossing row at the four analog crossings, recorded under runs/crossings.
    * - R3
@@ -152,8 +154,9 @@ test or run that covers it now. Nothing in the specification was eased for any o
        any corner, and taking back half the current at the fold nodes leaves the sinks under
        the larger tail.
      - serious
-     - Ratios from a g_m(I) sweep of each pair at the rail where it works alone: 3x near
-       0 V and 2x near vdda. The extra sinks make 130 uA a side against the 120 uA PMOS tail.
+     - Short, wide pairs on small tails, and boosts from a g_m(I) sweep of each pair at the
+       rail where it works alone: 32 uA on the PMOS tail of 32 uA near 0 V and 24 uA on the
+       NMOS tail of 24 uA near vdda. The sinks keep 30 uA over the PMOS half tail there.
      - hys_spread at every corner. make input-sweep records the sweep (handover_low and
        handover_high rows of the input sweep configuration, at most 1.5, every corner) in
        runs/input-sweep, and the margins_crossing row of make crossings holds every new
@@ -218,6 +221,11 @@ test or run that covers it now. Nothing in the specification was eased for any o
        .ci/run of c085684 (192.3 CPU-minutes) and of 924bc69 and 5932e46 (45.4 and 52.0,
        ratios of 0.24 and 0.27) on one machine, with every row's figure side by side. .ci/run prints its own wall time, CPU
        time and cores.
+   * - R25
+     - Near 0 V the hand-over drew 657 uA at tt, unseen by an iq bench at vdda/2.
+     - serious
+     - Switches return tails to the fold nodes, one leg boosting the other pair.
+     - iq row, worst of six states.
    * - S1
      - In test mode the exit frame 8'hA9 followed by idle-high sdi leaves 10100111 in the
        shift register two clocks later, which is the key, so the controller re-enters test
@@ -264,8 +272,8 @@ it plants and the check that must fail on it.
      - hys11_tt (whole circuit on the extracted pre12) and model_hys11_tt (the model fitted
        to that circuit), both in the project configuration
    * - pre1_handover_open
-     - The link that hands the NMOS pair's tail to the PMOS pair near 0 V is left open, in
-       the schematic and the drawing, so the PMOS pair runs on its own 40 uA there.
+     - The boost that hands the NMOS pair's tail to the PMOS pair near 0 V is left open, in
+       the schematic and the drawing, so the PMOS pair runs on its own 32 uA there.
      - hys_spread_tt, the spread at typical (whole circuit on the extracted pre12)
    * - ctrl_key_lsb
      - The key compare ignores the lowest bit, so 8'hA6 opens test mode as well as 8'hA7.

@@ -7,60 +7,50 @@ first stage then ran on one pair near either rail, so A1 = (g_mn + g_mp) R_L fel
 little under half. Code 11 read 62.8 mV at vdda/2, 145 mV at 0.1 V and 109 mV at
 vdda - 0.1 V at tt, a spread of 2.3.
 
-Hand-over
----------
+Boost
+-----
 
-Now each switch hands the tail to the pair that stays on. Near 0 V the NMOS switch (XMNSA,
-XMNSB) drains into a PMOS diode (XMPH), which adds twice the NMOS tail to the PMOS tail
-through XMPK, so the PMOS pair runs on 120 uA. Near vdda the PMOS switch drains into an NMOS
-diode (XMNH), which adds the PMOS tail to the NMOS tail through XMNK, so the NMOS pair runs on
-80 uA.
+Each switch still hands its tail to the fold nodes where its pair drew it: the NMOS switch
+(XMNSA, XMNSB) drains into fa and fb, the PMOS switch (XMPSA, XMPSB) into ga and gb. One more
+leg of each switch drains into a diode instead, XMNSR (a quarter of the NMOS switch) into XMPH
+at hn, and XMPSR (an eighth of the PMOS switch) into XMNH at hp. Each diode sets a boost of
+six times its current on the tail of the pair that stays on. Near 0 V XMPK adds about 32 uA
+to the PMOS tail of 32 uA, and near vdda XMNK adds about 24 uA to the NMOS tail of 24 uA.
 
-The ratios come from a g_m(I) sweep of each pair at the rail where it works alone
-(``benches/gm_pairs.sp``, run by ``make input-sweep``, record in runs/input-sweep). The
-pairs sit in moderate inversion, so a 1:1 hand-over near 0 V leaves the PMOS pair 1.50 times
-short of both pairs at 40 uA. With 3x it is 1.19 short, and the NMOS pair with 2x near vdda
-is 1.15 short (tt). Over the five corners these read 1.18 to 1.22 and 1.15 to 1.18, because
-the hand-over is a current ratio.
+The pairs are short and wide, so that small tails give the gain and a small boost restores
+it: the NMOS pair 64u/0.6u (g_m/I_D about 26 at tt), the PMOS pair 128u/0.5u (about 20). The
+two pairs then have about the same g_m. The ratios come from a g_m(I) sweep of each pair at
+the rail where it works alone (``benches/gm_pairs.sp``, run by ``make input-sweep``, record
+in runs/input-sweep). With its boost, the PMOS pair alone near 0 V is 1.16 to 1.24 times short
+of both pairs on their own tails, and the NMOS pair alone near vdda 1.20 to 1.22, over the
+five corners. A plain hand-over of the NMOS tail to the PMOS pair would leave it 1.27 to 1.36
+short.
 
 Level plan
 ----------
 
-The extra tail current must not reach the loads, or o1 leaves the window between pre2's
-floor and the cascode ceiling (design review R1). Near 0 V the PMOS drains carry 60 uA each
-where they carried 20 uA, and the NMOS drains nothing where they took 20 uA from each fold
-node. Extra sinks on ga and gb (XMNXA, XMNXB, 80 uA each, mirrored from the hand-over
-through XMPX and XMNXD) and extra fold sources on fa and fb (XMPYA, XMPYB, 20 uA each)
-cancel both, so every load stays at 50 uA. The sinks then total 130 uA a side, which keeps
-them above the 120 uA PMOS tail, so the pair can still steer its whole tail to one side
-(design review R2). Near vdda the same sources give 40 uA each, fed by XMNY from the PMOS
-hand-over. Because every extra current is a fixed multiple of the current in the switch, the
-loads stay at 50 uA through the transition as well. In a DC sweep of the common mode on
-pre12 alone at the five corners, run while sizing, each load carried 48 to 57 uA and o1
-moved by under 0.06 V.
+The boost must not reach the loads, or o1 leaves the window between pre2's floor and the
+cascode ceiling (design review R1). Near 0 V each PMOS drain carries half the boost more,
+and the hn leg no longer draws its share from the fold nodes. Extra sinks on ga and gb
+(XMNXA, XMNXB, mirrored from hn through XMPX and XMNXD) take back (hn + boost)/2 a side.
+Near vdda extra fold sources on fa and fb (XMPYA, XMPYB, fed from hp through XMNY and XMPYD)
+give back (hp + boost)/2 a side. Every extra current is a fixed multiple of the current in
+the switch, so the loads stay at 50 uA through the transition as well. In an operating point
+of the whole circuit at tt on the schematic, x1's diode carried 103.6 uA at 0.1 V,
+102.2 uA at vdda/2 and 100.8 uA at vdda - 0.1 V.
 
-All of this current flows only near the rails. The supply current is 463 uA at vdda/2,
-660 uA at 0.1 V and 583 uA at vdda - 0.1 V at tt (make input-sweep, pre12 extracted). At the
-slow corners, where the supply is 3.0 V, the PMOS switch already takes part of the tail at
-vdda/2, so the hand-over runs there too and the current is 546 uA at ss_hot. The iq row is
-held at tt only.
+The folding sinks carry 46 uA, 30 uA over the PMOS half tail, so a side can swing 30 uA
+before its NMOS cascode cuts off (design review R2). Near 0 V the extra sinks keep that
+margin, since they grow with the boost.
+
+All of the extra current flows only near the rails. It is the boost and the two diode legs,
+about 40 uA near 0 V and 30 uA near vdda, while the smaller tails take 24 uA off mid-range
+(design note "Supply current across the input range").
 
 Saturation margins
 ------------------
 
-The first sizes failed the margins bench at ss, 105 C, 3.0 V with low rsil. The cascodes now
-carry up to 120 uA (PMOS, near 0 V) and 70 uA (NMOS, near 0 V) where they carried 80 and
-30 uA, so their gate-source voltage rose and took drain voltage from the sources and sinks
-below them:
-
-- The extra fold sources, first drawn 2.4 um long for matching, were 32 mV into triode near
-  vdda. They are now 1.2 um long, the length of the other fold sources.
-- The folding sinks had 35 mV near 0 V. ncas is now about 0.1 V higher (XRN3 in the bias
-  block from 29 um to 48 um), which pre3's cascode and the replica can spare.
-- The folding sources had 79 mV near 0 V. Lowering pcas would have cost the PMOS reference
-  cascode XMPC0 its margin at the fast corners, so the PMOS cascodes of pre1 went from 16 um
-  to 24 um wide instead.
-
-With these changes the least margin over the four analog crossings is 101 mV (the sinks, ss,
-105 C, low rsil, common mode 0 V), on the schematic, where it was 116 mV before the
-hand-over.
+The first hand-over, with its cascodes at up to 120 uA, failed the margins bench at ss,
+105 C, 3.0 V with low rsil. Two of its mends stay: ncas sits about 0.1 V higher (XRN3 in the
+bias block 48 um long where it was 29 um), and the PMOS cascodes of pre1 are 24 um wide
+where they were 16 um.
