@@ -12,12 +12,10 @@ is fitted to the transistors at each corner and checked against them (section "V
 model"), and the controller is placed and routed by the stock OpenROAD flow. Each figure is
 marked as extracted (pre12 extracted, the rest on schematics), schematic (a block alone on
 its schematic), model, RTL or routed, and the run that made it is named beside it. "signoff
-run" means ``signoff run signoff/radial_trip.toml`` in the ``.ci/run`` of 2026-12-25 on a
-fresh clone (the run that ``make test`` makes). The main figures and the section "Enable" are
-from the ``.ci/run`` of c7a2eb2 (2026-12-26), which simulates pre12's extraction with the
-fingers of each device merged (design note "What the sign-off costs, and the levers that cut
-it"); the offset section is from the ``.ci/run`` of 924bc69, before the enable, and the other
-sections name their own runs.
+run" means ``signoff run signoff/radial_trip.toml`` in the ``.ci/run`` of 24b6b59
+(2026-12-26) on a fresh clone (the run that ``make test`` makes), which simulates pre12's
+extraction with the fingers of each device merged (design note "What the sign-off costs, and
+the levers that cut it"). The other sections name their own runs.
 
 Operating conditions
 --------------------
@@ -64,11 +62,11 @@ only.
    * - Propagation delay, worse edge (ns)
      - 12 (stretch 6)
      - extracted
-     - 9.26
-     - 8.72
-     - 10.78
-     - 8.10
-     - 9.99
+     - 9.23
+     - 8.74
+     - 10.76
+     - 7.99
+     - 9.87
    * - Wrong or late decisions, whole circuit with controller
      - 0
      - extracted
@@ -88,43 +86,43 @@ only.
    * - Hysteresis at vdda/2, code 00 (mV)
      - below 3
      - extracted
-     - 0.41
      - 0.37
-     - 0.45
-     - 0.38
-     - 0.45
+     - 0.35
+     - 0.43
+     - 0.34
+     - 0.42
    * - Hysteresis at vdda/2, code 11 (mV)
      - 40 to 80 at tt, 25 to 130
      - extracted
-     - 62.5
-     - 56.3
-     - 60.1
-     - 67.6
-     - 73.7
+     - 54.5
+     - 50.8
+     - 57.2
+     - 57.4
+     - 66.1
    * - Least rise of hysteresis from one code to the next (mV)
      - at least 1
      - extracted
-     - 9.42
-     - 7.41
-     - 7.14
-     - 11.4
-     - 10.9
+     - 8.18
+     - 6.64
+     - 6.76
+     - 9.58
+     - 9.65
    * - Code-11 hysteresis, widest of 0.1 V, vdda/2 and vdda - 0.1 V over the narrowest
      - at most 1.5 (project)
      - extracted
-     - 1.22
-     - 1.19
-     - 1.21
+     - 1.18
+     - 1.13
+     - 1.12
      - 1.25
-     - 1.21
+     - 1.17
    * - Input-referred noise, 1 kHz to 100 MHz, .noise estimate (uV rms)
      - 250 (stretch 120)
      - extracted
-     - 91.3
-     - 84.5
-     - 112
-     - 79.1
-     - 114
+     - 77.8
+     - 75.6
+     - 103
+     - 65.5
+     - 93.5
    * - Phase margin of pre3's common-mode loop (degrees)
      - at least 45
      - extracted
@@ -132,19 +130,20 @@ only.
      - 68.9
      - 72.5
      - 70.2
-     - 73.6
+     - 73.7
    * - Settling of every tail, from the end of the ramp that starts it (us)
      - 10
      - extracted
      - 0.18
-     - 0.32
-     - 0.29
-     - 0.09
+     - 0.31
+     - 0.27
+     - 0.08
      - 0.07
-   * - Quiescent current, code 00, logic idle (uA)
+   * - Quiescent current, code 00, logic idle, worst of 0.1 V, vdda/2 and vdda - 0.1 V, out
+       high and low (uA)
      - 500 at tt
      - extracted
-     - 459
+     - 475
      -
      -
      -
@@ -152,11 +151,11 @@ only.
    * - Standby current, en low, bias source off (nA)
      - 1000 (project)
      - extracted
-     - 0.90
-     - 0.05
-     - 2.65
-     - 2.35
-     - 75.6
+     - 0.91
+     - 0.06
+     - 3.13
+     - 2.44
+     - 76.1
    * - Wake-up, en rising to the first right decision (us)
      - 1 (project)
      - extracted
@@ -184,15 +183,15 @@ only.
    * - Model delay against the transistors' delay (%)
      - 25
      - model and extracted
-     - 11.6
-     - 13.0
-     - 14.7
-     - 8.13
-     - 10.5
+     - 13.7
+     - 14.8
+     - 14.9
+     - 9.29
+     - 10.9
    * - Model's own code-11 hysteresis at vdda/2 (mV)
      - 40 to 80 at tt
      - model
-     - 62.3
+     - 54.4
      -
      -
      -
@@ -206,17 +205,17 @@ only.
      -
      -
 
-The common-mode step overshoots by 1.44% at most (ss_cold). The start-up bench ramps vdda
+The common-mode step overshoots by 1.64% at most (ss_cold). The start-up bench ramps vdda
 from 0 in 1 us and vddl 20 us later, without a clamp. en comes from a kit buffer on vddl, so
 the comparator stays disabled until vddl arrives. Each tail current is timed from the end of
 the ramp that lets it start, vdda for the bias block's reference and vddl for every stage, to
 its last entry into its 5% band. The reference settles before the vdda ramp ends (by 0.29 us
-at ss_cold), and the last stage tail settles 0.07 to 0.32 us after vddl's ramp (pre1's PMOS
-tail at tt and ss_cold). Before vddl every level shifter woke at 0 and out stayed low, and after it out was right
+at ss_cold), and the last stage tail settles 0.07 to 0.31 us after vddl's ramp (pre1's PMOS
+tail at every corner). Before vddl every level shifter woke at 0 and out stayed low, and after it out was right
 for a 50 mV input, at every corner (startup_state row).
 
 The delay of the 50 mV to 10 mV steps in the whole-circuit bench, at the three common modes
-and with the controller running, is at most 10.75 ns (ss_hot, vdda/2), and 10.62 ns at
+and with the controller running, is at most 10.74 ns (ss_hot, vdda/2), and 10.73 ns at
 0.1 V, where it was 11.2 ns before the hand-over restored the first stage's gain there. The
 design note "Delay of the extracted pre12" tells how the routing of o1 and o2 brought the
 extracted delay from 15.5 ns to about these figures.
@@ -237,35 +236,35 @@ offset at vdda/2, and the project holds the other two to the same 15 mV.
      - ss_cold
    * - Untrimmed offset at vdda/2, code 00, mean (mV)
      -
-     - -0.50
-     - -0.60
+     - 0.34
+     - 0.49
    * - Offset sigma at vdda/2 (mV)
      -
-     - 2.16
-     - 2.37
+     - 2.08
+     - 2.32
    * - Mean -3 sigma and mean +3 sigma at vdda/2 (mV)
      - within +-15
-     - -6.97 and 5.97
-     - -7.69 and 6.50
+     - -5.91 and 6.60
+     - -6.46 and 7.45
    * - Mean and sigma at 0.1 V (mV)
      -
-     - -0.47, 2.66
-     - -0.42, 2.59
+     - 0.08, 3.58
+     - 0.01, 3.25
    * - Mean -3 sigma and mean +3 sigma at 0.1 V (mV)
      - within +-15
-     - -8.46 and 7.52
-     - -8.19 and 7.34
+     - -10.65 and 10.81
+     - -9.73 and 9.75
    * - Mean and sigma at vdda - 0.1 V (mV)
      -
-     - -0.85, 2.94
-     - -0.81, 2.95
+     - 0.73, 3.15
+     - 0.64, 2.86
    * - Mean -3 sigma and mean +3 sigma at vdda - 0.1 V (mV)
      - within +-15
-     - -9.67 and 7.97
-     - -9.64 and 8.03
+     - -8.72 and 10.17
+     - -7.95 and 9.23
    * - Test-mode offset against a direct sweep, worst sample (mV)
      - 1
-     - 0.0004
+     - 0.0003
      -
 
 .. image:: offset_histogram.png
@@ -275,11 +274,11 @@ limit and mean +- 3 sigma marked, from the offset runs of the signoff run (pre12
 ``make plots`` draws it from the last ``make test``, or from another offset run given as
 OFFSET_RUN.
 
-The folding sinks of pre1 are 20u/2.4u, and the pre2 pair now holds the largest share of the
-offset variance at vdda/2 (design note "Offset contributors and the larger folding sinks"). Near either rail one pair carries
-the input alone, on its boosted tail, and the extra sinks and fold sources of the hand-over
-add their own mismatch, so the sigma there is 1.1 to 1.4 times that at vdda/2. Every figure
-keeps at least 5 mV of margin. Each merged device of pre12 draws its mismatch once, where
+The folding sinks of pre1 are 2.4 um long, where their share of the offset variance had led
+(design note "Offset contributors and the larger folding sinks"). Near either rail one pair
+carries the input alone, on its boosted tail, and the extra sinks and fold sources of the
+hand-over add their own mismatch, so the sigma there is 1.2 to 1.7 times that at vdda/2.
+Every figure keeps at least 4 mV of margin. Each merged device of pre12 draws its mismatch once, where
 each finger drew its own before, so the samples differ one by one from those of earlier runs
 while the sigmas agree within sampling error. The offset deck ramps at 3.5 mV/us, and its loop centres do
 not move with the ramp rate (design note "Fine ramps that started past the trip point").
@@ -290,8 +289,8 @@ Hysteresis against code and common mode
 pre12 extracted, typical, signoff run (hyst_codes bench). The specification's limits on
 hysteresis apply at vdda/2, and the project holds the code-11 hysteresis at the widest of the
 three common modes to 1.5 times the narrowest (hys_spread) at every corner. Near either rail
-one input pair is off, and pre1 hands its tail to the other pair (three times near 0 V, twice
-near vdda), so the first stage keeps most of its gain. The hyst_codes and hyst_mid benches
+one input pair is off, and a leg of its current switch boosts the other pair's tail (by
+32 uA near 0 V, 24 uA near vdda), so the first stage keeps most of its gain. The hyst_codes and hyst_mid benches
 ramp at 3.7 mV/us to save CPU time, so their loops read up to about 0.3 mV wider at code 00
 and about 0.6 mV wider at code 11 than a standing input would give (design note "Fine ramps
 that started past the trip point").
@@ -306,49 +305,54 @@ that started past the trip point").
      - vdda/2 (mV)
      - vdda - 0.1 V (mV)
    * - 00
-     - 0.46
-     - 0.40
-     - 0.44
+     - 0.41
+     - 0.37
+     - 0.41
    * - 01
-     - 11.8
-     - 9.82
-     - 11.2
+     - 10.0
+     - 8.55
+     - 9.93
    * - 10
-     - 34.2
-     - 28.1
-     - 32.2
+     - 28.7
+     - 24.3
+     - 28.5
    * - 11
-     - 76.0
-     - 62.5
-     - 71.5
+     - 64.1
+     - 54.5
+     - 64.2
 
 Before the hand-over, code 11 read 145, 62.8 and 109 mV at the three common modes (tt, CI
 run of the first release).
 
 The crossings that the signoff corners leave out were run by ``make crossings``
-(runs/crossings), with pre12 extracted finger by finger and the decks as they were before the
-sign-off's cost was cut (design note "What the sign-off costs, and the levers that cut it"). At ss, 105 C, 3.0 V with low rsil the code-11
-hysteresis at vdda/2 is 80.0 mV, and at ff, -40 C, 3.6 V with high rsil it is 51.5 mV, both
-inside 25 to 130 mV. The code-11 spread over the three common modes is 1.20 to 1.25 at the
-four crossings. Code 00 reads 0.48 mV at most. The delay is 10.3 ns at most (ss, 105 C, low
-rsil). Every device that must stay saturated keeps at least 101 mV of V_DS - V_DSAT at input
-common modes of 0 V and vdda, the hand-over's sources and sinks at the end where they conduct
-(pre12 on its schematic there, because the bench reads each device by name). The least is a
-folding sink at ss, 105 C, low rsil, common mode 0 V, where it was 116 mV before the
-hand-over. A level shifter alone at sf, -40 C, 3.6 V with vddl at 1.08 V follows its input
-with full levels.
+(runs/crossings), with pre12 extracted finger by finger. At ss, 105 C, 3.0 V with low rsil the
+code-11 hysteresis at vdda/2 is 73.4 mV, and at ff, -40 C, 3.6 V with high rsil it is
+43.5 mV, both inside 25 to 130 mV. The code-11 spread over the three common modes is 1.16 to
+1.24 at the four crossings. Code 00 reads 0.60 mV at most. The delay is 10.3 ns at most (ss,
+105 C, low rsil). Every device that must stay saturated keeps at least 118 mV of
+V_DS - V_DSAT at input common modes of 0 V and vdda, the boosts' sources and sinks at the end
+where they conduct (pre12 on its schematic there, because the bench reads each device by
+name). The least is the bias block's PMOS cascode XMPC0 at ff, 105 C, 3.0 V, and in pre1 a
+folding sink keeps 164 mV at ss, 105 C, low rsil, common mode 0 V. A level shifter alone at
+sf, -40 C, 3.6 V with vddl at 1.08 V follows its input with full levels.
 
 Supply current against common mode
 ----------------------------------
 
 .. image:: iq_common_mode.png
 
-pre12 extracted, ``make input-sweep`` (runs/input-sweep), code 00, logic idle, the input
-50 mV past the trip point, the common mode held at 17 levels from 0.1 V to vdda - 0.1 V for
-1 us each. The figure is the mean current from vdda and vddl over the last half of each level,
-the bench's 10 uA included. The specification bounds the current at vdda/2 and tt only (iq
-row, 463 uA). Near either rail the hand-over draws more, because the boosted tail, the extra
-sinks and fold sources and their mirrors carry current only there.
+pre12 extracted finger by finger, ``make input-sweep`` (runs/input-sweep), code 00, logic
+idle, the input 50 mV past the trip point with out high, the common mode held at 17 levels
+from 0.1 V to vdda - 0.1 V for 1 us each. The figure is the mean current from vdda and vddl
+over the last half of each level, the bench's 10 uA included. Out low draws about 20 uA less,
+the translator's mirrored current. The specification's 500 uA holds at tt at every common
+mode, and the run meets it there with 19.8 uA to spare (480.2 uA at 0.1 V). The iq row of the
+signoff run reads the same six states on pre12 with its fingers merged, 474.9 uA at 0.1 V,
+434.4 uA at vdda/2 and 465.1 uA at vdda - 0.1 V, about 5 uA under this sweep (design note
+"What the sign-off costs, and the levers that cut it").
+
+Near either rail the boost, its two diode legs and the extra sinks or fold sources carry
+current only there, about 40 uA near 0 V and 30 uA near vdda over vdda/2.
 
 .. list-table::
    :header-rows: 1
@@ -360,26 +364,26 @@ sinks and fold sources and their mirrors carry current only there.
      - ff_cold (uA)
      - ff_hot (uA)
    * - 0.1 V
-     - 660
-     - 656
-     - 656
-     - 666
-     - 665
+     - 480
+     - 474
+     - 477
+     - 484
+     - 486
    * - vdda/2
-     - 463
-     - 542
-     - 546
-     - 465
-     - 464
+     - 440
+     - 458
+     - 452
+     - 446
+     - 443
    * - vdda - 0.1 V
-     - 583
-     - 579
-     - 578
-     - 590
-     - 587
+     - 471
+     - 467
+     - 466
+     - 478
+     - 475
 
-At 3.0 V (ss_cold and ss_hot) the PMOS pair already hands part of its tail over at vdda/2, so
-the current there is higher than at tt.
+At 3.0 V (ss_cold and ss_hot) the hand-overs already run in part at vdda/2, so the current
+there is above tt's.
 
 Enable
 ------
@@ -415,18 +419,18 @@ the enable"). pre3's inputs are held at vdda while disabled.
      - ff_hot
    * - Standby current from vdda and vddl, en low, bias source off (nA)
      - 1000
-     - 0.90
-     - 0.05
-     - 2.65
-     - 2.35
-     - 75.6
+     - 0.91
+     - 0.06
+     - 3.13
+     - 2.44
+     - 76.1
    * - The same with the bias source on, its 10 uA counted (uA)
      - 11 at tt
      - 10.001
      - 10.000
      - 10.002
      - 10.002
-     - 10.075
+     - 10.076
    * - Wake-up, en rising to the first right decision of a 10 mV, 10 MHz square wave (us)
      - 1
      - 0.28
@@ -443,7 +447,7 @@ the enable"). pre3's inputs are held at vdda while disabled.
      - 0
 
 Signoff run (pre12 extracted, the rest on schematics). The ``signoff sim`` runs of each bench
-recorded in runs/enable read the same figures. The wake-up
+recorded in runs/enable are from the circuit before pre1's hand-over was redrawn. The wake-up
 figure is set by ready, which rises about 0.3 us after en, when the bias lines have refilled.
 The same 10 MHz input edge is the first right decision at every corner, so the figure
 resolves one decision, 50 ns. Three windows count the samples of out: en low for microseconds
@@ -484,54 +488,55 @@ vdda/2 at out. The two edges differ by 0.3 ns at most.
      - ss_hot, vdda/2 (ns)
      - ss_hot, vdda - 0.1 V (ns)
    * - 2
-     - 13.8
      - 13.9
-     - 13.7
+     - 13.8
+     - 13.6
      - 16.0
      - 15.9
      - 15.8
    * - 5
-     - 10.8
+     - 10.9
      - 11.0
      - 10.7
+     - 12.8
+     - 12.8
      - 12.6
-     - 12.7
-     - 12.5
    * - 10
-     - 8.95
-     - 9.14
-     - 8.86
-     - 10.5
+     - 9.11
+     - 9.18
+     - 8.91
      - 10.7
-     - 10.4
+     - 10.7
+     - 10.5
    * - 20
-     - 7.43
-     - 7.66
-     - 7.36
-     - 8.75
-     - 8.92
-     - 8.66
+     - 7.64
+     - 7.75
+     - 7.46
+     - 9.00
+     - 9.01
+     - 8.80
    * - 50
-     - 5.97
-     - 6.2
-     - 5.9
-     - 6.99
-     - 7.16
-     - 6.91
-   * - 100
-     - 5.2
-     - 5.43
-     - 5.14
-     - 6.04
      - 6.22
-     - 5.97
+     - 6.33
+     - 6.06
+     - 7.27
+     - 7.29
+     - 7.09
+   * - 100
+     - 5.49
+     - 5.61
+     - 5.35
+     - 6.36
+     - 6.38
+     - 6.21
 
-The 10 mV row agrees with the delay bench (9.16 ns at tt and 10.67 ns at ss_hot, vdda/2)
-and with the function bench's 10.69 ns at ss_hot. The 12 ns of the specification holds from
-10 mV at both corners and from 5 mV at tt. At 100 mV, the overdrive that microcontroller
-datasheets quote, the delay is 5.4 ns at tt and 6.2 ns at ss_hot. With the hand-over the three
-common modes lie within 0.3 ns of each other at every overdrive, and vdda/2 is the slowest at
-all but 2 mV at ss_hot. Before it, 0.1 V was the slowest at every overdrive, by up to 1.5 ns.
+The 10 mV row agrees with the delay bench (9.23 ns at tt and 10.76 ns at ss_hot, vdda/2)
+and with the function bench's 10.74 ns at ss_hot. The sweep simulates pre12 finger by finger
+and the delay bench its merged netlist. The 12 ns of the specification holds from 10 mV at
+both corners and from 5 mV at tt. At 100 mV, the overdrive that microcontroller datasheets
+quote, the delay is 5.6 ns at tt and 6.4 ns at ss_hot. The three common modes lie within
+0.3 ns of each other at every overdrive, vdda - 0.1 V is the fastest and vdda/2 or 0.1 V the
+slowest. Before the hand-over, 0.1 V was the slowest at every overdrive, by up to 1.5 ns.
 
 Voltage stress at the fast corners
 ----------------------------------
@@ -554,24 +559,25 @@ device (runs/stress).
      - ff_hot
    * - Furthest past a rail, any node (V)
      - 0.1
-     - 0.081
-     - 0.068
+     - 0.090
+     - 0.083
    * - Largest across an hv device, less vdda (V)
      - 0.1
-     - 0.076
-     - 0.068
-   * - Devices over 3.3 V, of 170
+     - 0.090
+     - 0.083
+   * - Devices over 3.3 V, of 176
      -
-     - 93
-     - 96
-   * - Devices with a safe-operating-area warning, of 170
+     - 99
+     - 100
+   * - Devices with a safe-operating-area warning, of 176
      -
-     - 137
-     - 136
+     - 145
+     - 142
 
-The worst cases are a node inside the bias block's replica (pp2) and the translator's
-XMNT2 at ff_cold, and c0b at ff_hot. The devices over 3.3 V are those that switch from rail
-to rail and so see the full 3.6 V, at most 0.08 V beyond it.
+The worst case at both corners is pre1's fold node fa, 0.090 V above vdda at ff_cold. It
+floats just under vdda while disabled, and when en rises, nsw steps up and reaches fa through
+the NMOS current switch, whose legs drain into fa. The devices over 3.3 V are those that
+switch from rail to rail and so see the full 3.6 V, at most 0.09 V beyond it.
 
 What the rating rests on. We read the kit's top-level description (IHP Open Source PDK,
 section "SG13G2 Process Node"), which gives the thick gate oxide "for a 3.3 V supply
@@ -604,12 +610,12 @@ pre1 and pre2 are drawn as one cell by ``layout/pre12.py`` (``make gds``), which
 kit's PCells in rows. The NMOS rows stand beside and under the rsil loads and the PMOS rows
 above them in one NWell. The input pairs, their current switches, pre2's pair, its diode
 loads and cross pairs, the folding sources and sinks, and the extra sources and sinks of the
-hand-over are common-centroid (ABBA), and the two rsil loads interleave in 16 segments with a
+boosts are common-centroid (ABBA), and the two rsil loads interleave in 16 segments with a
 dummy at each end. pre2's loads and cross pairs have odd finger counts (13, 15 and 21), so
 ties stand between their unequal parts and the centroids of A and B agree within 0.05 um.
-The script prints every matched pair's centroid offset. The mirrors of the hand-over carry
-DC only and stand at the ends of their rows, and their nets (hn, hp, hx, hy) keep 5 um from
-the o1 and o2 spines. Each net's vertical Metal3 spine stands at the middle of its terminals. o1 and o2 run on
+The script prints every matched pair's centroid offset. The mirrors of the boosts carry DC
+only and stand at the ends of their rows, and their nets (hn, hp, hx, hy) keep 5 um from the
+o1 and o2 spines. Each net's vertical Metal3 spine stands at the middle of its terminals. o1 and o2 run on
 tracks with an empty track on either side, and the nets that swing rail to rail on a code
 change (c0b, c1b and the sources of the cross pairs) run between vssa shield tracks. The
 picture is drawn by ``make layout-plot``.
@@ -621,10 +627,10 @@ picture is drawn by ``make layout-plot``.
      - Value
      - Rule
    * - Size
-     - 138.5 um x 130.4 um, 18060 um2
+     - 138.1 um x 130.1 um, 17959 um2
      -
    * - Largest distance from N+ diffusion outside a well to a substrate tie (LU.b)
-     - 12.6 um
+     - 12.4 um
      - at most 20 um
    * - Least space beside a Metal1 line wider than 0.3 um, run above 1 um
      - 1.35 um
@@ -636,7 +642,7 @@ picture is drawn by ``make layout-plot``.
      - clean and matched
      -
    * - Code-11 trip width of pre12 alone, loaded by pre3, at vdda/2 (mV)
-     - 68.9 (tt), 82.4 (ss_hot), 73.6 (ff_cold)
+     - 60.5 (tt), 63.5 (ss_hot), 63.3 (ff_cold)
      - 25 to 130
 
 The trip width of pre12 alone is read on one triangle ramp of 100 mV/us at pre2's output,
@@ -647,7 +653,7 @@ refuses a drawing that breaks them. The kit's DRC, signoff's LVS (Magic and Netg
 extraction and the trip-width row are from ``signoff run signoff/pre12.toml`` in the same CI
 run. The kit's own KLayout LVS matches pre12 in ``make lvs-klayout``, which ``make test`` runs
 first. Its schematic side is written by ``layout/cdl.py`` from the circuits, with the 19 ptap1,
-24 ntap1 and 12 tied-off dummies that the kit's deck extracts from the drawing. A missing or
+25 ntap1 and 12 tied-off dummies that the kit's deck extracts from the drawing. A missing or
 miswired device, or an extra one on a signal net, still fails there. An extra tied-off dummy
 passes, and so does a missing tap while one tap of each body remains.
 
@@ -676,67 +682,67 @@ Fitted values from the model bench of the signoff run:
      - ff_cold
      - ff_hot
    * - gain (V/V)
-     - 43.6
-     - 40.1
-     - 38.7
-     - 36.4
-     - 33.7
+     - 51.5
+     - 57.6
+     - 52.2
+     - 44.3
+     - 38.6
    * - pole1 = pole2 (MHz)
-     - 73.0
-     - 77.7
-     - 62.1
-     - 84.8
-     - 68.4
+     - 71.4
+     - 76.4
+     - 60.5
+     - 81.6
+     - 66.7
    * - slew limit (V/ns)
-     - 1.21
+     - 1.15
      - 1.33
-     - 0.92
-     - 1.32
-     - 0.91
+     - 0.93
+     - 1.24
+     - 0.88
    * - swing (V)
      - 1.25
-     - 1.35
-     - 1.20
+     - 1.36
+     - 1.21
      - 1.23
      - 1.10
    * - output stage decision time (ns)
-     - 2.29
-     - 2.19
-     - 2.60
-     - 2.09
-     - 2.46
+     - 2.34
+     - 2.23
+     - 2.64
+     - 2.13
+     - 2.51
    * - offset (mV)
-     - -0.0007
+     - -0.0006
+     - -0.0002
      - -0.0004
-     - -0.0005
-     - -0.0011
-     - -0.0013
+     - -0.0009
+     - -0.0012
    * - hysteresis, codes 00, 01, 10, 11 (mV)
-     - 0.32, 9.80, 28.3, 63.1
-     - 0.35, 9.53, 30.5, 71.6
-     - 0.42, 9.22, 31.6, 76.1
-     - 0.31, 11.77, 31.7, 68.0
-     - 0.35, 11.27, 33.2, 74.4
+     - 0.29, 8.55, 24.3, 54.5
+     - 0.27, 6.99, 21.6, 50.8
+     - 0.34, 7.19, 23.8, 57.2
+     - 0.27, 9.92, 26.4, 57.4
+     - 0.32, 10.07, 29.3, 66.1
    * - delay, transistors, rise and fall (ns)
-     - 8.95, 8.92
-     - 8.54, 8.44
-     - 10.60, 10.55
-     - 7.83, 7.85
-     - 9.62, 9.70
+     - 9.23, 9.16
+     - 8.74, 8.58
+     - 10.76, 10.63
+     - 7.99, 7.98
+     - 9.83, 9.87
    * - delay, model, rise and fall (ns)
-     - 8.02, 8.02
-     - 7.83, 7.84
-     - 9.50, 9.50
-     - 7.26, 7.27
-     - 8.81, 8.81
+     - 7.96, 7.96
+     - 7.44, 7.44
+     - 9.16, 9.16
+     - 7.25, 7.25
+     - 8.79, 8.79
    * - delay error, worse edge (%)
-     - 10.37
-     - 8.28
-     - 10.40
-     - 7.47
-     - 9.12
+     - 13.72
+     - 14.79
+     - 14.88
+     - 9.29
+     - 10.90
 
-The model is 7 to 10% faster than the transistors at every corner, on both edges. Each
+The model is 9 to 15% faster than the transistors at every corner, on both edges. Each
 transistor stage recovers on its own from the 50 mV pre-state, where the model has one
 saturating pole. The fit puts both poles at one frequency at every corner, because the
 chain's response falls faster past its corner than one pole allows.
@@ -777,32 +783,32 @@ and reads the hysteresis of each code by ramps on each fitted model
      - Code 10 (mV)
      - Code 11 (mV)
    * - -40
-     - 0.25
-     - 9.77
-     - 27.6
-     - 61.0
+     - 0.23
+     - 8.22
+     - 23.0
+     - 51.4
    * - 0
-     - 0.27
-     - 9.68
-     - 27.7
-     - 61.4
+     - 0.25
+     - 8.33
+     - 23.6
+     - 52.9
    * - 27
-     - 0.28
-     - 9.71
-     - 28.0
-     - 62.5
+     - 0.26
+     - 8.45
+     - 24.2
+     - 54.5
    * - 65
-     - 0.30
-     - 9.75
-     - 28.8
-     - 64.8
+     - 0.28
+     - 8.59
+     - 25.2
+     - 57.2
    * - 105
-     - 0.32
-     - 9.69
-     - 29.5
-     - 67.4
+     - 0.30
+     - 8.63
+     - 26.1
+     - 60.0
 
-Code-11 hysteresis rises by 10% from -40 to 105 C at tt, where the specification's limits
+Code-11 hysteresis rises by 17% from -40 to 105 C at tt, where the specification's limits
 allow for about a doubling.
 
 Controller
@@ -874,9 +880,9 @@ Open items
 ----------
 
 One stretch row of the specification is missed and gates nothing, so it stands in
-``signoff/pending`` with its best figure. The delay is 10.78 ns at ss_hot against the 6 ns
+``signoff/pending`` with its best figure. The delay is 10.76 ns at ss_hot against the 6 ns
 stretch (12 ns is met at every corner), with pre12 extracted. The noise stretch row (120 uV)
-is met at every corner, 114 uV at ff_hot.
+is met at every corner, 103 uV at ss_hot.
 
 With the enable, CI's CPU time is 1.28 times that of the main before it on this machine
 (64.6 against 50.5 CPU-minutes), where the second release allows 1.2. It stands in

@@ -108,8 +108,8 @@ test or run that covers it now. Nothing in the specification was eased for any o
        code 11 read 62.8 mV at vdda/2 but 145 mV at 0.1 V and 109 mV at vdda - 0.1 V at tt,
        and the offset near the rails had never been simulated.
      - serious
-     - pre1 hands the tail of the pair that turns off to the pair that stays on (3x near
-       0 V, 2x near vdda), so A1 holds across the input range.
+     - One leg of the current switch of the pair that turns off boosts the tail of the pair
+       that stays on (32 uA near 0 V, 24 uA near vdda), so A1 holds across the input range.
      - hys_spread row of the project configuration (code-11 hysteresis at the worst of 0.1 V,
        vdda/2 and vdda - 0.1 V over the least, at most 1.5, hyst_codes bench, every corner),
        and the offset_low and offset_high rows (abs(mean) + 3 sigma at most 15 mV at 0.1 V

@@ -140,8 +140,9 @@ resistors, so the input pole of that source is part of the fitted poles.
    * - iq
      - A
      - current from vdda with en high
-     - operating point of the whole circuit, code 00, input 50 mV past the trip point at
-       vdda/2 (deck model_iq), the bench's 10 uA left out
+     - the core's own draw from vdda in the worst state of the iq bench (code 00, input 50 mV
+       either side of the trip point at 0.1 V, vdda/2 and vdda - 0.1 V), the bench's 10 uA
+       left out (deck iq)
    * - istandby
      - A
      - current from vdda with en low
@@ -158,11 +159,13 @@ keyword of Verilog-AMS.
 Supply currents
 ~~~~~~~~~~~~~~~
 
-iq comes from ``benches/model_iq.sp``, which places the circuit in the bench fixture like the
-iq bench and takes one operating point. The fixture's bias source draws its 10 uA from vdda,
-and the model's ibias pin carries that current on its own, so bref's current is subtracted
-from vdda's. The fixture's 1 Gohm shunts (rshunt) add about 0.3%, 1.3 uA at tt against a
-run of the same deck by hand at 1e11 ohm.
+iq comes from the iq bench's own deck (``benches/iq.sp``), which the model bench runs on the
+transistors at its corner. The deck reads the supply current in six states, out high and low
+at each of three common modes, and prints the core's own draw from vdda in the worst of them
+(iq_core_ua). The fixture's bias source draws its 10 uA from vdda, and the model's ibias pin
+carries that current on its own, so the source's current is left out. The model has no
+common mode, so it draws the worst state's current everywhere, about 40 uA more than the
+transistors at vdda/2 (474.9 against 434.4 uA at tt, the iq bench's figures with the source).
 
 istandby is the standby bench's own figure: the model bench runs ``benches/standby.sp`` on the
 transistors at its corner and takes ``standby_ua``, the current that the core draws from
@@ -195,13 +198,12 @@ fails when one differs from the card.
 Fitted values
 -------------
 
-These are from the model bench run on its own at each corner (``signoff sim
-signoff/radial_trip.toml model --corner CORNER``) at d0f3a29, with pre12 extracted and the
-other blocks from their schematics. The fit puts both poles at one frequency at every corner,
-because the chain's response falls faster past its corner than one pole allows and two equal
-poles match it best down to a tenth of the gain. The CPU time counts the bench's own
-simulations and fit. Other runs shared the eight cores, and at tt the same bench took from 60
-to 80 s over several runs.
+These are from the model bench of the ``.ci/run`` of 24b6b59 (signoff run on a fresh clone),
+with pre12 extracted and the other blocks from their schematics. The fit puts both poles at
+one frequency at every corner, because the chain's response falls faster past its corner than
+one pole allows and two equal poles match it best down to a tenth of the gain. The CPU time
+counts the bench's own simulations and fit, while the other benches of the run shared the
+eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -213,119 +215,119 @@ to 80 s over several runs.
      - ff_cold
      - ff_hot
    * - gain (V/V)
+     - 51.5
+     - 57.6
+     - 52.2
      - 44.3
-     - 51.1
-     - 49.2
-     - 36.7
-     - 34.1
+     - 38.6
    * - pole1 (MHz)
-     - 71.2
-     - 77.1
-     - 61.4
-     - 82.4
-     - 67.3
+     - 71.4
+     - 76.4
+     - 60.5
+     - 81.6
+     - 66.7
    * - pole2 (MHz)
-     - 71.2
-     - 77.1
-     - 61.4
-     - 82.4
-     - 67.3
+     - 71.4
+     - 76.4
+     - 60.5
+     - 81.6
+     - 66.7
    * - slew (V/ns)
      - 1.15
-     - 1.36
-     - 0.95
-     - 1.26
-     - 0.87
+     - 1.33
+     - 0.93
+     - 1.24
+     - 0.88
    * - swing (V)
      - 1.25
-     - 1.37
+     - 1.36
      - 1.21
      - 1.23
      - 1.10
    * - tout (ns)
      - 2.34
      - 2.23
-     - 2.63
+     - 2.64
      - 2.13
      - 2.51
    * - offset (mV)
      - -0.001
      - -0.000
-     - -0.001
+     - -0.000
      - -0.001
      - -0.001
    * - hys00 (mV)
-     - 0.32
      - 0.29
-     - 0.35
-     - 0.30
-     - 0.35
+     - 0.27
+     - 0.34
+     - 0.27
+     - 0.32
    * - hys01 (mV)
-     - 9.83
-     - 7.78
-     - 7.59
-     - 11.82
-     - 11.31
+     - 8.55
+     - 6.99
+     - 7.19
+     - 9.92
+     - 10.07
    * - hys10 (mV)
-     - 28.12
-     - 24.22
-     - 25.16
-     - 31.62
-     - 32.98
+     - 24.31
+     - 21.61
+     - 23.77
+     - 26.44
+     - 29.26
    * - hys11 (mV)
-     - 62.46
-     - 56.33
-     - 60.07
-     - 67.62
-     - 73.71
+     - 54.50
+     - 50.75
+     - 57.20
+     - 57.41
+     - 66.13
    * - iq (uA)
-     - 449.2
-     - 528.7
-     - 532.2
-     - 451.9
-     - 449.9
-   * - istandby (pA), from the signoff run of c7a2eb2
-     - 903
-     - 51.7
-     - 2652
-     - 2349
-     - 75553
+     - 464.9
+     - 459.8
+     - 462.6
+     - 467.8
+     - 469.5
+   * - istandby (pA)
+     - 914
+     - 56.8
+     - 3135
+     - 2439
+     - 76070
    * - model's own code-11 hysteresis (mV)
-     - 62.33
-     - 56.20
-     - 59.98
-     - 67.44
-     - 73.55
+     - 54.41
+     - 50.66
+     - 57.12
+     - 57.25
+     - 66.00
    * - transistor delay, rise (ns)
-     - 9.26
-     - 8.72
-     - 10.78
-     - 8.10
-     - 9.95
+     - 9.23
+     - 8.74
+     - 10.76
+     - 7.99
+     - 9.83
    * - transistor delay, fall (ns)
-     - 9.18
-     - 8.57
-     - 10.66
-     - 8.10
-     - 9.99
+     - 9.16
+     - 8.58
+     - 10.63
+     - 7.98
+     - 9.87
    * - model delay, rise (ns)
-     - 8.18
-     - 7.59
-     - 9.19
-     - 7.45
-     - 8.95
+     - 7.96
+     - 7.44
+     - 9.16
+     - 7.25
+     - 8.79
    * - model delay, fall (ns)
-     - 8.18
-     - 7.58
-     - 9.19
-     - 7.45
-     - 8.95
+     - 7.96
+     - 7.44
+     - 9.16
+     - 7.25
+     - 8.79
    * - delay error (%)
-     - 11.6
-     - 13.0
-     - 14.7
-     - 8.1
-     - 10.5
+     - 13.7
+     - 14.8
+     - 14.9
+     - 9.3
+     - 10.9
    * - output stage's own loop (mV)
      - 10.8
      - 11.0
@@ -339,11 +341,11 @@ to 80 s over several runs.
      - 0
      - 0
    * - bench CPU time (s)
-     - 65
-     - 66
-     - 62
-     - 71
-     - 62
+     - 105
+     - 102
+     - 93
+     - 104
+     - 94
 
 How well the model holds
 ------------------------
@@ -355,11 +357,11 @@ It also runs the code ramps on the model. The model's own code-11 hysteresis at 
 held to 40 to 80 mV by the row model_hys11_tt, so a circuit slip that moves the fit shows up
 through the model.
 
-In the runs above the model is faster than the transistors at every corner, by 8.1% at
-ff_cold to 14.7% at ss_hot. We take this to be the recovery of each transistor stage from the
-50 mV pre-state, which the model's one saturation leaves out. The error grew by about 4 points
-at the slow corners with pre1's hand-over, which at 3.0 V already runs at vdda/2. We have not
-traced where the extra lag comes from.
+In the runs above the model is faster than the transistors at every corner, by 9.3% at
+ff_cold to 14.9% at ss_hot. We take this to be the recovery of each transistor stage from the
+50 mV pre-state, which the model's one saturation leaves out. The error is larger at tt and
+at the slow corners than at the fast ones, and we have not traced where that extra lag comes
+from.
 
 The bench also places the fitted model alone in ``benches/model_enable.sp``. en is high for
 0.5 us, low for 1 us and high again, while the input swings 100 mV either side of vdda/2 every

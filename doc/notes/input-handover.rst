@@ -53,4 +53,6 @@ Saturation margins
 The first hand-over, with its cascodes at up to 120 uA, failed the margins bench at ss,
 105 C, 3.0 V with low rsil. Two of its mends stay: ncas sits about 0.1 V higher (XRN3 in the
 bias block 48 um long where it was 29 um), and the PMOS cascodes of pre1 are 24 um wide
-where they were 16 um.
+where they were 16 um. With the smaller boosts, the least margin of pre1's devices over the
+four analog crossings is 164 mV (a folding sink, ss, 105 C, low rsil, common mode 0 V), where
+the first hand-over left 101 mV (make crossings, runs/crossings, pre12 on its schematic).

@@ -18,9 +18,10 @@ while the bias is missing with en high, for example during power-up or with the 
 off. After en rises the comparator decides right within about 0.3 us.
 
 The first preamplifier has an NMOS and a PMOS input pair. Near either rail one pair turns off,
-and a current switch hands its tail to the pair that stays on (three times near 0 V, twice
-near vdda), so the first stage's gain, and with it the hysteresis, holds across the input
-range.
+and its current switch hands the tail back to the fold nodes where the pair drew it. One leg
+of the switch sets a boost on the tail of the pair that stays on, so the first stage's gain,
+and with it the hysteresis, holds across the input range, while the supply current stays
+under 500 uA at every input common mode.
 
 ```
  vddl domain                                   vdda domain
@@ -42,53 +43,56 @@ each corner.
 
 ## Results
 
-Figures from the `.ci/run` of c7a2eb2 on a fresh clone (2026-12-26), which runs
+Figures from the `.ci/run` of 24b6b59 on a fresh clone (2026-12-26), which runs
 `signoff run signoff/pre12.toml` and `signoff run signoff/radial_trip.toml`. The whole circuit
 runs with pre12 extracted (with wire capacitance, its fingers merged into multi-finger
 devices) and the other blocks on their schematics. Offset and test-mode agreement are over 30
 fixed-seed mismatch samples. The noise figure is a small-signal `.noise` estimate. The
 datasheet (`doc/datasheet.rst`) gives every corner. Both configurations ended in SIGNOFF PASS.
-The whole `.ci/run` took 10.4 minutes of wall time and 64.6 CPU-minutes on this 8-core
-machine, 1.28 times the 50.5 CPU-minutes that the same run of 4c26017, the main before the
-enable, took here just before (`runs/ci-cost`). The second release allows the enable 1.2, so
-that budget stays open in `signoff/pending` as ci_cost_enable. Before the enable, two runs of the same
-benches read 45.4 and 52.0 CPU-minutes, so a run's CPU time varies by about 15% on this
-machine. At half this machine's speed the run is about an hour on 2 cores.
+The whole `.ci/run` took 14.5 minutes of wall time and 92.8 CPU-minutes on this 8-core
+machine, and the same run of 0d82a6f, the main before pre1's hand-over was redrawn, took
+78.6 CPU-minutes just before it, a ratio of 1.18. Timed against each other in turn, one
+offset sample deck of the new circuit took 1.02 times and the hyst_codes deck at tt 0.89
+times as long as the old ones (medians of five and three pairs), so the circuit costs about
+the same and most of the 1.18 is the machine's speed moving between the two runs
+(`runs/ci-cost`). The same 0d82a6f took 62.0 CPU-minutes in an earlier run on this machine. The
+enable's own cost stays open in `signoff/pending` as ci_cost_enable. At half this machine's
+speed today the run would take about 93 minutes on 2 cores.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 wrong or late decisions | 0 | every corner | pre12 extracted |
-| delay | at most 12 ns | 10.78 ns | ss_hot | pre12 extracted |
-| delay_stretch | at most 6 ns (stretch) | 10.78 ns, missed | ss_hot | pre12 extracted |
+| delay | at most 12 ns | 10.76 ns | ss_hot | pre12 extracted |
+| delay_stretch | at most 6 ns (stretch) | 10.76 ns, missed | ss_hot | pre12 extracted |
 | decide_cm_low, _mid, _high | 0 wrong decisions | 0 | every corner | pre12 extracted |
-| hys00, hys00_tt (project row) | below 3 mV | 0.45 mV (0.41 at tt) | ff_hot | pre12 extracted |
-| hys11_tt | 40 to 80 mV | 62.5 mV | tt | pre12 extracted |
-| hys11 | 25 to 130 mV | 56.3 to 73.7 mV | ss_cold to ff_hot | pre12 extracted |
-| hys_rise | at least 1 mV | 7.14 mV | ss_hot | pre12 extracted |
-| hys_spread, hys_spread_tt (project rows) | at most 1.5 | 1.25 (1.22 at tt) | ff_cold | pre12 extracted |
-| offset | within +-15 mV (mean +- 3 sigma) | -7.31 mV | ss_cold, 30 samples | pre12 extracted |
-| offset_low (project row, 0.1 V) | within +-15 mV (mean +- 3 sigma) | -10.9 mV | tt, 30 samples | pre12 extracted |
-| offset_high (project row, vdda - 0.1 V) | within +-15 mV (mean +- 3 sigma) | -8.79 mV | tt, 30 samples | pre12 extracted |
-| noise | at most 250 uV | 114 uV | ff_hot | pre12 extracted |
-| noise_stretch | at most 120 uV (stretch) | 114 uV | ff_hot | pre12 extracted |
-| iq | at most 500 uA | 459 uA | tt | pre12 extracted |
+| hys00, hys00_tt (project row) | below 3 mV | 0.43 mV (0.37 at tt) | ss_hot | pre12 extracted |
+| hys11_tt | 40 to 80 mV | 54.5 mV | tt | pre12 extracted |
+| hys11 | 25 to 130 mV | 50.8 to 66.1 mV | ss_cold to ff_hot | pre12 extracted |
+| hys_rise | at least 1 mV | 6.64 mV | ss_cold | pre12 extracted |
+| hys_spread, hys_spread_tt (project rows) | at most 1.5 | 1.25 (1.18 at tt) | ff_cold | pre12 extracted |
+| offset | within +-15 mV (mean +- 3 sigma) | 7.45 mV | ss_cold, 30 samples | pre12 extracted |
+| offset_low (project row, 0.1 V) | within +-15 mV (mean +- 3 sigma) | 10.8 mV | tt, 30 samples | pre12 extracted |
+| offset_high (project row, vdda - 0.1 V) | within +-15 mV (mean +- 3 sigma) | 10.2 mV | tt, 30 samples | pre12 extracted |
+| noise | at most 250 uV | 103 uV | ss_hot | pre12 extracted |
+| noise_stretch | at most 120 uV (stretch) | 103 uV | ss_hot | pre12 extracted |
+| iq | at most 500 uA at every common mode | 474.9 uA (0.1 V, out high; 434.4 at vdda/2, 465.1 at vdda - 0.1 V) | tt | pre12 extracted |
 | testmode | at most 1 mV | 0.0003 mV | tt, 30 samples | pre12 extracted |
 | cm_loop | at least 45 degrees | 68.9 degrees | ss_cold | pre12 extracted |
-| startup | at most 10 us | 0.32 us | ss_cold | pre12 extracted |
+| startup | at most 10 us | 0.31 us | ss_cold | pre12 extracted |
 | startup_state (project row) | 0 shifters or out wrong | 0 | every corner | pre12 extracted |
 | standby, standby_tt (project rows) | at most 1 uA | 0.076 uA (0.0009 at tt) | ff_hot | pre12 extracted |
 | standby_bias_on (project row) | at most 11 uA | 10.001 uA | tt | pre12 extracted |
 | standby_ibias (project row) | ibias at most 0.01 mV past a rail | inside | every corner | pre12 extracted |
-| wakeup (project row) | at most 1 us | 0.284 us | ss_hot | pre12 extracted |
+| wakeup (project row) | at most 1 us | 0.283 us | ss_hot | pre12 extracted |
 | out_low (project row) | 0 samples of out high | 0 | every corner | pre12 extracted |
-| model_delay | at most 25 % | 14.7 % | ss_hot | model against pre12 extracted |
-| model_hys11_tt (project row) | 40 to 80 mV | 62.3 mV | tt | model fitted to pre12 extracted |
+| model_delay | at most 25 % | 14.9 % | ss_hot | model against pre12 extracted |
+| model_hys11_tt (project row) | 40 to 80 mV | 54.4 mV | tt | model fitted to pre12 extracted |
 | model_out_low (project row) | 0 samples of out high with en low | 0 | every corner | model fitted to pre12 extracted |
 | outstage_loop (project row) | below 100 mV | 13.2 mV | ss_hot | output stage alone, schematic |
 | tester_model_offset (project row) | at most 0.1 mV | 0.0000 mV | tt | model with the controller's RTL |
-| stress_past_rail (project row) | at most 0.1 V past a rail | 0.081 V | ff_cold | pre12 extracted |
-| stress_over_supply (project row) | at most 0.1 V over vdda | 0.076 V | ff_cold | pre12 extracted |
-| trip11 (pre12 alone) | 25 to 130 mV | 66.4 to 73.9 mV | ss_hot to ff_cold | extracted |
+| stress_past_rail (project row) | at most 0.1 V past a rail | 0.090 V | ff_cold | pre12 extracted |
+| stress_over_supply (project row) | at most 0.1 V over vdda | 0.090 V | ff_cold | pre12 extracted |
+| trip11 (pre12 alone) | 25 to 130 mV | 60.5 to 63.5 mV | tt to ss_hot | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic simulation | RTL |
 | flow_setup, flow_hold | slack at least 0 ns | 12.86 ns setup, 0.129 ns hold | slow and fast Liberty | routed controller |
 | flow_drc | 0 routing violations | 0 | | routed controller |
@@ -101,12 +105,14 @@ substrate ties (the kit's DRC), the key compare without its lowest bit (logic_be
 pbias pulled to vssa instead of vdda while disabled, so that pre1's sources are not pulled off
 (standby_tt).
 
-The enable added 40 MOS to the core, so against the run of 924bc69 a few figures moved: the
-delay at ss_hot from 10.69 to 10.78 ns (the hold on nq and pre3's input clamps), iq at tt from
-458 to 459 uA (the ready detector), and the offsets at 0.1 V and vdda - 0.1 V, because the new
-devices take mismatch draws too and every sample is a new draw. The start-up figure now counts
-each stage tail from the end of vddl's ramp, which takes en high (below). Every row that was
-met before is met at every corner.
+pre1's hand-over was redrawn so that the supply current holds at every input common mode
+(design note "Supply current across the input range"). Against the run of 0d82a6f, the main
+before it, code 11 at vdda/2 came down from 62.5 to 54.5 mV at tt, because the wider input
+pairs give pre1 more gain, and the least code rise from 7.14 to 6.64 mV. The delay at ss_hot
+went from 10.78 to 10.76 ns, the noise at ss_hot from 112 to 103 uV, which now meets the
+stretch row, and the stress figure at ff_cold from 0.081 to 0.090 V, where the rising nsw
+line now reaches fa through the NMOS switch. The offsets are new draws, since the devices of
+pre1 changed. Every row that was met before is met at every corner.
 
 Before the enable, the sign-off came down to a quarter of its CPU time with every row, corner,
 sample and fault kept. The whole-circuit benches simulate pre12's extraction with the fingers of each
@@ -120,16 +126,12 @@ under a tenth of their margin. hys00 reads 0.08 to 0.10 mV wider on faster ramps
 their margins (3.7 uA and 0.9 uV for the noise stretch row at ss_hot). The schematic reads
 iq as the merged netlist does (458.1 uA at tt), and the note gives what was traced.
 
-The hand-over restores most of the first stage's gain near the rails. In the CI run before it,
-code 11 read 145 mV at 0.1 V and 109 mV at vdda - 0.1 V against 62.8 mV at vdda/2 (tt), a
-spread of 2.3, and the three-common-mode offset deck, run by `signoff sim` on that circuit,
-read 15.1 mV at 0.1 V (tt). The supply current rises near the
-rails, where the hand-over runs (section "Supply current against common mode" of the
-datasheet). A few margins moved the other way: delay at ss_hot went from 10.60 to 10.67 ns,
-the least code rise from 8.30 to 7.08 mV, and the least code-11 hysteresis from 62.8 to
-56.2 mV (ss_cold), because at 3.0 V the hand-over already runs at vdda/2. The worst
-whole-circuit delay with the controller went from 11.2 ns (ss_hot, 0.1 V) to 10.69 ns
-(ss_hot, vdda/2).
+The hand-over keeps most of the first stage's gain near the rails. Code 11 reads 64.1, 54.5
+and 64.2 mV at 0.1 V, vdda/2 and vdda - 0.1 V at tt, where the first release read 145, 62.8
+and 109 mV. The supply current at tt is 474.9 uA at 0.1 V, 434.4 uA at vdda/2 and 465.1 uA
+at vdda - 0.1 V with out high, and about 20 uA less with out low (iq bench). The section
+"Supply current against common mode" of the datasheet gives the other corners. The worst
+whole-circuit delay with the controller is 10.74 ns (ss_hot, vdda/2).
 
 The start-up bench ramps vdda in 1 us and vddl 20 us later. en comes from a buffer on vddl, so
 the comparator stays disabled until vddl arrives, with every shifter at 0 and out low. The
@@ -141,15 +143,15 @@ block's reference, vddl for every stage) to its last entry into its 5% band.
 ![pre12](doc/pre12_layout.png)
 
 `layout/pre12.py` places the kit's PCells in rows and routes them on Metal1 to Metal3. The
-input pairs, the folding sources and sinks, the extra sinks and sources of the hand-over,
+input pairs, the folding sources and sinks, the extra sinks and sources of the boosts,
 pre2's pair, its diode loads and cross pairs, and the rsil loads are common-centroid (ABBA)
 or interleaved, and the script prints each matched pair's centroid offset. pre2's loads and
 cross pairs have odd finger counts, so their centroids stand up to 0.05 um apart. pre12 is
-138.5 um by 130.4 um, 18060 um2. Its own DRC (the kit's KLayout deck) and LVS (Netgen) pass
+138.1 um by 130.1 um, 17959 um2. Its own DRC (the kit's KLayout deck) and LVS (Netgen) pass
 in `signoff run signoff/pre12.toml`, which also simulates its code-11 trip width on the
 extraction at tt and the two extreme corners. `make lvs-klayout` runs it through the kit's
 own KLayout LVS as well (see below). The script measures two kit rules on its own shapes and
-refuses a drawing that breaks them. Every N+ diffusion outside a well lies at most 12.6 um
+refuses a drawing that breaks them. Every N+ diffusion outside a well lies at most 12.4 um
 from a substrate tie (LU.b, at most 20 um), and the least
 space beside a Metal1 line wider than 0.3 um is 1.35 um (at least 0.22 um). No line on Metal2
 to Metal5 or TopMetal2 is wide enough for the wide-line rules. The picture is drawn by
