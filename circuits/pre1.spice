@@ -16,12 +16,14 @@ XMNSB fb nsw tn vssa sg13_hv_nmos w=48u l=0.6u ng=6
 XMNSR hn nsw tn vssa sg13_hv_nmos w=32u l=0.6u ng=4
 
 * pmos pair, 32 uA tail
-* about twice the nmos pair's width over its mobility, for a gm close to the nmos pair's
+* twice the nmos pair's width, for a gm close to the nmos pair's on its larger tail
 XMP1A gb vp tp vdda sg13_hv_pmos w=128u l=0.5u ng=16
 XMP1B ga vn tp vdda sg13_hv_pmos w=128u l=0.5u ng=16
 XMPT tp pbias vdda vdda sg13_hv_pmos w=12.8u l=1.2u ng=4
 
 * pmos current switch, takes the tail near vdda
+* Like the nmos switch, it hands the tail back to its fold nodes, and one finger in eight
+* feeds the boost near vdda.
 XMPSA ga psw tp vdda sg13_hv_pmos w=112u l=0.5u ng=14
 XMPSB gb psw tp vdda sg13_hv_pmos w=112u l=0.5u ng=14
 XMPSR hp psw tp vdda sg13_hv_pmos w=32u l=0.5u ng=4
