@@ -26,7 +26,7 @@ it, as the first release did, so the switch itself costs nothing. Only one leg o
 quarter of the NMOS switch, an eighth of the PMOS switch) feeds a diode, and the boost on the
 other pair's tail is six times that leg. What the boost and the leg add to the loads is
 taken back by extra sinks (near 0 V) or given back by extra fold sources (near vdda), as
-before but at a quarter of the current.
+before but at a quarter to a third of the current.
 
 The boost only needs to be small if each pair makes its g_m cheaply. The pairs are now short
 and wide on small tails: the NMOS pair 64u/0.6u on 24 uA (g_m/I_D about 26 at tt), the PMOS
@@ -37,8 +37,11 @@ g_m at the five corners (``benches/gm_pairs.sp``). The fold sources (92 uA) and 
 50 uA sinks did over 20 uA.
 
 The supply current at tt is now 474.9 uA at 0.1 V, 434.4 uA at vdda/2 and 465.1 uA at
-vdda - 0.1 V with out high, and 20 uA less with out low (iq bench, signoff run, pre12
-extracted). The iq row reads all six states and takes the worst.
+vdda - 0.1 V with out high, and 20 uA less with out low (iq bench in the ``.ci/run`` of
+24b6b59, pre12 extracted with its fingers merged). The iq row reads all six states and takes
+the worst. ``make input-sweep``, on pre12 extracted finger by finger, reads about 5 uA more:
+480.2 uA at worst at tt and 486.0 uA at ff_hot. The first sizes tried met the row, and the
+other rows held at every corner.
 
 Standby operating point
 -----------------------

@@ -50,14 +50,15 @@ devices) and the other blocks on their schematics. Offset and test-mode agreemen
 fixed-seed mismatch samples. The noise figure is a small-signal `.noise` estimate. The
 datasheet (`doc/datasheet.rst`) gives every corner. Both configurations ended in SIGNOFF PASS.
 The whole `.ci/run` took 14.5 minutes of wall time and 92.8 CPU-minutes on this 8-core
-machine, and the same run of 0d82a6f, the main before pre1's hand-over was redrawn, took
-78.6 CPU-minutes just before it, a ratio of 1.18. Timed against each other in turn, one
-offset sample deck of the new circuit took 1.02 times and the hyst_codes deck at tt 0.89
-times as long as the old ones (medians of five and three pairs), so the circuit costs about
-the same and most of the 1.18 is the machine's speed moving between the two runs
-(`runs/ci-cost`). The same 0d82a6f took 62.0 CPU-minutes in an earlier run on this machine. The
-enable's own cost stays open in `signoff/pending` as ci_cost_enable. At half this machine's
-speed today the run would take about 93 minutes on 2 cores.
+machine, against 78.6 CPU-minutes for the same run of 0d82a6f, the main before pre1's
+hand-over was redrawn, just before it. A second pair in the other order read 76.6 CPU-minutes
+for the new circuit (607debd, the same circuit and benches) and 89.6 for 0d82a6f after it, so
+in both pairs the later run was the slower, by 17 to 18%. Timed against each other in turn,
+one offset sample deck of the new circuit took 1.02 times and the hyst_codes deck at tt 0.89
+times as long as the old ones (medians of five and three pairs). The redrawn hand-over costs
+about the same, and the machine's speed moves more than that between runs
+(`runs/ci-cost`). The enable's own cost stays open in `signoff/pending` as ci_cost_enable. At
+half this machine's speed today the run would take 75 to 95 minutes on 2 cores.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
