@@ -59,8 +59,10 @@ which converge at every corner, and read the current out of the core's ground pi
 The shunts return to node 0 and never pass through that pin. Some current leaves the core
 through its signal pins (0.7 nA at ff_hot), so each signal pin has a 0 V ammeter, and the figure is the ground-pin
 current less what those pins carry in. ibias has none, because the bias source draws from
-vdda. At tt, ss_hot, ff_cold and ff_hot, where the run without shunts converged, the figure is
-within 0.2% of the supply current read without shunts.
+vdda. On the circuit before pre1's hand-over was redrawn, runs without shunts converged at
+tt, ss_hot, ff_cold and ff_hot, and the figure was within 0.2% of the supply current they
+read. On the circuit as it is, the same deck without its rshunt line converges at ss_hot and
+ff_cold only, where the figure is within 0.3% of it.
 
 The bench's own control buffers run from a separate vddl source, so their draw (0.04 uA at
 ff_hot) is printed as buffers_ua and is not counted.
