@@ -13,9 +13,10 @@ swaps the inputs, so a tester can take the offset as half the difference of the 
 points. Level shifters carry the four control bits into the analog domain.
 
 An enable bit, en, switches the comparator off. With en low every stage's bias line is pulled
-to its rail, so the core draws a few nanoamps, and out is held low. out is also held low
-while the bias is missing with en high, for example during power-up or with the bias source
-off. After en rises the comparator decides right within about 0.3 us.
+to its rail, so the core draws about 1 nA at tt and up to 76 nA at ff_hot (pre12 extracted,
+`.ci/run` of 24b6b59), and out is held low. out is also held low while the bias is missing with
+en high, for example during power-up or with the bias source off. After en rises the comparator
+decides right within about 0.3 us.
 
 The first preamplifier has an NMOS and a PMOS input pair. Near either rail one pair turns off,
 and its current switch hands the tail back to the fold nodes where the pair drew it. One leg
